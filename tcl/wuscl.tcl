@@ -142,6 +142,20 @@ proc wuscl::libname {corner} {
     return "[spec lib name]__[dict get $c section]_${ts}C_[string map {. v} $v]"
 }
 
+# The operating point a cell was built with: the .mag stores it as properties
+# wuscl_itail and wuscl_swing, so views and characterization use the same one.
+proc wuscl::built_op {name} {
+    set mag [viewfile mag $name]
+    if {![file exists $mag]} { error "wuscl: $name has no layout yet ($mag): run wuscl::cell $name first" }
+    set f [open $mag]; set text [read $f]; close $f
+    set op {}
+    foreach q {itail swing} {
+        if {![regexp "\nstring wuscl_$q (\\S+)" $text -> v]} { error "wuscl: $mag has no wuscl_$q property" }
+        dict set op $q $v
+    }
+    return $op
+}
+
 # Write a file only after its whole text exists: a failure never leaves a half file.
 proc wuscl::write_atomic {path text} {
     file mkdir [file dirname $path]
@@ -150,7 +164,7 @@ proc wuscl::write_atomic {path text} {
     file rename -force $tmp $path
 }
 
-foreach part {layout views char} {
+foreach part {layout views verilog char verify} {
     set f [file join $wuscl::root tcl $part.tcl]
     if {[file exists $f]} { source $f }
 }
