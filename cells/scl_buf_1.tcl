@@ -17,11 +17,29 @@ wuscl::define scl_buf_1 {
     # before it; "gate top|bottom" says which end carries the poly contact.
     nrow {
         M1 {order {d s} gate top}
-        M2 {order {s d} gate top share 1}
+        M2 {order {s d} gate top}
         MT {order {d s} gate top}
     }
     prow {
-        ML1 {order {d s} gate bottom over M1}
-        ML2 {order {s d} gate bottom share 1}
+        ML1 {order {d s} gate top over M1}
+        ML2 {order {s d} gate top over M2}
+    }
+    # Wires name terminals, never coordinates.  The loads' gates meet on a poly
+    # bar above them so VBP crosses the VPWR columns without touching them; TAIL
+    # jumps the Y_P column on met1.
+    wires {
+        pin     A_P  {M1 g}
+        pin     A_N  {M2 g}
+        join    Y_N  {M1 d} {ML1 d}
+        join    Y_P  {M2 d} {ML2 d}
+        bridge  TAIL {M1 s} {M2 s}
+        jumper  TAIL {M2 s} {MT d}
+        rail    VGND {MT s}
+        rail    VPWR {ML1 s}
+        rail    VPWR {ML2 s}
+        gate    VBN  {MT}
+        gatebar VBP  {ML1 ML2} right
+        bias    VBN
+        bias    VBP
     }
 }

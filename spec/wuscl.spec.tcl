@@ -60,7 +60,7 @@ spec bias pins     {VBN VBP}
 # overdrive; short-L pfet loads because pfet_01v8 at 0.5 V carries nA only at L=0.15
 spec size 1 tail {w 0.64 l 1.00 nf 1}
 spec size 1 pair {w 0.42 l 0.15 nf 1}
-spec size 1 load {w 0.80 l 0.15 nf 1}
+spec size 1 load {w 0.60 l 0.15 nf 1}
 
 # --- operating point ------------------------------------------------------------
 # -itail/-swing default and allowed range.  The range is where the drive-1 sizes
@@ -113,3 +113,96 @@ spec block derate {early 0.95 late 1.05}
 spec block limits {max_transition 1500.0 max_capacitance 0.02 max_fanout 8}
 # corner -> RC: the library corner paired with the extraction rule set it is timed with
 spec block rc {tt nom ss max}
+
+# --- block: structure, floorplan, power grid, checks (block/*, tests/50_block_*) ----
+# The spine: `chain` cells in series from IN; the last of them drives `fanout`
+# branches, each (cells - chain)/fanout cells deep, ending in OUTk.
+spec block chain        4
+spec block fanout       4
+spec block core_margin  {sites 12 rows 2}   ;# die edge to core: room for IO pins; whole sites/rows keep the
+                                            ;# cells' met2 bias pins on the met2 tracks
+spec block tap_distance 14        ;# tapcell -distance, um, as the sky130hd platform
+# signal routing stays on met1..met3; met4 carries the straps; IO pins on met2 (vertical) / met3 (horizontal)
+spec block layers {signal_min met1 signal_max met3 pin_ver met2 pin_hor met3}
+# met1 followpins rails (the template's rail width) tied together by met4 straps, which also carry the pins
+spec block pdn {strap_layer met4 strap_width 1.60 strap_spacing 1.60 strap_pitch 9.20 strap_offset 1.84}
+# OpenRCX rules per RC corner (%s = min|nom|max), relative to the kit directory
+spec block rcx_rules libs.tech/openlane/rules.openrcx.sky130A.%s.calibre
+# Negative cases of the sign-off gates: a met1 shape placed this far from the block's
+# lower VGND rail (the kit's met1.2 spacing), then one grid step closer, must pass / fail.
+spec block drc_probe {layer met1 space 0.14 width 0.14 length 1.00}
+# LVS case: the block's own met2/via1/via2 over this bias pin of the first chain cell,
+# grown by margin (half the met2.2 spacing 0.14, so no other net is touched), is erased
+spec block lvs_probe {pin VBN margin 0.07}
+# STA check of the derates as applied: (derated / underated arrival) vs spec block derate.
+# OpenSTA keeps delays in single precision (~1.2e-7 relative), so 1e-6 still catches any other derate.
+spec block derate_tol {rel 1e-6}
+
+# --- cross-check bench and comparison report (tests/xcheck, tests/42, tests/60) ---
+# Bias by DC sweeps (not the char engine's loop): sweep VBN then VBP rail to rail
+# in dc_step, pick each by meas WHEN, repeat `iterations` times (each moves the other).
+spec xcheck bias {iterations 3 dc_step 1e-3 vbn_start 0.40 vbp_start 0.0}
+# Transient: starts `lead` x the longest input ramp before the edge; the window
+# after the ramp is `settle` x swing*C/itail of the largest load (the falling
+# output ends on the load pfet's output resistance, ~3x slower than that);
+# print step = window/points; max step tmax x window ("auto": ngspice's own).
+spec xcheck tran {lead 0.1 settle 24 points 2000 tmax auto options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}}
+spec xcheck standin_cout 2e-15   ;# output wiring C of the stand-in netlist used until the extraction exists
+
+# --- verilog view, datasheet, simulation after extraction (tcl/verilog.tcl, tests/sim) ---
+# The Verilog specify block and the datasheet quote one Liberty table entry per
+# arc: the entry at these indices into `char slews` / `char loads` (the middle
+# ones), from the Liberty of this corner.  The logic bench after extraction drives
+# its inputs with the same slew and loads each output with the same load.
+spec verilog corner    tt
+spec verilog point     {slew 1 load 1}
+spec verilog precision 1e-12       ;# `timescale precision; the unit is `lib time_unit`
+# Logic bench after extraction: one stimulus vector per `step`; outputs are
+# sampled at `sample` * step into the vector.  step = 10 us is > 30 output time
+# constants (swing*C/itail = 0.2 V * ~3 fF / 2 nA = 0.3 us) at the default
+# operating point and still > 8 at the smallest itail of `op itail`.
+spec sim step          10e-6
+spec sim sample        0.95
+spec sim tran_points   500         ;# max transient step = step / tran_points
+# Bias solve (.dc/.meas): VBN so the tail carries itail, then VBP so the low
+# output sits at VDD-swing; repeated `iterations` times since each shifts the
+# other (through the pair's DIBL the low output level moves the tail node, and the
+# tail sits only ~4 kT/q into saturation): at ss each pass leaves ~0.4 of the
+# previous VBN error, so 6 passes take a 5 mV first error below 0.05 mV.
+# First sweep over the rails at `coarse`, later ones +-window at `fine`.
+spec sim bias_solve    {iterations 6 coarse 2e-3 fine 0.05e-3 window 10e-3}
+# Achieved |Y_P-Y_N| at every sample vs the stated swing.  The solve sets the low
+# level exactly; what is left is the off-side load's leakage drop (< 1 mV) and
+# the settling error after > 8 time constants (< 0.1 %), so 5 % is a wide margin
+# that still catches a wrong bias, a missing load or a too-slow output.
+spec sim swing_tol     {rel 0.05}
+
+# --- characterization engine (wuscl::char, tcl/char.tcl) ----------------------------
+# Liberty units beyond lib time_unit/cap_unit; internal energy is in cap_unit*voltage_unit^2.
+spec lib voltage_unit 1.0
+spec lib current_unit 1e-6
+spec lib power_unit   1e-9        ;# leakage_power_unit: a cell at rest draws ~VDD*itail = 1 nW
+spec lib resistance_unit 1e3
+spec char bias_iterations 40      ;# bisection steps per bias voltage: VDD/2^40, far below any figure
+spec char cin_step   0.05         ;# input capacitance: charge for a step of this fraction of the swing
+spec char se50 {delay 0.50 slew_lower 0.20 slew_upper 0.80}  ;# tests/41: conventional thresholds, fractions of VDD
+spec char digits     6            ;# significant digits of every Liberty figure
+spec char standin_cout 2e-15      ;# build/char-dev stand-in only: wiring C per output until the extracted netlist exists
+
+# --- verification: DRC, LVS, kit XOR (tcl/verify.tcl, bin/drc.tcl, bin/lvs.tcl, bin/kit_xor.tcl)
+spec verify drc_style     drc(full)
+# the kit's KLayout deck checks nothing unless its rule groups are switched on;
+# thr: one thread per KLayout run (the two-core limit)
+spec verify klayout_flags {feol 1 beol 1 offgrid 1 thr 1}
+spec verify array         {rows 2 cols 3}   ;# abutment array: rows (odd rows MX) x cells per row, taps at ends
+# Spacing probes: two rectangles on one Magic layer, gap exactly the kit's
+# spacing rule (must pass) and one grid step less (must fail in each deck).
+spec verify probes {
+    poly   {space 0.21}
+    locali {space 0.17}
+    metal1 {space 0.14}
+}
+spec verify probe_shape   {w 0.50 h 1.00 above 1.00}  ;# each rectangle; its bottom this far above the row
+# kit XOR: layers by their name in the kit's KLayout layer properties
+spec verify xor_layers    {diff.drawing poly.drawing li1.drawing met1.drawing}
+spec verify xor_control   sky130_fd_sc_hd__buf_1   ;# compared with itself (equal) and one grid step off (different)

@@ -28,3 +28,34 @@ proc wuscl::cdl_text {name} {
     append t ".ends $name\n"
     return $t
 }
+
+# LEF of the built layout, as Magic writes it from the labelled ports (pins
+# are every shape connected to a port label; the rest is OBS).  Runs in Magic.
+proc wuscl::lef_text {name} {
+    set mag [viewfile mag $name]
+    if {![file exists $mag]} { error "wuscl: $name has no layout yet ($mag): run wuscl::cell $name first" }
+    set dir [rundir cells $name lef]
+    set out [file join $dir $name.lef]
+    file delete -force $out
+    lay::mg load $mag
+    lay::mg lef write $out
+    set f [open $out]; set text [read $f]; close $f
+    return $text
+}
+
+# wuscl::views NAME: CDL, LEF, Verilog with specify, datasheet stub.  Every text
+# is made first; only then are the files replaced, each in one rename.
+proc wuscl::views {name args} {
+    kit
+    celldef $name
+    options $args {}
+    if {[info commands ::magic::gencell] eq ""} {
+        error "wuscl::views runs inside Magic (the LEF is Magic's)"
+    }
+    set texts [dict create cdl [cdl_text $name] lef [lef_text $name]]
+    foreach {view proc} {verilog verilog_text doc datasheet_text} {
+        if {[info commands ::wuscl::$proc] ne ""} { dict set texts $view [$proc $name] }
+    }
+    dict for {view text} $texts { write_atomic [viewfile $view $name] $text }
+    return [dict keys $texts]
+}

@@ -1,0 +1,542 @@
+# layout.tcl -- wuscl::cell: a cell's .mag from magic::gencell devices and Tcl wiring.
+#
+# Runs inside Magic with the sky130A tech.  Devices come from the kit's own
+# generator (sky130::sky130_fd_pr__*), placed by the cell's nrow/prow lists
+# (left to right) and flattened into the cell.  Gate contacts, straps, rails,
+# bias pins and labels are painted here from the cell's `wires` list, which
+# names device terminals, never coordinates.  Every number comes from the spec
+# or from the kit's design rules quoted by name.
+
+namespace eval wuscl::lay {
+    # sky130 rules the placement arithmetic relies on (um); Magic's DRC and the
+    # kit's KLayout deck check them again on every build.
+    variable rule {
+        diff_ext    0.29     diff_ctc    0.145    poly_endcap 0.13
+        licon       0.17     li_w        0.17     li_s        0.17
+        li_enc      0.08     poly_enc    0.05     poly_enc2   0.08
+        poly_s      0.21     diff_s      0.27     mcon        0.17
+        m1_enc      0.03     m1_enc2     0.06     m1_w        0.14   m1_s 0.14
+        via         0.26     m2_enc2     0.03     licon_diff  0.19
+        nwell_pdiff 0.18     ndiff_nwell 0.34     licon_pdiff 0.235
+    }
+    variable geo {}     ;# device name -> geometry dict, in um, cell coordinates
+    variable cellw 0
+}
+
+proc wuscl::lay::r {k} { variable rule; return [dict get $rule $k] }
+
+# um -> Magic internal units (0.005 um with the sky130A magscale)
+proc wuscl::lay::u {um} {
+    set g [wuscl::spec template grid]
+    return [expr {int(round($um / $g))}]
+}
+proc wuscl::lay::paint {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    mg paint $layer
+}
+proc wuscl::lay::paint_erase {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    mg erase $layer
+}
+# Run a Magic command.  Magic 8.3 in -dnull returns an empty error from some
+# commands (the first paint into a new cell, label) although they did their
+# work; only an error with a message is a failure.
+proc wuscl::lay::mg {args} {
+    if {[catch {uplevel #0 $args} e] && $e ne ""} { error "magic $args: $e" }
+}
+# a square cut of size s centred at (x, y), with its enclosing layers
+proc wuscl::lay::square {x y s} {
+    set h [expr {$s / 2.0}]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# --- devices ---------------------------------------------------------------------
+
+# Place one kit device with its diffusion centred at (cx, cy).  The generator is
+# asked for bare S/D contacts on li1 and no gate contact (drawn here, so pads of
+# neighbouring gates can be moved apart); guard rings off: the row's
+# tapvpwrvgnd cells tie the wells.
+proc wuscl::lay::device {name model w l cx cy} {
+    variable geo
+    box values 0 0 0 0
+    mg magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 0 botc 0 \
+        full_metal 1 viasrc 0 viadrn 0 viagate 0
+    # The generator's bounding box includes what the device carries around it
+    # (the nwell enclosure of a pfet), symmetric about the diffusion centre:
+    # move the instance so that centre lands on (cx, cy).
+    mg select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {[u $cx] - ($x1 + $x2) / 2}]
+    set dy [expr {[u $cy] - ($y1 + $y2) / 2}]
+    if {$dx > 0} { mg move e $dx } elseif {$dx < 0} { mg move w [expr {-$dx}] }
+    if {$dy > 0} { mg move n $dy } elseif {$dy < 0} { mg move s [expr {-$dy}] }
+    lassign [box values] x1 y1 x2 y2
+    if {($x1 + $x2) / 2 != [u $cx] || ($y1 + $y2) / 2 != [u $cy]} {
+        error "wuscl: could not centre $name at ($cx, $cy)"
+    }
+    mg select clear
+    set hw [expr {$l / 2.0 + [r diff_ext]}]
+    set dx [expr {$l / 2.0 + [r diff_ctc]}]
+    dict set geo $name [dict create cx $cx cy $cy w $w l $l \
+        left [expr {$cx - $dx}] right [expr {$cx + $dx}] \
+        bot [expr {$cy - $w / 2.0}] top [expr {$cy + $w / 2.0}] \
+        xl [expr {$cx - $hw}] xr [expr {$cx + $hw}]]
+}
+
+# x of a terminal: d or s sit left or right as the row's `order` says; g is the gate
+proc wuscl::lay::tx {dev term} {
+    variable geo
+    set g [dict get $geo $dev]
+    if {$term eq "g"} { return [dict get $g cx] }
+    set side [expr {[lindex [dict get $g order] 0] eq $term ? "left" : "right"}]
+    return [dict get $g $side]
+}
+proc wuscl::lay::g {dev key} { variable geo; return [dict get $geo $dev $key] }
+
+# Lay a row left to right.  Devices that `share` a diffusion abut contact on
+# contact; others keep the diffusion spacing (or `gap`, if wider).  Returns the
+# right diffusion edge.
+proc wuscl::lay::row {devs rowspec ybot x0} {
+    variable geo
+    set x $x0
+    set prev {}
+    foreach {name opts} $rowspec {
+        set role [dict get $devs $name role]
+        set sz [dict get $devs $name size]
+        set w [dict get $sz w]; set l [dict get $sz l]
+        set hw [expr {$l / 2.0 + [r diff_ext]}]
+        if {[dict exists $opts over]} {
+            set cx [g [dict get $opts over] cx]
+        } elseif {$prev eq {}} {
+            set cx [expr {$x + $hw}]
+        } elseif {[dict exists $opts share] && [dict get $opts share]} {
+            set cx [expr {[g $prev right] + $l / 2.0 + [r diff_ctc]}]
+        } else {
+            set gap [r diff_s]
+            if {[dict exists $opts gap]} { set gap [expr {max($gap, [dict get $opts gap])}] }
+            set cx [expr {[g $prev xr] + $gap + $hw}]
+        }
+        device $name [dict get $devs $name model] $w $l $cx [expr {$ybot + $w / 2.0}]
+        dict set geo $name order [dict get $opts order]
+        dict set geo $name gate [dict get $opts gate]
+        set prev $name
+    }
+    return [g $prev xr]
+}
+
+# --- contacts and pads ------------------------------------------------------------
+
+# Gate contact at the end of the gate the row names (top or bottom): poly pad,
+# licon, li1 pad.  Returns the pad centre {x y}.
+proc wuscl::lay::gate_contact {dev} {
+    set x [g $dev cx]
+    set c [r licon]
+    set off [expr {[r licon_diff] + $c / 2.0}]
+    if {[g $dev gate] eq "top"} {
+        set y [expr {[g $dev top] + $off}]
+    } else {
+        set y [expr {[g $dev bot] - $off}]
+    }
+    gate_pad $x $y [g $dev l] h
+    # poly from the gate end to the pad
+    set l2 [expr {[g $dev l] / 2.0}]
+    if {[g $dev gate] eq "top"} {
+        paint poly [expr {$x - $l2}] [g $dev top] [expr {$x + $l2}] $y
+    } else {
+        paint poly [expr {$x - $l2}] $y [expr {$x + $l2}] [g $dev bot]
+    }
+    return [list $x $y]
+}
+# poly pad + polycont + li1 pad centred at (x, y); the pad's poly is at least the gate length wide
+# li1 takes its 0.08 enclosure along `dir` (v: up/down, h: left/right); the poly
+# its larger one across it, so pads next to rails stay short.
+proc wuscl::lay::gate_pad {x y {minw 0} {dir v}} {
+    set c [expr {[r licon] / 2.0}]
+    set le [expr {$c + [r li_enc]}]
+    set pe1 [expr {$c + [r poly_enc]}]
+    set pe2 [expr {$c + [r poly_enc2]}]
+    if {$dir eq "v"} {
+        set pw [expr {max($pe2, $minw / 2.0)}]; set ph $pe1
+        paint locali [expr {$x - $c}] [expr {$y - $le}] [expr {$x + $c}] [expr {$y + $le}]
+    } else {
+        set pw [expr {max($pe1, $minw / 2.0)}]; set ph $pe2
+        paint locali [expr {$x - $le}] [expr {$y - $c}] [expr {$x + $le}] [expr {$y + $c}]
+    }
+    paint poly [expr {$x - $pw}] [expr {$y - $ph}] [expr {$x + $pw}] [expr {$y + $ph}]
+    paint polycont {*}[square $x $y [r licon]]
+}
+# half width of a gate pad's li1 (pads take their long enclosure sideways)
+proc wuscl::lay::pad_half {} { return [expr {[r licon] / 2.0 + [r li_enc]}] }
+
+# li1 -> met1 (mcon), met1 pad with the two-sided enclosure along `dir` (h or v)
+proc wuscl::lay::mcon {x y {dir v}} {
+    set c [r mcon]
+    set e1 [expr {$c / 2.0 + [r m1_enc]}]
+    set e2 [expr {$c / 2.0 + [r m1_enc2]}]
+    if {$dir eq "v"} { set ex $e1; set ey $e2 } else { set ex $e2; set ey $e1 }
+    paint metal1 [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
+    paint locali {*}[square $x $y $c]
+    paint mcon {*}[square $x $y $c]
+}
+# met1 -> met2 (via drawn at its full contact size, metals enclose it)
+proc wuscl::lay::via {x y} {
+    set v [r via]
+    set e [expr {$v / 2.0 + [r m2_enc2]}]
+    set h [expr {$v / 2.0}]
+    paint metal1 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    paint metal2 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    paint via {*}[square $x $y $v]
+}
+
+# --- the template ------------------------------------------------------------------
+
+# Rails, wells, implant hints and the standard-cell area over [0, width].
+proc wuscl::lay::template {width} {
+    set h  [wuscl::spec template height]
+    set rw [expr {[wuscl::spec template rail_width] / 2.0}]
+    set ext [wuscl::spec template nwell_ext]
+    set lw [expr {[r li_w] / 2.0}]
+    foreach y [list 0 $h] {
+        paint metal1 0 [expr {$y - $rw}] $width [expr {$y + $rw}]
+        paint locali 0 [expr {$y - $lw}] $width [expr {$y + $lw}]
+        # mcons on the kit's li1 track pitch, as the kit's cells stitch their rails
+        lassign [wuscl::spec template pin_grid] x0 dx
+        for {set x $x0} {$x < $width} {set x [expr {$x + $dx}]} {
+            paint mcon {*}[square $x $y [r mcon]]
+        }
+    }
+    paint nwell [expr {-$ext}] [wuscl::spec template nwell_y] [expr {$width + $ext}] [expr {$h + $ext}]
+    lassign [wuscl::spec template pwell_y] p0 p1
+    paint pwell [wuscl::spec template grid] $p0 [expr {$width - [wuscl::spec template grid]}] $p1
+}
+
+# --- wiring ----------------------------------------------------------------------
+
+# li1 column on a diffusion contact, from the contact to y (down to a rail, up to a pad)
+proc wuscl::lay::li_col {x y1 y2} {
+    set h [expr {[r li_w] / 2.0}]
+    paint locali [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+# the li1 extent of a diffusion contact column
+proc wuscl::lay::contact_span {dev} {
+    set e [expr {[r li_enc] - 0.06}]
+    return [list [expr {[g $dev bot] - $e}] [expr {[g $dev top] + $e}]]
+}
+
+# Apply one wire statement from the cell's `wires` list.
+proc wuscl::lay::wire {kind net args} {
+    variable cellw
+    set h [wuscl::spec template height]
+    switch -- $kind {
+        rail {
+            # terminal straight to its rail (VGND down, VPWR up) on li1
+            lassign [lindex $args 0] dev term
+            set x [tx $dev $term]
+            lassign [contact_span $dev] y1 y2
+            if {$net eq "VGND"} { li_col $x 0 $y2 } else { li_col $x $y1 $h }
+        }
+        bridge {
+            # two neighbouring contact columns of one diffusion row, joined on li1
+            lassign [lindex $args 0] d1 t1
+            lassign [lindex $args 1] d2 t2
+            lassign [contact_span $d1] y1 y2
+            paint locali [expr {[tx $d1 $t1] - [r li_w] / 2.0}] $y1 [expr {[tx $d2 $t2] + [r li_w] / 2.0}] $y2
+        }
+        join {
+            # nfet contact up to the pfet contact above it.  The column steps
+            # outward past the nfet's gate pad (li1 spacing) and returns.
+            lassign [lindex $args 0] nd nt
+            lassign [lindex $args 1] pd pt
+            set x [tx $nd $nt]
+            set gx [g $nd cx]
+            set dir [expr {$x < $gx ? -1 : 1}]
+            lassign [contact_span $nd] ny1 ny2
+            lassign [contact_span $pd] py1 py2
+            # the stepped column's inner edge keeps li1 spacing from the gate pad
+            set inner [expr {$gx + $dir * ([pad_half] + [r li_s])}]
+            set outer [expr {$inner + $dir * [r li_w]}]
+            set xa [expr {min($inner, $outer)}]; set xb [expr {max($inner, $outer)}]
+            li_col $x $ny1 $ny2
+            paint locali [expr {min($xa, $x - [r li_w] / 2.0)}] [expr {$ny2 - [r li_w]}] \
+                         [expr {max($xb, $x + [r li_w] / 2.0)}] $ny2
+            paint locali $xa $ny2 $xb $py1
+            paint locali [expr {min($xa, $x - [r li_w] / 2.0)}] $py1 \
+                         [expr {max($xb, $x + [r li_w] / 2.0)}] [expr {$py1 + [r li_w]}]
+            li_col [tx $pd $pt] $py1 $py2
+        }
+        jumper {
+            # met1 bridge over other li1 columns, at the height of the spec's
+            # lowest met1 track above the VGND rail
+            lassign [lindex $args 0] d1 t1
+            lassign [lindex $args 1] d2 t2
+            set y [jumper_y]
+            set x1 [tx $d1 $t1]; set x2 [tx $d2 $t2]
+            mcon $x1 $y h
+            mcon $x2 $y h
+            set e [expr {[r mcon] / 2.0 + [r m1_enc]}]
+            paint metal1 [expr {min($x1,$x2)}] [expr {$y - $e}] [expr {max($x1,$x2)}] [expr {$y + $e}]
+        }
+        gate {
+            # gate contact of one device; its net's pin or bias stack sits on it
+            return [gate_contact [lindex $args 0]]
+        }
+        gatebar {
+            # several gates of one row tied by a poly bar at their contact end,
+            # contacted once just past the row's end (`right`), where no
+            # diffusion lies under the contact
+            set devs [lindex $args 0]
+            set d0 [lindex $devs 0]
+            set c [r licon]
+            set ptype [expr {[g $d0 cy] > [wuscl::spec template nwell_y]}]
+            set sp [expr {$ptype ? [r licon_pdiff] : [r licon_diff]}]
+            set off [expr {[r licon_diff] + $c / 2.0}]
+            set y [expr {[g $d0 gate] eq "top" ? [g $d0 top] + $off : [g $d0 bot] - $off}]
+            set xs {}
+            set xr {}
+            foreach d $devs {
+                set l2 [expr {[g $d l] / 2.0}]
+                set gx [g $d cx]
+                lappend xs $gx
+                lappend xr [g $d xr]
+                if {[g $d gate] eq "top"} {
+                    paint poly [expr {$gx - $l2}] [g $d top] [expr {$gx + $l2}] $y
+                } else {
+                    paint poly [expr {$gx - $l2}] $y [expr {$gx + $l2}] [g $d bot]
+                }
+            }
+            set ax [expr {[tcl::mathfunc::max {*}$xr] + $sp + $c / 2.0}]
+            lappend xs $ax
+            set ph [expr {$c / 2.0 + [r poly_enc2]}]
+            set l2 [expr {[g $d0 l] / 2.0}]
+            paint poly [expr {[tcl::mathfunc::min {*}$xs] - $l2}] [expr {$y - $ph}] \
+                       [expr {[tcl::mathfunc::max {*}$xs] + $l2}] [expr {$y + $ph}]
+            gate_pad $ax $y 0 h
+            return [list $ax $y]
+        }
+    }
+}
+
+# y of the met1 jumper: the first met1 track clear of the VGND rail
+proc wuscl::lay::jumper_y {} {
+    lassign [wuscl::spec template pin_grid] x0 dx y0 dy
+    set clear [expr {[wuscl::spec template rail_width] / 2.0 + [r m1_s] + [r mcon] / 2.0 + [r m1_enc]}]
+    set y $y0
+    while {$y < $clear} { set y [expr {$y + $dy}] }
+    return $y
+}
+
+# --- pins -------------------------------------------------------------------------
+
+# Label a port: text on a layer over a box, made a port with the index of its
+# place in wuscl::ports, class and use as LEF wants them.
+proc wuscl::lay::mkport {net layer x1 y1 x2 y2 index class use} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    mg label $net FreeSans [u 0.1] 0 0 0 c $layer
+    mg port make $index
+    mg port class $class
+    mg port use $use
+}
+
+# A bias net leaves its pad on li1 to the nearest met2 track at or right of the
+# pad, climbs mcon + via there (low enough that met1 clears the VPWR rail) and
+# becomes a vertical met2 pin segment on that track.
+proc wuscl::lay::bias_stack {x y} {
+    lassign [wuscl::spec template pin_grid] x0 dx
+    set k [expr {int(ceil(($x - $x0) / $dx - 1e-6))}]
+    set tx [expr {$x0 + $k * $dx}]
+    set h [wuscl::spec template height]
+    set rw [expr {[wuscl::spec template rail_width] / 2.0}]
+    set e [expr {[r via] / 2.0 + [r m2_enc2]}]
+    set ylo [expr {$rw + [r m1_s] + $e}]
+    set yhi [expr {$h - $rw - [r m1_s] - $e}]
+    set ys [expr {min(max($y, $ylo), $yhi)}]
+    set lw [expr {[r li_w] / 2.0}]
+    paint locali [expr {min($x, $tx) - $lw}] [expr {$y - $lw}] [expr {max($x, $tx) + $lw}] [expr {$y + $lw}]
+    li_col $tx $y $ys
+    mcon $tx $ys v
+    via $tx $ys
+    lassign [wuscl::spec bias y] b0 b1
+    set b0 [expr {min($b0, $ys - $e)}]; set b1 [expr {max($b1, $ys + $e)}]
+    set bw [expr {[wuscl::spec bias width] / 2.0}]
+    paint metal2 [expr {$tx - $bw}] $b0 [expr {$tx + $bw}] $b1
+    return [list $tx $b0 $b1]
+}
+
+# --- the cell ---------------------------------------------------------------------
+
+# Build cell NAME in the current Magic session and return the path of the .mag
+# written to OUTDIR.  op: dict with itail and swing (stored as properties).
+proc wuscl::lay::build {name op outdir} {
+    variable geo
+    variable cellw
+    set geo {}
+    set d [wuscl::celldef $name]
+    set drive [dict get $d drive]
+    set devs {}
+    foreach {dev role conn} [dict get $d devices] {
+        dict set devs $dev [dict create role $role conn $conn \
+            model [dict get [wuscl::spec kit devices] $role] size [wuscl::spec size $drive $role]]
+    }
+    if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
+    cellname create $name
+    load $name
+    snap internal
+
+    # rows: nfets sit so their contact columns clear the VGND rail's li1; pfets
+    # sit the nwell enclosure above the nwell edge
+    set nbot [expr {[r li_w] / 2.0 + [r li_s] + [r li_enc] - 0.06}]
+    set pbot [expr {[wuscl::spec template nwell_y] + [r nwell_pdiff]}]
+    set first [lindex [dict get $d nrow] 0]
+    set hw [expr {[dict get $devs $first size l] / 2.0 + [r diff_ext]}]
+    set x0 [expr {max([r diff_s] / 2.0, [r li_s] / 2.0 + [pad_half] + [r li_s] + [r li_w] - $hw)}]
+    set x0 [expr {[wuscl::spec template grid] * ceil($x0 / [wuscl::spec template grid] - 1e-9)}]
+    set xr [row $devs [dict get $d nrow] $nbot $x0]
+    set xr [expr {max($xr, [row $devs [dict get $d prow] $pbot $x0])}]
+
+    # wires, pins and bias stacks
+    set pads {}
+    set labels {}
+    set ports [wuscl::ports $name]
+    set xmax $xr
+    foreach stmt [split [dict get $d wires] \n] {
+        if {[string trim $stmt] eq ""} continue
+        set args [lassign $stmt kind net]
+        switch -- $kind {
+            pin {
+                lassign [lindex $args 0] dev term
+                if {$term eq "g"} {
+                    lassign [gate_contact $dev] x y
+                    set c [expr {[r licon] / 2.0}]
+                    set le [pad_half]
+                    lappend labels [list $net locali [expr {$x - $le}] [expr {$y - $c}] [expr {$x + $le}] [expr {$y + $c}]]
+                }
+            }
+            bias {
+                lassign [dict get $pads $net] x y
+                lassign [bias_stack $x $y] tx b0 b1
+                set bw [expr {[wuscl::spec bias width] / 2.0}]
+                lappend labels [list $net metal2 [expr {$tx - $bw}] $b0 [expr {$tx + $bw}] $b1]
+                set xmax [expr {max($xmax, $tx + [r via] / 2.0)}]
+            }
+            join {
+                wire $kind $net {*}$args
+                # label the stepped part, between the two rows
+                lassign [lindex $args 0] nd nt
+                lassign [lindex $args 1] pd pt
+                set x [tx $nd $nt]; set gx [g $nd cx]
+                set dir [expr {$x < $gx ? -1 : 1}]
+                set inner [expr {$gx + $dir * ([pad_half] + [r li_s])}]
+                set outer [expr {$inner + $dir * [r li_w]}]
+                set y1 [lindex [contact_span $nd] 1]; set y2 [lindex [contact_span $pd] 0]
+                lappend labels [list $net locali [expr {min($inner,$outer)}] $y1 [expr {max($inner,$outer)}] $y2]
+                set xmax [expr {max($xmax, max($inner,$outer) + [r li_s] / 2.0)}]
+            }
+            default {
+                set p [wire $kind $net {*}$args]
+                if {[llength $p] == 2} { dict set pads $net $p }
+            }
+        }
+    }
+
+    # width: whole sites, with half the diffusion spacing to the edge
+    set sw [wuscl::spec template site_width]
+    set width [expr {$sw * ceil(($xmax + [r diff_s] / 2.0) / $sw - 1e-9)}]
+    set cellw $width
+    template $width
+
+    set h [wuscl::spec template height]
+    set rw [expr {[wuscl::spec template rail_width] / 2.0}]
+    set idx [dict create]
+    set i 0
+    foreach p $ports { dict set idx $p [incr i] }
+    foreach l $labels {
+        lassign $l net layer x1 y1 x2 y2
+        set cls [expr {[string match *_P $net] || [string match *_N $net] ? \
+            ([lsearch [dict get $d outputs] [string range $net 0 end-2]] >= 0 ? "output" : "input") : "input"}]
+        mkport $net $layer $x1 $y1 $x2 $y2 [dict get $idx $net] $cls signal
+    }
+    mkport VGND metal1 0 [expr {-$rw}] $width $rw [dict get $idx VGND] bidirectional ground
+    mkport VPWR metal1 0 [expr {$h - $rw}] $width [expr {$h + $rw}] [dict get $idx VPWR] bidirectional power
+    set lw [expr {[r li_w] / 2.0}]
+    mkport VNB pwell 0.1 0.1 0.2 0.2 [dict get $idx VNB] bidirectional ground
+    mkport VPB nwell 0.1 [expr {$h - 0.2}] 0.2 [expr {$h - 0.1}] [dict get $idx VPB] bidirectional power
+
+    # flatten the generator's subcells so the .mag stands alone
+    foreach inst [dict keys $geo] {
+        mg select cell $inst
+        mg flatten -doinplace
+    }
+    mg select clear
+    # the generator wraps each pfet in its own nwell; below the template's
+    # nwell edge that would crowd the nfets (diff/tap.9), so the row's edge rules
+    set ext [wuscl::spec template nwell_ext]
+    paint_erase nwell [expr {-$ext}] [expr {-$ext}] [expr {$width + $ext}] [wuscl::spec template nwell_y]
+
+    set W [u $width]; set H [u $h]
+    mg property FIXED_BBOX "0 0 $W $H"
+    mg property LEFclass CORE
+    mg property LEFsite [wuscl::spec template site]
+    mg property LEFsymmetry "X Y"
+    # mask hints take their values as separate arguments, in internal units
+    mg property MASKHINTS_STDCELL 0 0 $W $H
+    # implants edge to edge across the cell, so they meet the neighbours' and the taps'
+    set nwy [u [wuscl::spec template nwell_y]]
+    mg property MASKHINTS_NSDM 0 [u [expr {-$rw}]] $W $nwy
+    mg property MASKHINTS_PSDM 0 $nwy $W [u [expr {$h + $rw}]]
+    mg property wuscl_itail [dict get $op itail]
+    mg property wuscl_swing [dict get $op swing]
+    file mkdir $outdir
+    set path [file join $outdir $name.mag]
+    mg save $path
+    return $path
+}
+
+# --- extraction --------------------------------------------------------------------
+
+# Extract cell NAME (the .mag at MAG) into build/cells/NAME/: NAME.lvs.spice
+# (devices only, for LVS) and NAME.pex.spice (with every parasitic capacitance,
+# for simulation and characterization).
+proc wuscl::extract {name {mag {}}} {
+    if {$mag eq {}} { set mag [viewfile mag $name] }
+    if {![file exists $mag]} { error "wuscl: no layout for $name at $mag" }
+    set dir [rundir cells $name]
+    set here [pwd]
+    cd $dir
+    try {
+        lay::mg load $mag
+        lay::mg select top cell
+        lay::mg extract path $dir
+        lay::mg extract all
+        lay::mg ext2spice lvs
+        lay::mg ext2spice -o [file join $dir $name.lvs.spice]
+        lay::mg ext2spice lvs
+        lay::mg ext2spice cthresh [dict get [spec extract style] cthresh]
+        lay::mg ext2spice -o [file join $dir $name.pex.spice]
+    } finally {
+        cd $here
+    }
+    return [list [file join $dir $name.lvs.spice] [file join $dir $name.pex.spice]]
+}
+
+# --- the command ---------------------------------------------------------------------
+
+# wuscl::cell NAME ?-itail I? ?-swing V?
+# Build the layout in a run folder, then move it over libs.ref/wuscl/mag/NAME.mag
+# in one rename: bad input or a failed build leaves the old .mag untouched.
+proc wuscl::cell {name args} {
+    kit
+    celldef $name
+    set o [options $args {itail swing}]
+    if {[info commands ::magic::gencell] eq ""} {
+        error "wuscl::cell runs inside Magic with the sky130A tech (magic -dnull -noconsole -rcfile .../sky130A.magicrc)"
+    }
+    set dir [rundir cells $name new]
+    file delete -force [file join $dir $name.mag]
+    set path [lay::build $name [dict create itail [dict get $o itail] swing [dict get $o swing]] $dir]
+    # Magic stamps the save time; a fixed stamp makes the text a function of the
+    # sources alone, so the committed .mag can be compared with a rebuilt one
+    set f [open $path]; set text [read $f]; close $f
+    regsub {\ntimestamp [0-9]+\n} $text "\ntimestamp 0\n" text
+    write_atomic [viewfile mag $name] $text
+    return [viewfile mag $name]
+}
