@@ -25,3 +25,38 @@ proc check_error {name script pattern} {
 proc close_to {a b rel abs} {
     expr {abs($a - $b) <= max($rel * abs($b), $abs)}
 }
+
+# Run a Tcl script inside Magic (sky130A tech) with the wuscl package on its
+# path; returns {exit-code output}.  The script runs in build/tests/NAME/.
+proc magic_run {name script {env_over {}}} {
+    set dir [file join $::wuscl_root build tests $name]
+    file mkdir $dir
+    set f [open [file join $dir run.tcl] w]
+    puts $f "lappend auto_path [list [file join $::wuscl_root tcl]]"
+    puts $f $script
+    puts $f "quit -noprompt"
+    close $f
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {[dict exists $env_over PDK_ROOT]} {
+        # the rcfile must still come from the real kit; only the package sees the override
+        set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    }
+    set saved [array get ::env]
+    dict for {k v} $env_over { set ::env($k) $v }
+    set code [catch {exec magic -dnull -noconsole -rcfile $rc [file join $dir run.tcl] < /dev/null 2>@1} out]
+    array unset ::env
+    array set ::env $saved
+    return [list $code $out]
+}
+# text of a file, or "" when it does not exist
+proc slurp {path} {
+    if {![file exists $path]} { return "" }
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
+# text of a committed file (as of HEAD)
+proc committed {path} {
+    set rel [string range [file normalize $path] [string length $::wuscl_root]+1 end]
+    if {[catch {exec git -C $::wuscl_root show HEAD:$rel} t]} { return "" }
+    return $t
+}
