@@ -1,24 +1,29 @@
 # bin/cells.tcl -- `make cells`: every cell of cells/*.tcl, laid out and extracted.
 # Runs inside Magic.  A cell that already has a .mag is rebuilt at the
 # operating point it was built with; a new one gets the spec's defaults.
+# (Magic's `quit` would exit 0 whatever happened: the script ends with exit.)
 lappend auto_path [file join [file dirname [info script]] .. tcl]
-package require wuscl
-set names [expr {[info exists env(CELLS)] && $env(CELLS) ne "" ? $env(CELLS) : [wuscl::cellnames]}]
 set rc 0
-foreach name $names {
-    if {[catch {
-        set op {}
-        if {[file exists [wuscl::viewfile mag $name]]} {
-            set b [wuscl::built_op $name]
-            set op [list -itail [dict get $b itail] -swing [dict get $b swing]]
+if {[catch {
+    package require wuscl
+    set names [expr {[info exists env(CELLS)] && $env(CELLS) ne "" ? $env(CELLS) : [wuscl::cellnames]}]
+    foreach name $names {
+        if {[catch {
+            set op {}
+            if {[file exists [wuscl::viewfile mag $name]]} {
+                set b [wuscl::built_op $name]
+                set op [list -itail [dict get $b itail] -swing [dict get $b swing]]
+            }
+            wuscl::cell $name {*}$op
+            wuscl::extract $name
+            puts "cells: $name built and extracted"
+        } err]} {
+            puts stderr "cells: $name: $err"
+            set rc 1
         }
-        wuscl::cell $name {*}$op
-        wuscl::extract $name
-        puts "cells: $name built and extracted"
-    } err]} {
-        puts stderr "cells: $name: $err"
-        set rc 1
     }
+} err]} {
+    puts stderr "cells: $err"
+    set rc 1
 }
-quit -noprompt
 exit $rc

@@ -35,6 +35,11 @@ spec template grid        0.005       ;# manufacturing grid
 spec template nwell_y     1.305       ;# nwell bottom edge, as in the hd cells (abuts kit taps and fills)
 spec template nwell_ext   0.19        ;# nwell overhang past the left/right/top cell edge, as the kit's
 spec template pwell_y     {0.005 0.885}
+# implants run edge to edge at the kit's own heights (as in every hd cell, its
+# taps and fills), so they meet the neighbours' without notches (nsdm.1, psdm.1);
+# ndiff must then stop 0.125 below nsdm_y's top and pdiff start 0.125 above psdm_y's bottom
+spec template nsdm_y      {-0.19 1.015}
+spec template psdm_y      {1.355 2.91}
 spec template pin_layer   li1
 spec template pin_grid    {0.23 0.46 0.17 0.34}   ;# li1 pins sit on the kit's li1 track grid {x0 dx y0 dy}
 spec template poly_margin 0.105       ;# poly stays this far inside top/bottom edge: abutted rows keep poly.2 (0.21)
@@ -58,7 +63,7 @@ spec bias pins     {VBN VBP}
 # --- device sizes, drive 1 (shared by every SCL cell of drive 1) -------------
 # tail at long L for output resistance and matching; lvt pair for gain at low
 # overdrive; short-L pfet loads because pfet_01v8 at 0.5 V carries nA only at L=0.15
-spec size 1 tail {w 0.64 l 1.00 nf 1}
+spec size 1 tail {w 0.60 l 1.00 nf 1}
 spec size 1 pair {w 0.42 l 0.15 nf 1}
 spec size 1 load {w 0.60 l 0.15 nf 1}
 
@@ -139,15 +144,54 @@ spec block lvs_probe {pin VBN margin 0.07}
 spec block derate_tol {rel 1e-6}
 
 # --- cross-check bench and comparison report (tests/xcheck, tests/42, tests/60) ---
-# Bias by DC sweeps (not the char engine's loop): sweep VBN then VBP rail to rail
-# in dc_step, pick each by meas WHEN, repeat `iterations` times (each moves the other).
-spec xcheck bias {iterations 3 dc_step 1e-3 vbn_start 0.40 vbp_start 0.0}
+# Bias by DC sweeps (not the char engine's bisection): sweep VBN, then VBP, pick
+# each by meas WHEN (tail current = itail; low output = VDD-swing); the first
+# pair rail to rail, then `iterations`-1 more pairs over +-window around the last
+# solution, all in dc_step (linear interpolation over 1 mV of an exponential
+# current errs by ~1e-4).  At ss the pair converges by ~0.4x per iteration.
+# The gate on the result: tail within itail_rel of itail, low output within
+# vlow_abs of VDD-swing, in both input states.
+spec xcheck bias {iterations 8 dc_step 1e-3 window 0.02 vbn_start 0.40 vbp_start 0.0 itail_rel 1e-3 vlow_abs 0.5e-3}
 # Transient: starts `lead` x the longest input ramp before the edge; the window
 # after the ramp is `settle` x swing*C/itail of the largest load (the falling
 # output ends on the load pfet's output resistance, ~3x slower than that);
 # print step = window/points; max step tmax x window ("auto": ngspice's own).
 spec xcheck tran {lead 0.1 settle 24 points 2000 tmax auto options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}}
 spec xcheck standin_cout 2e-15   ;# output wiring C of the stand-in netlist used until the extraction exists
+# Points simulated per corner, as {slew-index load-index} into char slews/loads:
+# the four corners of the table (both ends and both directions of each index) and the middle.
+spec xcheck points {{0 0} {0 2} {1 1} {2 0} {2 2}}
+# Tolerances of the Liberty-vs-bench gate per figure type ({rel abs}, SI units;
+# timing uses spec char xcheck).  threshold: the percent figures, to their print
+# precision.  leakage: VDD x static supply current.  cap: the full-swing input
+# charge of a real edge per swing (Miller charge included; what a driver
+# delivers), 10 % for the window and the spread over slews and loads.
+# energy (per event and output pin): the figures are ~1e-17 J differences of
+# large charges that depend on how much of the slow falling tail a window holds,
+# hence 25 %; abs 5e-18 J = 2.5 % of the static energy over the shortest delay
+# (1 nW x 200 ns), so a factor 2 shows on every entry above 5e-18 J.
+spec xcheck tol {threshold {rel 0 abs 0.01} leakage {rel 0.05 abs 0} cap {rel 0.10 abs 0} energy {rel 0.25 abs 5e-18}}
+# (a) of tests/42: the one arc re-simulated and held to spec char xcheck by name
+# (indices into char slews/loads; must be one of xcheck points)
+spec xcheck arc {pin Y_P related A_P table cell_rise slew 1 load 1}
+# Bench self-checks: applied input slew vs asked; every output within settle_abs
+# of its DC level of the new state at the end of the window
+spec xcheck selfcheck {slew_rel 2e-3 settle_abs 1e-3}
+# Self-tests of the gates: "just past" / "just inside" a limit = limit x (1 +- margin)
+spec xcheck selftest_margin 0.002
+# Comparison (reports/scl_buf_1_vs_hd_buf_1.md): the kit cell it is set against,
+# extracted from the kit GDS (build/xcheck/hd, never committed)
+spec xcheck hd_cell sky130_fd_sc_hd__buf_1
+# Both cells at one input slew and one load (a point of the char grid, so the
+# scl figures come from the cross-check run); hd measured the conventional way:
+# delay at se.delay x VDD, slews se.lower-se.upper x VDD; hd_window: time after
+# the input ramp (the hd output at ss, 0.5 V takes several us: its hvt pfet is that weak).
+spec xcheck compare {slew 80e-9 load 2e-15 hd_window 60e-6 hd_pins {in A out X} se {delay 0.50 lower 0.20 upper 0.80}}
+# tests/60: each committed figure of the report vs the regenerated one:
+# |a-b| <= max(rel*|a|, row_abs * largest |figure| of a's table row).  The same
+# tools give the same digits; rel covers another ngspice build, row_abs the
+# figures near zero (the scl cell's energy beyond its static current).
+spec xcheck report_tol {rel 0.01 row_abs 0.001}
 
 # --- verilog view, datasheet, simulation after extraction (tcl/verilog.tcl, tests/sim) ---
 # The Verilog specify block and the datasheet quote one Liberty table entry per
@@ -157,25 +201,35 @@ spec xcheck standin_cout 2e-15   ;# output wiring C of the stand-in netlist used
 spec verilog corner    tt
 spec verilog point     {slew 1 load 1}
 spec verilog precision 1e-12       ;# `timescale precision; the unit is `lib time_unit`
-# Logic bench after extraction: one stimulus vector per `step`; outputs are
-# sampled at `sample` * step into the vector.  step = 10 us is > 30 output time
-# constants (swing*C/itail = 0.2 V * ~3 fF / 2 nA = 0.3 us) at the default
-# operating point and still > 8 at the smallest itail of `op itail`.
-spec sim step          10e-6
+# Logic bench after extraction: one stimulus vector per step = step_charge /
+# itail (10 us at 2 nA); outputs are sampled at `sample` * step into the vector.
+# The low output settles last, with (load C) x (output resistance of the
+# saturated pfet load), and that resistance scales as 1/itail: measured at 2 nA
+# the output has settled to 0.01 mV by 9.5 us; at 0.5 nA and a fixed 10 us step it
+# was still 6 % short, hence a step that scales with 1/itail.
+spec sim step_charge   2e-14
 spec sim sample        0.95
 spec sim tran_points   500         ;# max transient step = step / tran_points
-# Bias solve (.dc/.meas): VBN so the tail carries itail, then VBP so the low
-# output sits at VDD-swing; repeated `iterations` times since each shifts the
-# other (through the pair's DIBL the low output level moves the tail node, and the
-# tail sits only ~4 kT/q into saturation): at ss each pass leaves ~0.4 of the
-# previous VBN error, so 6 passes take a 5 mV first error below 0.05 mV.
-# First sweep over the rails at `coarse`, later ones +-window at `fine`.
-spec sim bias_solve    {iterations 6 coarse 2e-3 fine 0.05e-3 window 10e-3}
-# Achieved |Y_P-Y_N| at every sample vs the stated swing.  The solve sets the low
-# level exactly; what is left is the off-side load's leakage drop (< 1 mV) and
-# the settling error after > 8 time constants (< 0.1 %), so 5 % is a wide margin
-# that still catches a wrong bias, a missing load or a too-slow output.
+# Bias solve (.dc/.meas), as a bias cell would set it: VBP so a replica of the
+# load (drain held at VDD-swing) carries itail, then VBN so the cell's tail
+# carries itail.  Each: one sweep over the rails at `coarse`, one +-window
+# around that at `fine` (meas interpolates linearly between points).
+spec sim bias_solve    {coarse 2e-3 fine 0.05e-3 window 4e-3}
+# Achieved |Y_P-Y_N| and tail current at every sample vs the stated swing and
+# itail.  With the replica bias the cell's swing falls short of the stated one
+# because the pair does not steer all of itail: at a 0.2 V input differential the
+# off-side lvt transistor still carries 0.9 % of itail (17 pA of 2 nA, tt), and the
+# saturated pfet load turns that small current deficit into a 6 mV smaller drop --
+# 194.0 mV tt, 193.8 mV ss (3.0-3.1 %) on the extracted cell, the same on the schematic.  5 % leaves room for that and for settling
+# (< 0.01 mV) and still catches a wrong bias, a missing load, a slow output or an
+# operating point whose swing is too small to steer the pair (at swing 0.10 V the
+# cell reaches only 65 mV).
 spec sim swing_tol     {rel 0.05}
+# This solve and the characterization's (tcl/char.tcl, stated in the Liberty as
+# wuscl_vbn/wuscl_vbp) are independent solves of the same conditions on the same
+# netlist: they agree to ~1 uV; 1 mV is meas/bisection resolution with margin and
+# catches a Liberty made from another netlist or operating point.
+spec sim bias_xcheck   1e-3
 
 # --- characterization engine (wuscl::char, tcl/char.tcl) ----------------------------
 # Liberty units beyond lib time_unit/cap_unit; internal energy is in cap_unit*voltage_unit^2.
@@ -188,6 +242,7 @@ spec char cin_step   0.05         ;# input capacitance: charge for a step of thi
 spec char se50 {delay 0.50 slew_lower 0.20 slew_upper 0.80}  ;# tests/41: conventional thresholds, fractions of VDD
 spec char digits     6            ;# significant digits of every Liberty figure
 spec char standin_cout 2e-15      ;# build/char-dev stand-in only: wiring C per output until the extracted netlist exists
+spec char probe_freq 1.0          ;# Hz: AC probe of an output's own C and G at rest, far below its pole (~100 kHz at nA/fF)
 
 # --- verification: DRC, LVS, kit XOR (tcl/verify.tcl, bin/drc.tcl, bin/lvs.tcl, bin/kit_xor.tcl)
 spec verify drc_style     drc(full)
@@ -205,4 +260,4 @@ spec verify probes {
 spec verify probe_shape   {w 0.50 h 1.00 above 1.00}  ;# each rectangle; its bottom this far above the row
 # kit XOR: layers by their name in the kit's KLayout layer properties
 spec verify xor_layers    {diff.drawing poly.drawing li1.drawing met1.drawing}
-spec verify xor_control   sky130_fd_sc_hd__buf_1   ;# compared with itself (equal) and one grid step off (different)
+spec verify kit_control   sky130_fd_sc_hd__buf_1   ;# control: clean in the DRC wrappers; XOR-equal to itself, not one grid step off

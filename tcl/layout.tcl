@@ -431,6 +431,15 @@ proc wuscl::lay::build {name op outdir} {
                 lappend labels [list $net locali [expr {min($inner,$outer)}] $y1 [expr {max($inner,$outer)}] $y2]
                 set xmax [expr {max($xmax, max($inner,$outer) + [r li_s] / 2.0)}]
             }
+            bridge {
+                wire $kind $net {*}$args
+                # an internal net is named by a plain label, so extraction and
+                # LVS reports call it by its schematic name
+                lassign [lindex $args 0] d1 t1
+                lassign [contact_span $d1] y1 y2
+                set x [tx $d1 $t1]
+                lappend labels [list $net locali [expr {$x - [r li_w] / 2.0}] $y1 [expr {$x + [r li_w] / 2.0}] $y2]
+            }
             default {
                 set p [wire $kind $net {*}$args]
                 if {[llength $p] == 2} { dict set pads $net $p }
@@ -449,17 +458,27 @@ proc wuscl::lay::build {name op outdir} {
     set idx [dict create]
     set i 0
     foreach p $ports { dict set idx $p [incr i] }
+    # Body pins cover their wells (a LEF pin is its label's area).  `port make`
+    # takes the label under the box, so these large ones go first, each while
+    # no other label lies under it.
+    lassign [wuscl::spec template pwell_y] w0 w1
+    set gr [wuscl::spec template grid]
+    set ext [wuscl::spec template nwell_ext]
+    mkport VNB pwell $gr $w0 [expr {$width - $gr}] $w1 [dict get $idx VNB] bidirectional ground
+    mkport VPB nwell [expr {-$ext}] [wuscl::spec template nwell_y] [expr {$width + $ext}] [expr {$h + $ext}] [dict get $idx VPB] bidirectional power
+    mkport VGND metal1 0 [expr {-$rw}] $width $rw [dict get $idx VGND] bidirectional ground
+    mkport VPWR metal1 0 [expr {$h - $rw}] $width [expr {$h + $rw}] [dict get $idx VPWR] bidirectional power
     foreach l $labels {
         lassign $l net layer x1 y1 x2 y2
+        if {![dict exists $idx $net]} {
+            box values [u $x1] [u $y1] [u $x2] [u $y2]
+            mg label $net FreeSans [u 0.1] 0 0 0 c $layer
+            continue
+        }
         set cls [expr {[string match *_P $net] || [string match *_N $net] ? \
             ([lsearch [dict get $d outputs] [string range $net 0 end-2]] >= 0 ? "output" : "input") : "input"}]
         mkport $net $layer $x1 $y1 $x2 $y2 [dict get $idx $net] $cls signal
     }
-    mkport VGND metal1 0 [expr {-$rw}] $width $rw [dict get $idx VGND] bidirectional ground
-    mkport VPWR metal1 0 [expr {$h - $rw}] $width [expr {$h + $rw}] [dict get $idx VPWR] bidirectional power
-    set lw [expr {[r li_w] / 2.0}]
-    mkport VNB pwell 0.1 0.1 0.2 0.2 [dict get $idx VNB] bidirectional ground
-    mkport VPB nwell 0.1 [expr {$h - 0.2}] 0.2 [expr {$h - 0.1}] [dict get $idx VPB] bidirectional power
 
     # flatten the generator's subcells so the .mag stands alone
     foreach inst [dict keys $geo] {
@@ -480,9 +499,10 @@ proc wuscl::lay::build {name op outdir} {
     # mask hints take their values as separate arguments, in internal units
     mg property MASKHINTS_STDCELL 0 0 $W $H
     # implants edge to edge across the cell, so they meet the neighbours' and the taps'
-    set nwy [u [wuscl::spec template nwell_y]]
-    mg property MASKHINTS_NSDM 0 [u [expr {-$rw}]] $W $nwy
-    mg property MASKHINTS_PSDM 0 $nwy $W [u [expr {$h + $rw}]]
+    lassign [wuscl::spec template nsdm_y] n0 n1
+    lassign [wuscl::spec template psdm_y] p0 p1
+    mg property MASKHINTS_NSDM 0 [u $n0] $W [u $n1]
+    mg property MASKHINTS_PSDM 0 [u $p0] $W [u $p1]
     mg property wuscl_itail [dict get $op itail]
     mg property wuscl_swing [dict get $op swing]
     file mkdir $outdir

@@ -29,8 +29,11 @@ proc wuscl::cdl_text {name} {
     return $t
 }
 
-# LEF of the built layout, as Magic writes it from the labelled ports (pins
-# are every shape connected to a port label; the rest is OBS).  Runs in Magic.
+# LEF of the built layout, as Magic writes it with -pinonly: a pin is the area
+# of its port label, every other shape is OBS.  So VBN and VBP are pins on met2
+# only, as the template says, and their li1/met1 pads and via are obstructions
+# the router keeps clear of (it would otherwise drop its own via beside the
+# cell's).  Runs in Magic.
 proc wuscl::lef_text {name} {
     set mag [viewfile mag $name]
     if {![file exists $mag]} { error "wuscl: $name has no layout yet ($mag): run wuscl::cell $name first" }
@@ -38,7 +41,7 @@ proc wuscl::lef_text {name} {
     set out [file join $dir $name.lef]
     file delete -force $out
     lay::mg load $mag
-    lay::mg lef write $out
+    lay::mg lef write $out -pinonly
     set f [open $out]; set text [read $f]; close $f
     return $text
 }

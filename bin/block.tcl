@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# bin/block.tcl -- `make block`: the routed block scl_spine from the spec to sign-off.
+# Steps, in order (each writes into build/block/, logs as build/block/<step>.log):
+#   1 netlist   tclsh block/netlist.tcl     block/scl_spine.v + .sdc, regenerated in place (committed)
+#   2 standin   tclsh block/standin.tcl     dev stand-ins, only for cell views not yet committed
+#   3 pnr       openroad block/pnr.tcl      floorplan..route, fill, DEF/Verilog, SPEF per RC corner
+#   4 sta       sta block/sta.tcl           per-corner timing with its RC, derates and limits from the SDC
+#   5 magic     magic block/magic.tcl       merged GDS, drc(full), extraction, DRC and LVS cases
+#   6 klayout   tclsh block/klayout_drc.tcl kit deck on the merged GDS and the DRC cases
+#   7 lvs       tclsh block/lvs.tcl         netgen against the Verilog + CDL, block and cut case
+#   8 summary   views used (build/block/views.txt) and reports/scl_spine.md
+# Usage: tclsh bin/block.tcl ?first-step? ?last-step?
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+lappend auto_path [file join $root tcl]
+package require wuscl
+source [file join $root block block.tcl]
+
+set kit [wuscl::kit]
+set out [wuscl::block::dir]
+set ::env(OMP_WAIT_POLICY) passive
+set ::env(OMP_NUM_THREADS) 2
+set magicrc [wuscl::kitfile magicrc]
+set steps [list \
+    netlist [list tclsh block/netlist.tcl] \
+    standin [list tclsh block/standin.tcl] \
+    pnr     [list openroad -threads 2 -no_init -exit block/pnr.tcl] \
+    sta     [list sta -no_init -exit block/sta.tcl] \
+    magic   [list magic -dnull -noconsole -rcfile $magicrc [file join $root block magic.tcl]] \
+    klayout [list tclsh block/klayout_drc.tcl] \
+    lvs     [list tclsh block/lvs.tcl] \
+    summary {}]
+set names [dict keys $steps]
+lassign $argv first last
+if {$first eq ""} { set first [lindex $names 0] }
+if {$last eq ""} { set last [lindex $names end] }
+foreach n [list $first $last] {
+    if {$n ni $names} { puts stderr "block: unknown step '$n' (steps: $names)"; exit 2 }
+}
+
+proc summary {} {
+    global out root
+    set top [wuscl::block::name]
+    # which cell views the flow used; stand-ins are development only
+    set v "# written by bin/block.tcl: the cell views the block was built with\n"
+    foreach {k view corner} {lef lef tt mag mag tt cdl cdl tt lib_tt lib tt lib_ss lib ss} {
+        if {[catch {wuscl::block::view $view $corner} p]} {
+            set p [wuscl::viewfile $view [wuscl::block::cell]]
+            if {$view eq "mag" && ![file exists $p]} { set p "standin (abstract from the LEF)" }
+        }
+        append v "$k [list $p] [expr {[wuscl::block::is_standin $p] || [string match standin* $p] ? {standin} : {committed}}]\n"
+    }
+    wuscl::write_atomic [file join $out views.txt] $v
+    set r [wuscl::block::result [file join $out route.txt]]
+    set m [wuscl::block::result [file join $out magic_drc.txt]]
+    set k [wuscl::block::result [file join $out klayout_drc.txt]]
+    set l [wuscl::block::result [file join $out lvs.txt]]
+    set s "# $top -- routed block summary\n\n"
+    append s "Written by bin/block.tcl (make block) from the spec; numbers from build/block/.\n\n"
+    append s "| item | value |\n|---|---|\n"
+    append s "| cells | [dict get $r cells] x [wuscl::block::cell], rows used [dict get $r rows_used] of [dict get $r rows_total] |\n"
+    append s "| die | [join [dict get $r die_um] { x }] um |\n"
+    append s "| router DRC violations | [dict get $r route_drc_violations] |\n"
+    append s "| Magic drc(full) errors | [dict get $m magic_drc_errors] |\n"
+    append s "| KLayout sky130A_mr errors | [dict get $k block_errors] |\n"
+    append s "| LVS | [join [dict get $l lvs_block]] |\n"
+    append s "\n| corner | rc | path | max arrival (ns) | max slack (ns) |\n|---|---|---|---|---|\n"
+    set rows [lrange [split [string trim [wuscl::block::slurp [file join $out sta_paths.tsv]]] \n] 1 end]
+    foreach row $rows {
+        lassign [split $row \t] c from to pd arr slk
+        if {$pd ne "max"} continue
+        append s "| $c | [dict get [wuscl::spec block rc] $c] | $from -> $to | $arr | $slk |\n"
+    }
+    set stand [regexp -all -line {standin$} $v]
+    if {$stand} { append s "\nBuilt with $stand development stand-in view(s): see build/block/views.txt.\n" }
+    wuscl::write_atomic [file join $root reports $top.md] $s
+}
+
+set on 0
+set t0 [clock milliseconds]
+foreach {name cmd} $steps {
+    if {$name eq $first} { set on 1 }
+    if {!$on} continue
+    set t [clock milliseconds]
+    if {$name eq "summary"} {
+        summary
+    } else {
+        set log [file join $out $name.log]
+        set dir [expr {$name eq "magic" ? $out : $root}]
+        set rc [catch {exec {*}[linsert $cmd 0 sh -c {cd "$0" && exec "$@"} $dir] </dev/null >& $log} msg]
+        if {$rc} {
+            puts stderr "block: step $name failed; see $log"
+            puts stderr [exec tail -20 $log]
+            exit 1
+        }
+    }
+    puts [format "block: %-8s %6.1f s" $name [expr {([clock milliseconds] - $t) / 1000.0}]]
+    if {$name eq $last} break
+}
+puts [format "block: done in %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]

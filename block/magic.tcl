@@ -1,0 +1,138 @@
+# block/magic.tcl -- merged-layout sign-off of the routed block in Magic:
+#     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc block/magic.tcl </dev/null
+# Reads build/block/scl_spine.def with the cells' .mag views (ours from
+# libs.ref/wuscl/mag, the kit's hd cells from the kit, which point at the kit GDS).
+# Writes into build/block/:
+#     scl_spine.gds                 the merged GDS (Magic-written: pin labels on the kit's label purposes)
+#     magic_drc.txt                 drc(full) errors of the block, by rule
+#     magic/scl_spine.spice         extracted netlist for LVS (ext2spice lvs)
+#     cases/drc_{inside,past}.gds   the block plus one met1 shape at the rail spacing / one grid step
+#                                   closer (spec block drc_probe); their Magic DRC counts in magic_drc.txt
+#     cases/lvs_cut/scl_spine.spice the block with the routing on one bias pin cut (spec block lvs_probe)
+lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
+package require wuscl
+source [file join [file dirname [info script]] block.tcl]
+
+set top [wuscl::block::name]
+set out [wuscl::block::dir]
+set route [wuscl::block::result [file join $out route.txt]]
+foreach f [list magic_drc.txt $top.gds] { file delete [file join $out $f] }
+file delete -force [file join $out magic] [file join $out cases]
+file mkdir [file join $out magic] [file join $out cases lvs_cut]
+
+# --- read the routed block ------------------------------------------------------------------
+lef read [wuscl::kitfile techlef]
+set mag [wuscl::viewfile mag [wuscl::block::cell]]
+if {[file exists $mag]} {
+    addpath [file dirname $mag]      ;# def read loads scl_buf_1.mag from here
+    set cellview $mag
+} else {
+    # development only: the cell from the stand-in LEF, made writable to GDS
+    lef read [wuscl::block::view lef]
+    cellname property [wuscl::block::cell] LEFview {}
+    set cellview [wuscl::block::view lef]
+}
+def read [file join $out $top.def]
+load $top
+select top cell
+expand
+
+# --- helpers -------------------------------------------------------------------------------------
+drc euclidean on
+drc style drc(full)
+# all drc(full) errors of the top cell and every cell below it: {rule count ...}
+proc drc_errors {} {
+    select top cell
+    drc check
+    drc catchup
+    set r {}
+    foreach {why boxes} [drc listall why] { dict incr r $why [llength $boxes] }
+    return $r
+}
+proc total {errs} {
+    set n 0
+    dict for {k v} $errs { incr n $v }
+    return $n
+}
+proc um {v} { return [format %.3fum $v] }
+proc box_um {x0 y0 x1 y1} { box values [um $x0] [um $y0] [um $x1] [um $y1] }
+# paint types under the box, over the whole hierarchy
+proc paint_under {type} {
+    select clear
+    select area $type
+    set w [lindex [what -list] 0]
+    select clear
+    return $w
+}
+proc extract_to {dir} {
+    global top
+    select top cell
+    extract path $dir
+    extract no all
+    extract all
+    ext2spice lvs
+    ext2spice -p $dir -o [file join $dir $top.spice]
+}
+
+# --- sign-off of the block as routed -------------------------------------------------------------
+set errs [drc_errors]
+set t "# written by block/magic.tcl (drc style drc(full))\n"
+append t "cell_view $cellview\n"
+append t "magic_drc_errors [total $errs]\n"
+dict for {why n} $errs { append t "rule [list $why] $n\n" }
+gds write [file join $out $top.gds]
+extract_to [file join $out magic]
+
+# --- DRC case: one met1 shape below the lowest VGND rail ---------------------------------------------
+# Inside: exactly the spacing from the rail (must pass); past: one manufacturing
+# grid step closer (must fail).  The spot is the first one along the rail with no
+# other met1 within the spacing of the shape.
+set probe [wuscl::spec block drc_probe]
+set grid [wuscl::spec template grid]
+set space [dict get $probe space]
+set pw [dict get $probe width]
+set plen [dict get $probe length]
+lassign [dict get $route core_um] cx0 cy0 cx1 cy1
+set rail_bottom [expr {$cy0 - [wuscl::spec template rail_width] / 2.0}]
+set spot {}
+for {set x $cx0} {$x + $plen < $cx1} {set x [expr {$x + [wuscl::spec template site_width]}]} {
+    # halo: the shape grown by the spacing on all sides except the rail side
+    box_um [expr {$x - $space}] [expr {$rail_bottom - $space - $pw - $space}] \
+           [expr {$x + $plen + $space}] [expr {$rail_bottom - $grid}]
+    if {[paint_under [dict get $probe layer]] eq {}} { set spot $x; break }
+}
+if {$spot eq {}} { error "wuscl: block: no free spot for the DRC probe below the rail" }
+append t "drc_probe_x [format %.3f $spot]\n"
+foreach {case gap} [list inside $space past [expr {$space - $grid}]] {
+    set y1 [expr {$rail_bottom - $gap}]
+    box_um $spot [expr {$y1 - $pw}] [expr {$spot + $plen}] $y1
+    paint [dict get $probe layer]
+    set e [drc_errors]
+    append t "drc_case_${case}_gap $gap\n"
+    append t "drc_case_${case}_errors [total $e]\n"
+    gds write [file join $out cases drc_$case.gds]
+    box_um $spot [expr {$y1 - $pw}] [expr {$spot + $plen}] $y1
+    erase [dict get $probe layer]
+}
+set back [drc_errors]
+if {[total $back] != [total $errs]} { error "wuscl: block: DRC probe not cleanly removed" }
+
+# --- LVS case: cut the routing on one bias pin --------------------------------------------------------
+# Over each of the pin's shapes, grown by the margin (less than any same-layer
+# spacing, so only paint touching this pin is hit), erase the block's own paint of
+# that layer and of the cuts landing on it: every routed connection onto the pin
+# is cut and no other net is touched.  The cell's own pin shapes stay (they are
+# in the subcell).
+set cut_types {li1 {mcon} met1 {metal1 mcon via1} met2 {metal2 via1 via2} met3 {metal3 via2 via3}}
+lassign [dict get $route lvs_probe] inst pin
+set g [dict get [wuscl::spec block lvs_probe] margin]
+foreach {layer x0 y0 x1 y1} [lindex [dict get $route lvs_probe_shapes] 0] {
+    box_um [expr {$x0 - $g}] [expr {$y0 - $g}] [expr {$x1 + $g}] [expr {$y1 + $g}]
+    foreach type [dict get $cut_types $layer] { erase $type }
+}
+append t "lvs_case_cut $inst $pin\n"
+extract_to [file join $out cases lvs_cut]
+
+wuscl::write_atomic [file join $out magic_drc.txt] $t
+puts $t
+quit -noprompt

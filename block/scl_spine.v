@@ -1,0 +1,46 @@
+// scl_spine -- written by block/netlist.tcl from the spec (spec block ...); do not edit.
+// 12 x scl_buf_1: chain 4, fan-out 4 x 2 deep; VBN/VBP reach every cell.
+module scl_spine (IN_P, IN_N, OUT0_P, OUT0_N, OUT1_P, OUT1_N, OUT2_P, OUT2_N, OUT3_P, OUT3_N, VBN, VBP, VPWR, VGND);
+  input IN_P;
+  input IN_N;
+  output OUT0_P;
+  output OUT0_N;
+  output OUT1_P;
+  output OUT1_N;
+  output OUT2_P;
+  output OUT2_N;
+  output OUT3_P;
+  output OUT3_N;
+  input VBN;
+  input VBP;
+  inout VPWR;
+  inout VGND;
+  wire n_c0_P;
+  wire n_c0_N;
+  wire n_c1_P;
+  wire n_c1_N;
+  wire n_c2_P;
+  wire n_c2_N;
+  wire n_c3_P;
+  wire n_c3_N;
+  wire n_b0_0_P;
+  wire n_b0_0_N;
+  wire n_b1_0_P;
+  wire n_b1_0_N;
+  wire n_b2_0_P;
+  wire n_b2_0_N;
+  wire n_b3_0_P;
+  wire n_b3_0_N;
+  scl_buf_1 c0 (.A_P(IN_P), .A_N(IN_N), .Y_P(n_c0_P), .Y_N(n_c0_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 c1 (.A_P(n_c0_P), .A_N(n_c0_N), .Y_P(n_c1_P), .Y_N(n_c1_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 c2 (.A_P(n_c1_P), .A_N(n_c1_N), .Y_P(n_c2_P), .Y_N(n_c2_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 c3 (.A_P(n_c2_P), .A_N(n_c2_N), .Y_P(n_c3_P), .Y_N(n_c3_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b0_0 (.A_P(n_c3_P), .A_N(n_c3_N), .Y_P(n_b0_0_P), .Y_N(n_b0_0_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b0_1 (.A_P(n_b0_0_P), .A_N(n_b0_0_N), .Y_P(OUT0_P), .Y_N(OUT0_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b1_0 (.A_P(n_c3_P), .A_N(n_c3_N), .Y_P(n_b1_0_P), .Y_N(n_b1_0_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b1_1 (.A_P(n_b1_0_P), .A_N(n_b1_0_N), .Y_P(OUT1_P), .Y_N(OUT1_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b2_0 (.A_P(n_c3_P), .A_N(n_c3_N), .Y_P(n_b2_0_P), .Y_N(n_b2_0_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b2_1 (.A_P(n_b2_0_P), .A_N(n_b2_0_N), .Y_P(OUT2_P), .Y_N(OUT2_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b3_0 (.A_P(n_c3_P), .A_N(n_c3_N), .Y_P(n_b3_0_P), .Y_N(n_b3_0_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+  scl_buf_1 b3_1 (.A_P(n_b3_0_P), .A_N(n_b3_0_N), .Y_P(OUT3_P), .Y_N(OUT3_N), .VBN(VBN), .VBP(VBP), .VGND(VGND), .VNB(VGND), .VPB(VPWR), .VPWR(VPWR));
+endmodule

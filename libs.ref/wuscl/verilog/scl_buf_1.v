@@ -1,0 +1,44 @@
+// scl_buf_1 -- wuscl STSCL cell, Verilog model with specify.
+// Written by wuscl::verilog_text from cells/scl_buf_1.tcl, spec/wuscl.spec.tcl and
+// wuscl__tt_025C_0v50.lib; do not edit.
+// Logic: Y = A
+// Every input and output is a differential pair X_P/X_N: X_P carries X, X_N its
+// complement.  An input whose two rails are equal (or unknown) is no logic value
+// and drives the outputs to X.
+// Path delays: Liberty table entry at input slew 80 ns, load
+// 2 fF per output rail.  VBN/VBP are analog bias inputs: not modelled.
+// With USE_POWER_PINS the supplies are ports too (outputs go X unless VPWR=1, VGND=0).
+`timescale 1ns / 1ps
+`celldefine
+module scl_buf_1 (
+    A_P, A_N, Y_P, Y_N, VBN, VBP
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input  A_P, A_N;
+    output Y_P, Y_N;
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  VBN, VBP;
+`ifdef USE_POWER_PINS
+    input  VGND, VNB, VPB, VPWR;
+`else
+    supply0 VGND, VNB;
+    supply1 VPB, VPWR;
+`endif
+    /* verilator lint_on UNUSEDSIGNAL */
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    wire in_A = (A_P ^ A_N) ? A_P : 1'bx;
+    wire out_Y = pwrgood ? (in_A) : 1'bx;
+    assign Y_P = out_Y;
+    assign Y_N = ~out_Y;
+    /* verilator lint_off SPECIFYIGN */
+    specify
+        (A_P +=> Y_P) = (205.085, 200.655);  // cell_rise, cell_fall
+        (A_N -=> Y_P) = (205.085, 200.655);  // cell_rise, cell_fall
+        (A_P -=> Y_N) = (200.655, 205.085);  // cell_rise, cell_fall
+        (A_N +=> Y_N) = (200.655, 205.085);  // cell_rise, cell_fall
+    endspecify
+    /* verilator lint_on SPECIFYIGN */
+endmodule
+`endcelldefine

@@ -1,0 +1,958 @@
+# char.tcl -- characterization: one ngspice session per cell run, one Liberty per corner.
+#
+#     wuscl::char NAME ?-corners {tt ss}?
+#
+# Reads the extracted netlist build/cells/NAME/NAME.pex.spice (only that), the
+# operating point the cell was built with (wuscl::built_op) and the spec, and
+# measures the cell the way it works: inputs driven differentially between VDD
+# and VDD-swing, delay from the input differential crossing (A_P=A_N) to the
+# output crossing (Y_P=Y_N), transitions 20-80 % of the stated swing on each
+# output node.  The bias (VBN, VBP) is solved per corner inside the same session
+# by bisection on ideal sources: VBN so the cell's tail carries itail, VBP so a
+# replica load drops exactly `swing` at itail (a real scl_bias cell comes later).
+#
+# Every Liberty file is written only after the whole session succeeded, so any
+# failure (no kit, no netlist, ngspice error, a bias outside the rails) leaves
+# the committed files as they were.  A corner's file holds every characterized
+# cell: characterizing one cell replaces only that cell's group.
+
+# --- public entry ------------------------------------------------------------------
+
+proc wuscl::char {name args} {
+    set o [options $args {corners}]
+    kit
+    celldef $name
+    set netlist [char_netlist $name]
+    set op [char_op $name]
+    return [char_cell $name [dict get $o corners] $netlist $op \
+        [file dirname [viewfile lib x]] [rundir char $name]]
+}
+
+# Run one cell at the corners and update each corner's Liberty in LIBDIR.
+# Nothing in LIBDIR changes unless every step succeeded.
+proc wuscl::char_cell {name corners netlist op libdir run} {
+    if {![file exists $netlist]} { error "wuscl: char $name: no netlist $netlist" }
+    set res [char_run $name $corners $netlist $op $run]
+    char_write_libs $name $corners $op $res $libdir $netlist
+    return [char_summary $corners $res]
+}
+
+# The extracted netlist, the one input of characterization.
+proc wuscl::char_netlist {name} {
+    variable root
+    set f [file join $root build cells $name $name.pex.spice]
+    if {![file exists $f]} {
+        error "wuscl: char $name: no extracted netlist $f (run `make cells` first; characterization reads the layout's extraction only)"
+    }
+    return $f
+}
+
+# The operating point: the one stored in the .mag the cell was built with.
+proc wuscl::char_op {name} {
+    if {![file exists [viewfile mag $name]]} { return [char_op_spec_default_until_mag_exists $name] }
+    return [built_op $name]
+}
+# TEMPORARY -- remove once every cell has a committed .mag: without a layout
+# there is no built operating point, so characterize at the spec defaults.
+proc wuscl::char_op_spec_default_until_mag_exists {name} {
+    puts stderr "wuscl: char $name: WARNING no layout [viewfile mag $name]: using the spec default operating point"
+    return [dict create itail [spec op itail default] swing [spec op swing default]]
+}
+
+# What wuscl::char returns: corner -> {vbn vbp itail swing} (V, V, A, V; measured at rest).
+proc wuscl::char_summary {corners res} {
+    set out {}
+    foreach c $corners {
+        set r [dict get $res $c]
+        dict set out $c [dict create vbn [dict get $r vbn] vbp [dict get $r vbp] \
+            itail [dict get $r itail] swing [dict get $r swing]]
+    }
+    return $out
+}
+
+# Development stand-in (never for libs.ref): the schematic netlist plus
+# standin_cout on each output, under build/char-dev/.  Liberty goes to
+# build/char-dev/lib/.  Remove together with the .mag fallback.
+proc wuscl::char_dev {name args} {
+    set o [options $args {corners}]
+    kit
+    set corners [dict get $o corners]
+    set dir [rundir char-dev $name]
+    set net [file join $dir $name.standin.spice]
+    set t "* STAND-IN for $name.pex.spice (schematic + [spec char standin_cout] F per output), development only\n"
+    set cdl [cdl_text $name]
+    set ends ".ends $name\n"
+    set cdl [string range $cdl 0 end-[string length $ends]]
+    append t $cdl
+    foreach p [ports $name] {
+        if {[string match Y_* $p]} { append t "Cstandin_$p $p VGND [spec char standin_cout]\n" }
+    }
+    append t $ends
+    write_atomic $net $t
+    return [char_cell $name $corners $net [char_op $name] [file join [rundir char-dev] lib] $dir]
+}
+
+# --- the bench ---------------------------------------------------------------------
+
+# Port roles of a one-input-pair, one-output-pair cell (the only kind so far).
+proc wuscl::char_pins {name} {
+    set d [celldef $name]
+    set in [dict get $d inputs]; set out [dict get $d outputs]
+    if {[llength $in] != 1 || [llength $out] != 1} {
+        error "wuscl: char $name: only cells with one input pair and one output pair are supported yet"
+    }
+    if {[dict get $d logic] ne "[lindex $out 0] [lindex $in 0]"} {
+        error "wuscl: char $name: only the buffer function (Y = A) is supported yet"
+    }
+    set a [lindex $in 0]; set y [lindex $out 0]
+    return [dict create ap ${a}_P an ${a}_N yp ${y}_P yn ${y}_N]
+}
+
+# Check the netlist holds `.subckt NAME` with the wuscl port order.
+proc wuscl::char_check_netlist {name netlist} {
+    set f [open $netlist]; set text [read $f]; close $f
+    # join SPICE continuation lines before looking at the subckt line
+    regsub -all {\n\+} $text { } text
+    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$name\\s+(.*)\$" $text -> portline]} {
+        error "wuscl: char $name: $netlist has no .subckt $name"
+    }
+    set got {}
+    foreach w $portline { if {[string first = $w] < 0} { lappend got $w } }
+    if {[string toupper $got] ne [string toupper [ports $name]]} {
+        error "wuscl: char $name: $netlist ports '$got' differ from '[ports $name]'"
+    }
+}
+
+# One deck per corner: models, temperature, the cell, ideal sources, replica load.
+# Node names are the lower-case port names.  VPWR and VPB share the supply
+# source (their sum is the cell's supply current); VGND goes through its own
+# 0 V source, which measures the tail current.  The replica load has its own
+# supply so it never counts as cell power.
+proc wuscl::char_deck {name corner netlist op} {
+    set c [spec corner $corner]
+    set vdd [dict get $c vdd]
+    set swing [dict get $op swing]
+    set pins [char_pins $name]
+    set drive [dict get [celldef $name] drive]
+    set load [spec size $drive load]
+    set nodes {}
+    foreach p [ports $name] {
+        switch -- $p {
+            VPWR - VPB { lappend nodes vdd }
+            VGND       { lappend nodes vgnd }
+            VNB        { lappend nodes 0 }
+            default    { lappend nodes [string tolower $p] }
+        }
+    }
+    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
+    set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
+    set lo [char_num [expr {$vdd - $swing}]]
+    set t "* wuscl char $name, corner $corner (written by wuscl::char_deck)\n"
+    append t ".lib [kitfile models] [dict get $c section]\n"
+    append t ".include $netlist\n"
+    append t ".temp [dict get $c temp]\n"
+    append t ".option gmin=[spec char gmin]\n"
+    append t "XDUT [join $nodes { }] $name\n"
+    append t "Vvdd vdd 0 dc $vdd\n"
+    append t "Vvgnd vgnd 0 dc 0\n"
+    # bias: DC sources (solved by alter) in series with step sources (input capacitance)
+    append t "Vvbn vbn0 0 dc 0\n"
+    append t "Vstepbn vbn vbn0 pwl(0 0 1 0)\n"
+    append t "Vvbp vbp0 0 dc 0\n"
+    append t "Vstepbp vbp vbp0 pwl(0 0 1 0)\n"
+    # inputs start in state 0 (A low): A_P at VDD-swing, A_N at VDD
+    append t "Vap $ap 0 pwl(0 $lo 1 $lo)\n"
+    append t "Van $an 0 pwl(0 $vdd 1 $vdd)\n"
+    append t "Clp $yp 0 [lindex [spec char loads] 0]\n"
+    append t "Cln $yn 0 [lindex [spec char loads] 0]\n"
+    # AC probe for the output's own capacitance (dc 0: no effect on op or tran)
+    append t "Iacp 0 $yp dc 0 ac 1\n"
+    # replica load: the load device, source at VDD, drain held at VDD-swing
+    append t "Vrepvdd repvdd 0 dc $vdd\n"
+    append t "Vrepd repd 0 dc $lo\n"
+    append t [format "XREPL repd vbp0 repvdd repvdd %s w=%s l=%s\n" \
+        [dict get [spec kit devices] load] [dict get $load w] [dict get $load l]]
+    append t ".end\n"
+    return $t
+}
+
+# Extra single-ended measurement sets (volts), taken on the same transients:
+#   se50  -- the conventional CMOS way: delay at 50 % of VDD on one node each,
+#            slew 20-80 % of VDD (spec char se50);
+#   semid -- one node each at the level OpenSTA uses with our Liberty
+#            (VDD - swing/2), slew 20-80 % of the swing.
+proc wuscl::char_se_levels {corner op} {
+    set vdd [dict get [spec corner $corner] vdd]
+    set swing [dict get $op swing]
+    set lo [expr {$vdd - $swing}]
+    set s [spec char se50]
+    set th [spec char thresholds]
+    return [dict create \
+        se50  [list [expr {[dict get $s delay]*$vdd}] [expr {[dict get $s slew_lower]*$vdd}] [expr {[dict get $s slew_upper]*$vdd}]] \
+        semid [list [expr {$vdd - $swing/2.0}] [expr {$lo + [dict get $th slew_lower]*$swing}] [expr {$lo + [dict get $th slew_upper]*$swing}]]]
+}
+
+# Transient timing that does not depend on the cell: step, ramp per slew.
+proc wuscl::char_timing {} {
+    set th [spec char thresholds]
+    set frac [expr {[dict get $th slew_upper] - [dict get $th slew_lower]}]
+    set slews [spec char slews]
+    set minslew [tcl::mathfunc::min {*}$slews]
+    # the shortest edge in every run is the shortest input slew
+    set tstep [expr {[spec char tstep_per_slew] * $minslew}]
+    return [dict create frac $frac tstep $tstep minslew $minslew]
+}
+
+# The control script: every corner in one session.  Values come back as
+# `print` lines "rK_item = value" (K = corner index); Tcl parses them.
+# Vectors that must survive analyses live in one plot per corner ($bp); each
+# analysis plot is read as {$op}.vector and destroyed.
+proc wuscl::char_control {name corners op {mode full}} {
+    set pins [char_pins $name]
+    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
+    set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
+    set itail [dict get $op itail]
+    set swing [dict get $op swing]
+    set tm [char_timing]
+    set tstep [dict get $tm tstep]
+    set frac [dict get $tm frac]
+    set N [spec char bias_iterations]
+    set settle [spec char settle]
+    set th [spec char thresholds]
+
+    set s "* wuscl char $name: one session for corners $corners\n"
+    append s "Rdummy dummy 0 1\n.control\nset numdgt = 15\n"
+    set k -1
+    foreach corner $corners {
+        incr k
+        set r r$k
+        set vdd [dict get [spec corner $corner] vdd]
+        set lo [char_num [expr {$vdd - $swing}]]
+        append s "\n* ===== corner $corner =====\nsource deck_$corner.cir\nsetplot new\nset bp = \$curplot\n"
+        append s "echo \"WUSCL corner $k $corner\"\n"
+        # one op; `let` the named quantities from it into $bp
+        set opq {{lets} {
+            set x "op\nset op = \$curplot\nsetplot \$bp\n"
+            # a leading - negates (ngspice wants it outside the plot prefix)
+            foreach {v e} $lets {
+                set sg ""
+                if {[string index $e 0] eq "-"} { set sg -; set e [string range $e 1 end] }
+                append x "let $v = $sg\{\$op\}.$e\n"
+            }
+            append x "destroy \$op\n"
+        }}
+        # --- VBP: the replica load carries itail at Vsd = swing
+        append s "* VBP by bisection on the replica load\n"
+        append s "alter vvbp dc = 0\n" [apply $opq [list ${r}_irep0 vrepd#branch]]
+        append s "alter vvbp dc = $vdd\n" [apply $opq [list ${r}_irepv vrepd#branch]]
+        append s "print ${r}_irep0 ${r}_irepv\n"
+        append s [char_bisect vvbp vrepd#branch $itail $vdd $N lo]
+        append s "let ${r}_vbp = (blo+bhi)/2\nalter vvbp dc = ${r}_vbp\nprint ${r}_vbp\n"
+        # --- VBN: the cell's tail carries itail (state 0)
+        append s "* VBN by bisection on the cell's tail current\n"
+        append s "alter vvbn dc = 0\n" [apply $opq [list ${r}_itl0 vvgnd#branch]]
+        append s "alter vvbn dc = $vdd\n" [apply $opq [list ${r}_itlv vvgnd#branch]]
+        append s "print ${r}_itl0 ${r}_itlv\n"
+        # the bias gate, here too, so a bias outside the rails ends the session at once
+        append s "let bgate = (${r}_irep0 <= $itail) + (${r}_irepv >= $itail) + (${r}_itlv <= $itail) + (${r}_itl0 >= $itail)\n"
+        append s "if bgate > 0\n  echo \"WUSCL bias outside the rails\"\n  quit\nend\n"
+        append s [char_bisect vvbn vvgnd#branch $itail $vdd $N hi]
+        append s "let ${r}_vbn = (blo+bhi)/2\nalter vvbn dc = ${r}_vbn\nprint ${r}_vbn\n"
+        # --- rest, both states: tail current, supply current, outputs
+        foreach st {0 1} {
+            if {$st} { set vp $vdd; set vn $lo } else { set vp $lo; set vn $vdd }
+            append s "alter @vap\[pwl\] = \[ 0 $vp 1 $vp \]\nalter @van\[pwl\] = \[ 0 $vn 1 $vn \]\n"
+            append s [apply $opq [list ${r}_s${st}_itail vvgnd#branch ${r}_s${st}_isup -vvdd#branch \
+                ${r}_s${st}_vyp v($yp) ${r}_s${st}_vyn v($yn)]]
+            append s "print ${r}_s${st}_itail ${r}_s${st}_isup ${r}_s${st}_vyp ${r}_s${st}_vyn\n"
+        }
+        if {$mode eq "bias"} continue
+        # --- the output's own C and its conductance in the low state (state 0,
+        # no load): the settle time constant.  Where the loads run saturated the
+        # low level is set by two high output resistances, and C/G is several
+        # times swing*C/I; settle uses the longer of the two.
+        set fp [spec char probe_freq]
+        set rs [char_num [expr {double($swing)/$itail}]]
+        append s "alter @vap\[pwl\] = \[ 0 $lo 1 $lo \]\nalter @van\[pwl\] = \[ 0 $vdd 1 $vdd \]\n"
+        append s "alter clp = 0\nalter cln = 0\nac lin 1 $fp $fp\nset op = \$curplot\nsetplot \$bp\n"
+        append s "let ${r}_cself = imag(1/\{\$op\}.v($yp))/(2*pi*$fp)\n"
+        append s "let ${r}_gout = real(1/\{\$op\}.v($yp))\ndestroy \$op\n"
+        append s "let ${r}_rset = 1/${r}_gout\nif ${r}_rset < $rs\n  let ${r}_rset = $rs\nend\n"
+        append s "print ${r}_cself ${r}_gout ${r}_rset\n"
+        # --- input capacitance: charge for a small step at rest
+        append s [char_cin_script $r $pins $vdd $lo $swing $itail $tstep $settle]
+        # --- the NLDM grid
+        set i -1
+        foreach slew [spec char slews] {
+            incr i
+            set j -1
+            foreach load [spec char loads] {
+                incr j
+                append s [char_point_script $r ${i}x$j $corner $op $pins $slew $load $tstep $frac $settle]
+            }
+        }
+    }
+    append s "\necho \"WUSCL done\"\n.endc\n.end\n"
+    return $s
+}
+
+# Bisection on a source value so that the current `vec` crosses `target`.
+# `dir` says which end carries more current: lo (pfet: less voltage, more
+# current) or hi (nfet gate).  The iteration count is fixed by the spec.
+proc wuscl::char_bisect {src vec target vdd N dir} {
+    set x "let blo = 0\nlet bhi = $vdd\nlet bk = 0\nwhile bk < $N\n"
+    append x "  let bmid = (blo+bhi)/2\n  alter $src dc = bmid\n  op\n  set op = \$curplot\n  setplot \$bp\n"
+    append x "  let bi = \{\$op\}.$vec\n  destroy \$op\n"
+    if {$dir eq "lo"} {
+        # pfet replica: more current than itail means VBP may go up
+        append x "  if bi > $target\n    let blo = bmid\n  else\n    let bhi = bmid\n  end\n"
+    } else {
+        append x "  if bi > $target\n    let bhi = bmid\n  else\n    let blo = bmid\n  end\n"
+    }
+    append x "  let bk = bk + 1\nend\n"
+    return $x
+}
+
+# Input capacitance: at rest in each state, step each input by cin_step*swing
+# towards the other level (bias pins: up, state 0 only), let it settle, step
+# back; C = charge delivered by the source during the first step / step.
+# The gate draws no DC current, so the window's ends do not matter.  The bias
+# pins step through their own PWL source in series with the DC bias source.
+proc wuscl::char_cin_script {r pins vdd lo swing itail tstep settle} {
+    set dv [char_num [expr {[spec char cin_step] * $swing}]]
+    set lo [char_num $lo]
+    set frac [char_num [dict get [char_timing] frac]]
+    # slots: {source state}; "switch" moves the inputs to the other state and settles
+    set steps {{vap 0} {van 0} {vstepbn 0} {vstepbp 0} {switch 1} {vap 1} {van 1}}
+    set n [llength $steps]
+    set x "* input capacitance: steps of $dv V, window settle*tau at no load\n"
+    # edge: the cell's own output edge (frac*C*swing/I); step: 1 % of it (tstep_per_slew)
+    append x "let cs_edge = $frac*${r}_cself*$swing/$itail\n"
+    append x "let cs_dt = [spec char tstep_per_slew]*cs_edge\n"
+    append x "let cs_w = ceil($settle*${r}_cself*${r}_rset/cs_dt)*cs_dt\n"
+    set edge cs_edge
+    # slot q: step at t0 = q*2*(w+edge)+edge, back at t1 = t0+w+edge, settle w
+    foreach s {vap van vstepbn vstepbp} { set pts($s) {} }
+    set lev(vap) $lo; set lev(van) $vdd; set lev(vstepbn) 0; set lev(vstepbp) 0
+    set q 0
+    foreach step $steps {
+        lassign $step src st
+        set t0 "($q*2*(cs_w+$edge)+$edge)"
+        set t1 "($t0+cs_w+$edge)"
+        if {$src eq "switch"} {
+            foreach s {vap van} { lappend pts($s) $t0 $lev($s) }
+            if {$st} { set lev(vap) $vdd; set lev(van) $lo } else { set lev(vap) $lo; set lev(van) $vdd }
+            foreach s {vap van} { lappend pts($s) "$t0+$edge" $lev($s) }
+            incr q
+            continue
+        }
+        foreach s {vap van vstepbn vstepbp} {
+            set base $lev($s)
+            if {$s eq $src} {
+                set up [expr {($s eq "vap" && !$st) || ($s eq "van" && $st) || [string match vstep* $s]}]
+                set sdv($q) [char_num [expr {$up ? $dv : -$dv}]]
+                set to [char_num [expr {$base + $sdv($q)}]]
+                lappend pts($s) $t0 $base "$t0+$edge" $to $t1 $to "$t1+$edge" $base
+            } else {
+                lappend pts($s) $t0 $base "$t1+$edge" $base
+            }
+        }
+        append x "let cs_a$q = $t0\nlet cs_b$q = $t1\nset cs_a$q = \"\$&cs_a$q\"\nset cs_b$q = \"\$&cs_b$q\"\n"
+        incr q
+    }
+    foreach s {vap van vstepbn vstepbp} {
+        append x "let cs_$s = vector([llength $pts($s)])\n"
+        set i 0
+        foreach v $pts($s) { append x "let cs_$s\[$i\] = $v\n"; incr i }
+        append x "alter @$s\[pwl\] = cs_$s\n"
+    }
+    append x "let cs_stop = $n*2*(cs_w+$edge)+$edge\nset cs_stop = \"\$&cs_stop\"\nset cs_dt = \"\$&cs_dt\"\n"
+    append x "tran \$cs_dt \$cs_stop 0 \$cs_dt\nset op = \$curplot\n"
+    set q -1
+    foreach step $steps {
+        lassign $step src st
+        incr q
+        if {$src eq "switch"} continue
+        append x "meas tran ${r}_q$q integ $src#branch from=\$cs_a$q to=\$cs_b$q\n"
+        append x "setplot \$bp\nlet ${r}_cin_${src}_$st = -\{\$op\}.${r}_q$q/($sdv($q))\nprint ${r}_cin_${src}_$st\nsetplot \$op\n"
+    }
+    append x "setplot \$bp\ndestroy \$op\n"
+    # back to rest for what follows
+    append x "alter @vstepbn\[pwl\] = \[ 0 0 1 0 \]\nalter @vstepbp\[pwl\] = \[ 0 0 1 0 \]\n"
+    return $x
+}
+
+# One grid point: load on each output, input slew; rise edge (state 0 -> 1),
+# settle, fall edge, settle.  Timing in ngspice vectors at full precision; the
+# measurement windows go through $& (6 digits), harmless because the
+# integrands are zero at rest.
+proc wuscl::char_point_script {r g corner op pins slew load tstep frac settle} {
+    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
+    set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
+    set vdd [dict get [spec corner $corner] vdd]
+    set swing [dict get $op swing]
+    set itail [dict get $op itail]
+    set lo [expr {$vdd - $swing}]
+    set th [spec char thresholds]
+    set l20 [char_num [expr {$lo + [dict get $th slew_lower]*$swing}]]
+    set l80 [char_num [expr {$lo + [dict get $th slew_upper]*$swing}]]
+    set ramp [char_num [expr {$slew / $frac}]]
+    set lo [char_num $lo]
+    set frac [char_num $frac]
+    set p ${r}_g$g
+    set x "\n* grid $g: slew $slew load $load\n"
+    append x "alter clp = $load\nalter cln = $load\n"
+    # step: tstep_per_slew * the shortest edge, the input slew or the output's
+    # own edge frac*C*swing/I; settle S = settle * C * rset, whole steps
+    append x "let pt_dt = [spec char tstep_per_slew]*$frac*($load+${r}_cself)*$swing/$itail\n"
+    set dtmax [char_num [expr {[spec char tstep_per_slew]*$slew}]]
+    append x "if pt_dt > $dtmax\n  let pt_dt = $dtmax\nend\n"
+    append x "let pt_s = ceil($settle*($load+${r}_cself)*${r}_rset/pt_dt)*pt_dt\n"
+    append x "let pt_r0 = $ramp\nlet pt_f0 = 2*$ramp+pt_s\nlet pt_stop = 3*$ramp+2*pt_s\n"
+    append x "let pt_xr = 1.5*$ramp\nlet pt_xf = pt_f0+0.5*$ramp\n"
+    foreach v {pt_dt pt_r0 pt_f0 pt_stop} { append x "set $v = \"\$&$v\"\n" }
+    append x "let pt_p = vector(10)\nlet pt_n = vector(10)\n"
+    set i 0
+    foreach {t vp vn} [list 0 $lo $vdd pt_r0 $lo $vdd "pt_r0+$ramp" $vdd $lo pt_f0 $vdd $lo "pt_f0+$ramp" $lo $vdd] {
+        append x "let pt_p\[$i\] = $t\nlet pt_n\[$i\] = $t\n"
+        incr i
+        append x "let pt_p\[$i\] = $vp\nlet pt_n\[$i\] = $vn\n"
+        incr i
+    }
+    append x "alter @vap\[pwl\] = pt_p\nalter @van\[pwl\] = pt_n\n"
+    append x "tran \$pt_dt \$pt_stop 0 \$pt_dt\nset op = \$curplot\n"
+    append x "let din = v($ap)-v($an)\nlet dout = v($yp)-v($yn)\n"
+    # the static supply current steps from one state's to the other's at the input crossing
+    set i0 "\{\$bp\}.${r}_s0_isup"; set i1 "\{\$bp\}.${r}_s1_isup"
+    append x "let ixr = -vvdd#branch - ($i0 + ($i1-$i0)*(time gt \{\$bp\}.pt_xr))\n"
+    append x "let ixf = -vvdd#branch - ($i1 + ($i0-$i1)*(time gt \{\$bp\}.pt_xf))\n"
+    append x "meas tran ${p}_diff_dr trig din val=0 rise=1 targ dout val=0 rise=1\n"
+    append x "meas tran ${p}_diff_df trig din val=0 fall=1 targ dout val=0 fall=1\n"
+    append x [char_tran_meas ${p}_diff $yp $yn $l20 $l80]
+    append x "meas tran ${p}_diff_qr integ ixr from=\$pt_r0 to=\$pt_f0\n"
+    append x "meas tran ${p}_diff_qf integ ixf from=\$pt_f0 to=\$pt_stop\n"
+    foreach q {dr df tpr tpf tnr tnf qr qf} { append x "print ${p}_diff_$q\n" }
+    # single-ended sets on the same waveforms (may find no crossing: then no value)
+    dict for {m lev} [char_se_levels $corner $op] {
+        lassign [lmap v $lev {char_num $v}] ld ls lu
+        append x "meas tran ${p}_${m}_dpr trig v($ap) val=$ld rise=1 targ v($yp) val=$ld rise=1\n"
+        append x "meas tran ${p}_${m}_dpf trig v($ap) val=$ld fall=1 targ v($yp) val=$ld fall=1\n"
+        append x "meas tran ${p}_${m}_dnr trig v($ap) val=$ld fall=1 targ v($yn) val=$ld rise=1\n"
+        append x "meas tran ${p}_${m}_dnf trig v($ap) val=$ld rise=1 targ v($yn) val=$ld fall=1\n"
+        append x [char_tran_meas ${p}_$m $yp $yn $ls $lu]
+        foreach q {dpr dpf dnr dnf tpr tpf tnr tnf} { append x "print ${p}_${m}_$q\n" }
+    }
+    append x "setplot \$bp\ndestroy \$op\n"
+    return $x
+}
+
+# 20-80 transitions on each output node, each edge once.
+proc wuscl::char_tran_meas {p yp yn l20 l80} {
+    set x ""
+    append x "meas tran ${p}_tpr trig v($yp) val=$l20 rise=1 targ v($yp) val=$l80 rise=1\n"
+    append x "meas tran ${p}_tpf trig v($yp) val=$l80 fall=1 targ v($yp) val=$l20 fall=1\n"
+    append x "meas tran ${p}_tnr trig v($yn) val=$l20 rise=1 targ v($yn) val=$l80 rise=1\n"
+    append x "meas tran ${p}_tnf trig v($yn) val=$l80 fall=1 targ v($yn) val=$l20 fall=1\n"
+    return $x
+}
+
+# --- the session -----------------------------------------------------------------
+
+# Write the decks and the control script into DIR, run one ngspice, parse.
+# Returns corner -> result dict.  mode: full | bias (bias solve and rest only).
+proc wuscl::char_run {name corners netlist op dir {mode full}} {
+    kit
+    char_check_netlist $name $netlist
+    set ng [auto_execok ngspice]
+    if {$ng eq ""} { error "wuscl: char $name: ngspice not found on PATH" }
+    foreach c $corners { spec corner $c }
+    file mkdir $dir
+    write_atomic [file join $dir .spiceinit] \
+        "set ngbehavior=hsa\nset num_threads=[spec char ngspice_threads]\n"
+    foreach c $corners {
+        write_atomic [file join $dir deck_$c.cir] [char_deck $name $c [file normalize $netlist] $op]
+    }
+    write_atomic [file join $dir control.sp] [char_control $name $corners $op $mode]
+    set log [file join $dir ngspice.log]
+    set here [pwd]
+    cd $dir
+    set ::env(OMP_NUM_THREADS) [spec char ngspice_threads]
+    set rc [catch {exec {*}$ng -b control.sp >& ngspice.log} msg]
+    cd $here
+    set f [open $log]; set text [read $f]; close $f
+    if {$rc && ![string match "*WUSCL done*" $text] && ![string match "*WUSCL bias outside*" $text]} {
+        error "wuscl: char $name: ngspice failed ($msg), see $log"
+    }
+    set res [char_parse $name $corners $op $text $log $mode]
+    # keep the figures for tests/41 and for reading back without ngspice
+    write_atomic [file join $dir results.tcl] $res\n
+    return $res
+}
+
+# Parse the session's print lines; check completeness; build per-corner results.
+proc wuscl::char_parse {name corners op text log mode} {
+    set val {}
+    foreach line [split $text \n] {
+        if {[regexp {^(?:\S+\.)?(r[0-9]+_\S+) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
+            dict set val $k $v
+        }
+    }
+    # errors other than the optional single-ended measurements mean a broken run
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|fatal|abort|singular|timestep too small} $line]
+            && ![regexp {r[0-9]+_g[0-9]+x[0-9]+_se} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    if {[llength $bad]} {
+        error "wuscl: char $name: ngspice reported: [join [lrange $bad 0 4] {; }] (see $log)"
+    }
+    # the bias gate first: a session it stopped has no more figures
+    set k -1
+    set errs {}
+    foreach corner $corners {
+        incr k
+        set c {}
+        foreach q {irep0 irepv itl0 itlv} {
+            if {[dict exists $val r${k}_$q]} { dict set c $q [dict get $val r${k}_$q] }
+        }
+        if {[dict size $c] == 4} {
+            lappend errs {*}[char_bias_check $corner [dict get [spec corner $corner] vdd] [dict get $op itail] $c]
+        }
+    }
+    if {[llength $errs]} { error "wuscl: char $name: [join $errs {; }]" }
+    if {![string match "*WUSCL done*" $text]} { error "wuscl: char $name: ngspice session did not finish (see $log)" }
+    set need [list irep0 irepv vbp itl0 itlv vbn]
+    foreach st {0 1} { foreach q {itail isup vyp vyn} { lappend need s${st}_$q } }
+    set res {}
+    set swing [dict get $op swing]
+    set itail [dict get $op itail]
+    set k -1
+    set errs {}
+    foreach corner $corners {
+        incr k
+        set r r$k
+        set get [list apply {{val r q} {
+            if {![dict exists $val ${r}_$q]} { return -code error "missing $q" }
+            return [dict get $val ${r}_$q]
+        }} $val $r]
+        set c {}
+        foreach q $need {
+            if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
+            dict set c $q $v
+        }
+        set vdd [dict get [spec corner $corner] vdd]
+        # the bias gate: both solves must be bracketed inside 0..VDD
+        lappend errs {*}[char_bias_check $corner $vdd $itail $c]
+        dict set c itail [expr {([dict get $c s0_itail] + [dict get $c s1_itail]) / 2.0}]
+        dict set c swing [expr {(abs([dict get $c s0_vyn] - [dict get $c s0_vyp]) + abs([dict get $c s1_vyp] - [dict get $c s1_vyn])) / 2.0}]
+        if {$mode eq "full"} {
+            foreach q {cself gout rset cin_vap_0 cin_van_0 cin_vap_1 cin_van_1 cin_vstepbn_0 cin_vstepbp_0} {
+                if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
+                dict set c $q $v
+            }
+            set ns [llength [spec char slews]]; set nl [llength [spec char loads]]
+            for {set i 0} {$i < $ns} {incr i} {
+                for {set j 0} {$j < $nl} {incr j} {
+                    foreach q {dr df tpr tpf tnr tnf qr qf} {
+                        if {[catch {{*}$get g${i}x${j}_diff_$q} v]} {
+                            error "wuscl: char $name: corner $corner: grid $i,$j: no value for $q (see $log)"
+                        }
+                        dict set c grid $i,$j diff $q $v
+                    }
+                    foreach m {se50 semid} {
+                        foreach q {dpr dpf dnr dnf tpr tpf tnr tnf} {
+                            if {[catch {{*}$get g${i}x${j}_${m}_$q} v]} { set v none }
+                            dict set c grid $i,$j $m $q $v
+                        }
+                    }
+                }
+            }
+        }
+        dict set res $corner $c
+    }
+    if {[llength $errs]} { error "wuscl: char $name: [join $errs {; }]" }
+    return $res
+}
+
+# The bias gate: VBP in 0..VDD needs the replica to carry more than itail at
+# VBP=0 and less at VBP=VDD; VBN needs the tail below itail at 0 and above at
+# VDD.  Returns the list of violations (empty: both biases inside the rails).
+proc wuscl::char_bias_check {corner vdd itail c} {
+    set e {}
+    if {[dict get $c irep0] <= $itail} {
+        lappend e "corner $corner: VBP would be below 0 V (replica load carries [dict get $c irep0] A < itail $itail A at VBP=0)"
+    }
+    if {[dict get $c irepv] >= $itail} {
+        lappend e "corner $corner: VBP would be above VDD (replica load carries [dict get $c irepv] A > itail at VBP=VDD)"
+    }
+    if {[dict get $c itlv] <= $itail} {
+        lappend e "corner $corner: VBN would be above VDD=$vdd V (tail carries [dict get $c itlv] A < itail $itail A at VBN=VDD)"
+    }
+    if {[dict get $c itl0] >= $itail} {
+        lappend e "corner $corner: VBN would be below 0 V (tail carries [dict get $c itl0] A > itail at VBN=0)"
+    }
+    return $e
+}
+
+# --- Liberty ------------------------------------------------------------------------
+
+# A figure in Liberty units, spec char digits significant digits.
+proc wuscl::char_fmt {x {unit 1.0}} {
+    set v [expr {double($x)/$unit}]
+    set s [format %.[spec char digits]g $v]
+    if {$s eq "-0"} { set s 0 }
+    return $s
+}
+# A number written into a SPICE script: exact enough, without float noise.
+proc wuscl::char_num {x} { return [format %.15g $x] }
+
+# Library-level thresholds (percent of VDD, as OpenSTA reads them) for a swing
+# hanging from VDD: delays at the differential crossing VDD - swing/2, slews
+# between VDD - swing + f*swing for the spec's f.
+proc wuscl::char_thresholds {corner swing} {
+    set vdd [dict get [spec corner $corner] vdd]
+    set th [spec char thresholds]
+    set mid [expr {100.0*($vdd - $swing/2.0)/$vdd}]
+    set lo [expr {100.0*($vdd - $swing + [dict get $th slew_lower]*$swing)/$vdd}]
+    set hi [expr {100.0*($vdd - $swing + [dict get $th slew_upper]*$swing)/$vdd}]
+    return [dict create mid $mid lo $lo hi $hi]
+}
+
+# Unit strings for the Liberty header, from the spec's unit values.
+proc wuscl::char_unit {value base} {
+    foreach {f p} {1e-15 f 1e-12 p 1e-9 n 1e-6 u 1e-3 m 1 "" 1e3 k 1e6 M} {
+        foreach m {1 10 100} {
+            if {abs($value - $m*$f) <= 1e-9*$value} { return "$m$p$base" }
+        }
+    }
+    error "wuscl: char: no Liberty unit for $value $base"
+}
+
+proc wuscl::char_template_names {} {
+    set n "[llength [spec char slews]]x[llength [spec char loads]]"
+    return [list wuscl_delay_$n wuscl_energy_$n]
+}
+
+proc wuscl::char_index {} {
+    set tu [spec lib time_unit]; set cu [spec lib cap_unit]
+    set i1 {}; foreach s [spec char slews] { lappend i1 [char_fmt $s $tu] }
+    set i2 {}; foreach l [spec char loads] { lappend i2 [char_fmt $l $cu] }
+    return [list [join $i1 {, }] [join $i2 {, }]]
+}
+
+proc wuscl::char_lib_header {corner swing} {
+    set c [spec corner $corner]
+    set vdd [dict get $c vdd]
+    set lib [libname $corner]
+    set opname [string range $lib [string length "[spec lib name]__"] end]
+    set th [char_thresholds $corner $swing]
+    lassign [char_template_names] dt et
+    lassign [char_index] i1 i2
+    set t "/* $lib -- [spec lib name] STSCL cells, corner $corner: models [dict get $c section], [dict get $c temp] C, VDD $vdd V.\n"
+    append t "   Written by wuscl::char (tcl/char.tcl) from the extracted netlists; regenerate with `make char`, do not edit.\n"
+    append t "   Signals swing between VDD and VDD-swing.  Every delay is measured from the input differential\n"
+    append t "   crossing (A_P=A_N) to the output crossing (Y_P=Y_N), which for a symmetric swing sits at\n"
+    append t "   VDD - swing/2; transitions are 20-80 % of the stated swing on each node.  The thresholds\n"
+    append t "   below state those levels in percent of VDD, the way OpenSTA reads them. */\n"
+    append t "library (\"$lib\") \{\n"
+    append t "    technology (cmos);\n"
+    append t "    delay_model : table_lookup;\n"
+    append t "    time_unit : \"[char_unit [spec lib time_unit] s]\";\n"
+    append t "    voltage_unit : \"[char_unit [spec lib voltage_unit] V]\";\n"
+    append t "    current_unit : \"[char_unit [spec lib current_unit] A]\";\n"
+    append t "    leakage_power_unit : \"[char_unit [spec lib power_unit] W]\";\n"
+    append t "    pulling_resistance_unit : \"[char_unit [spec lib resistance_unit] ohm]\";\n"
+    set cu [char_unit [spec lib cap_unit] f]
+    append t "    capacitive_load_unit ([string range $cu 0 end-2], [string range $cu end-1 end]);\n"
+    append t "    nom_process : 1.0;\n"
+    append t "    nom_temperature : [char_fmt [dict get $c temp]];\n"
+    append t "    nom_voltage : [char_fmt $vdd];\n"
+    append t "    operating_conditions (\"$opname\") \{\n"
+    append t "        process : 1.0;\n        temperature : [char_fmt [dict get $c temp]];\n        voltage : [char_fmt $vdd];\n    \}\n"
+    append t "    default_operating_conditions : \"$opname\";\n"
+    foreach {pin v} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
+        append t "    voltage_map (\"$pin\", [char_fmt $v]);\n"
+    }
+    append t "    /* swing [char_fmt $swing] V: crossing at [char_fmt [expr {$vdd - $swing/2.0}]] V, slews between\n"
+    append t "       [char_fmt [expr {$vdd*[dict get $th lo]/100.0}]] V and [char_fmt [expr {$vdd*[dict get $th hi]/100.0}]] V */\n"
+    foreach rf {rise fall} {
+        append t "    input_threshold_pct_$rf : [char_fmt [dict get $th mid]];\n"
+        append t "    output_threshold_pct_$rf : [char_fmt [dict get $th mid]];\n"
+        append t "    slew_lower_threshold_pct_$rf : [char_fmt [dict get $th lo]];\n"
+        append t "    slew_upper_threshold_pct_$rf : [char_fmt [dict get $th hi]];\n"
+    }
+    append t "    slew_derate_from_library : 1.0;\n"
+    append t "    default_fanout_load : 1.0;\n"
+    append t "    default_inout_pin_cap : 0.0;\n    default_input_pin_cap : 0.0;\n    default_output_pin_cap : 0.0;\n"
+    append t "    default_cell_leakage_power : 0.0;\n    default_leakage_power_density : 0.0;\n"
+    foreach a {wuscl_itail wuscl_swing wuscl_vbn wuscl_vbp wuscl_itail_measured wuscl_swing_measured} {
+        append t "    define (\"$a\", \"cell\", \"float\");\n"
+    }
+    append t "    lu_table_template (\"$dt\") \{\n"
+    append t "        variable_1 : input_net_transition;\n        variable_2 : total_output_net_capacitance;\n"
+    append t "        index_1 (\"$i1\");\n        index_2 (\"$i2\");\n    \}\n"
+    append t "    power_lut_template (\"$et\") \{\n"
+    append t "        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;\n"
+    append t "        index_1 (\"$i1\");\n        index_2 (\"$i2\");\n    \}\n"
+    return $t
+}
+
+# A table group: rows over slews, columns over loads; `q` picks the figure.
+proc wuscl::char_table {indent group tmpl r m q scale} {
+    lassign [char_index] i1 i2
+    set ns [llength [spec char slews]]; set nl [llength [spec char loads]]
+    set t "$indent$group (\"$tmpl\") \{\n"
+    append t "$indent    index_1 (\"$i1\");\n$indent    index_2 (\"$i2\");\n"
+    set rows {}
+    for {set i 0} {$i < $ns} {incr i} {
+        set row {}
+        for {set j 0} {$j < $nl} {incr j} {
+            lappend row [char_fmt [expr {[dict get $r grid $i,$j $m $q] * $scale}]]
+        }
+        lappend rows "\"[join $row {, }]\""
+    }
+    append t "$indent    values ([join $rows ", \\\n$indent            "]);\n"
+    append t "$indent\}\n"
+    return $t
+}
+
+# The cell group for one corner.
+proc wuscl::char_cell_group {name corner op r netlist} {
+    variable root
+    set pins [char_pins $name]
+    set ap [dict get $pins ap]; set an [dict get $pins an]
+    set yp [dict get $pins yp]; set yn [dict get $pins yn]
+    set vdd [dict get [spec corner $corner] vdd]
+    set tu [spec lib time_unit]; set cu [spec lib cap_unit]
+    set eu [expr {$cu * [spec lib voltage_unit]**2}]
+    set pu [spec lib power_unit]
+    lassign [char_template_names] dt et
+    set rel [file join {*}[lrange [file split [file normalize $netlist]] [llength [file split $root]] end]]
+    set t "    cell (\"$name\") \{\n"
+    append t "        /* from $rel, one ngspice session; ideal replica bias at this corner:\n"
+    append t "           VBN [char_fmt [dict get $r vbn]] V (tail carries itail), VBP [char_fmt [dict get $r vbp]] V (replica load drops the swing at itail).\n"
+    append t "           At rest: tail [char_fmt [dict get $r itail]] A, swing [char_fmt [dict get $r swing]] V (stated: [char_fmt [dict get $op itail]] A, [char_fmt [dict get $op swing]] V).\n"
+    append t "           Internal energy: supply charge minus the static current, times VDD, split evenly between Y_P and Y_N.\n"
+    append t "           Tables assume the same load on both outputs (the pair always drives two equal nets). */\n"
+    append t "        wuscl_itail : [char_fmt [dict get $op itail]];\n"
+    append t "        wuscl_swing : [char_fmt [dict get $op swing]];\n"
+    append t "        wuscl_vbn : [char_fmt [dict get $r vbn]];\n"
+    append t "        wuscl_vbp : [char_fmt [dict get $r vbp]];\n"
+    append t "        wuscl_itail_measured : [char_fmt [dict get $r itail]];\n"
+    append t "        wuscl_swing_measured : [char_fmt [dict get $r swing]];\n"
+    set lef [viewfile lef $name]
+    if {[file exists $lef]} {
+        set f [open $lef]; set lt [read $f]; close $f
+        if {[regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $lt -> w h]} {
+            append t "        area : [char_fmt [expr {$w*$h}]];\n"
+        }
+    }
+    # leakage: the tail current is static power, both states
+    set p1 [expr {$vdd * [dict get $r s1_isup]}]
+    set p0 [expr {$vdd * [dict get $r s0_isup]}]
+    append t "        cell_leakage_power : [char_fmt [expr {($p0+$p1)/2.0}] $pu];\n"
+    foreach {when p} [list "$ap&!$an" $p1 "!$ap&$an" $p0] {
+        append t "        leakage_power () \{\n            when : \"$when\";\n            related_pg_pin : \"VPWR\";\n"
+        append t "            value : [char_fmt $p $pu];\n        \}\n"
+    }
+    append t "        pg_pin (\"VGND\") \{\n            pg_type : \"primary_ground\";\n            voltage_name : \"VGND\";\n        \}\n"
+    append t "        pg_pin (\"VNB\") \{\n            pg_type : \"pwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        \}\n"
+    append t "        pg_pin (\"VPB\") \{\n            pg_type : \"nwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        \}\n"
+    append t "        pg_pin (\"VPWR\") \{\n            pg_type : \"primary_power\";\n            voltage_name : \"VPWR\";\n        \}\n"
+    # input pins: capacitance measured for a small step, the larger of the two states
+    foreach {pin src} [list $ap vap $an van] {
+        set c0 [dict get $r cin_${src}_0]; set c1 [dict get $r cin_${src}_1]
+        append t "        pin (\"$pin\") \{\n            direction : input;\n"
+        append t "            /* [char_fmt $c0 $cu] pF with A low, [char_fmt $c1 $cu] pF with A high */\n"
+        append t "            capacitance : [char_fmt [expr {max($c0,$c1)}] $cu];\n"
+        append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}\n"
+    }
+    foreach {pin src} {VBN vstepbn VBP vstepbp} {
+        append t "        pin (\"$pin\") \{\n            direction : input;\n"
+        append t "            /* bias input: no timing arcs */\n"
+        append t "            capacitance : [char_fmt [dict get $r cin_${src}_0] $cu];\n"
+        append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}\n"
+    }
+    # outputs: each rail gets arcs from both inputs (OpenSTA ignores complementary_pin)
+    # Y_P rises when A rises (dr); Y_N rises when A falls (df).
+    foreach {pin func pos neg rise fall trr trf er ef} [list \
+        $yp $ap $ap $an dr df tpr tpf qr qf \
+        $yn $an $an $ap df dr tnr tnf qf qr] {
+        append t "        pin (\"$pin\") \{\n            direction : output;\n            function : \"$func\";\n"
+        append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
+        foreach {rp sense} [list $pos positive_unate $neg negative_unate] {
+            append t "            timing () \{\n                related_pin : \"$rp\";\n"
+            append t "                timing_sense : $sense;\n                timing_type : combinational;\n"
+            append t [char_table "                " cell_rise $dt $r diff $rise [expr {1.0/$tu}]]
+            append t [char_table "                " rise_transition $dt $r diff $trr [expr {1.0/$tu}]]
+            append t [char_table "                " cell_fall $dt $r diff $fall [expr {1.0/$tu}]]
+            append t [char_table "                " fall_transition $dt $r diff $trf [expr {1.0/$tu}]]
+            append t "            \}\n"
+        }
+        # energy per event = VDD * excess supply charge; half to each output
+        set es [expr {$vdd / 2.0 / $eu}]
+        append t "            internal_power () \{\n                related_pin : \"$pos\";\n"
+        append t [char_table "                " rise_power $et $r diff $er $es]
+        append t [char_table "                " fall_power $et $r diff $ef $es]
+        append t "            \}\n"
+        append t "        \}\n"
+    }
+    append t "    \}\n"
+    return $t
+}
+
+# Split a Liberty written by this file into its cell groups: name -> text.
+proc wuscl::char_lib_cells {text} {
+    set cells {}
+    set pos 0
+    while {[regexp -indices -start $pos {\n    cell \("([A-Za-z0-9_]+)"\) \{\n} $text m nm]} {
+        set name [string range $text {*}$nm]
+        set start [expr {[lindex $m 0] + 1}]
+        set depth 0
+        set end -1
+        for {set i [lindex $m 1]} {$i < [string length $text]} {incr i} {
+            set ch [string index $text $i]
+            if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} {
+                incr depth -1
+                if {$depth == 0} { set end $i; break }
+            }
+        }
+        if {$end < 0} { error "wuscl: char: unbalanced cell group '$name'" }
+        dict set cells $name [string range $text $start $end]\n
+        set pos [expr {$end + 1}]
+    }
+    return $cells
+}
+
+# The whole Liberty text for a corner: header, then every cell (the one just
+# characterized replaces its old group).  All cells of a library share the
+# thresholds, so they must share the swing.
+proc wuscl::char_lib_text {name corner op r existing netlist} {
+    set cells {}
+    if {$existing ne ""} { set cells [char_lib_cells $existing] }
+    dict for {other g} $cells {
+        if {$other eq $name} continue
+        if {![regexp {wuscl_swing : (\S+);} $g -> sw] || abs($sw - [dict get $op swing]) > 1e-12} {
+            error "wuscl: char $name: [libname $corner].lib holds $other at swing '[expr {[info exists sw] ? $sw : {?}}]', not [dict get $op swing]: one library has one swing (its thresholds)"
+        }
+    }
+    dict set cells $name [char_cell_group $name $corner $op $r $netlist]
+    set t [char_lib_header $corner [dict get $op swing]]
+    foreach c [lsort [dict keys $cells]] { append t [dict get $cells $c] }
+    append t "\}\n"
+    return $t
+}
+
+# Build every corner's text first; write only when all exist.
+proc wuscl::char_write_libs {name corners op res libdir netlist} {
+    set out {}
+    foreach c $corners {
+        set path [file join $libdir [libname $c].lib]
+        set old ""
+        if {[file exists $path]} { set f [open $path]; set old [read $f]; close $f }
+        dict set out $path [char_lib_text $name $c $op [dict get $res $c] $old $netlist]
+    }
+    dict for {path text} $out { write_atomic $path $text }
+    return [dict keys $out]
+}
+
+# --- committed vs regenerated --------------------------------------------------------
+
+# Compare two Liberty texts figure by figure: the words must be equal, each
+# number within spec char tol: |a-b| <= max(rel*|a|, abs) where abs (a time)
+# applies to time figures only (delay/transition table values and slew
+# indices, in the library's time unit); every other figure gets rel alone.
+# Returns the list of differences (empty: equal within tolerance).
+proc wuscl::lib_compare {committed regenerated {max 10}} {
+    set rel [spec char tol rel]
+    set abs [expr {[spec char tol abs] / [spec lib time_unit]}]
+    set ta [lib_tokens $committed]
+    set tb [lib_tokens $regenerated]
+    set out {}
+    if {[llength $ta] != [llength $tb]} {
+        lappend out "token count differs: [llength $ta] committed, [llength $tb] regenerated"
+    }
+    foreach a $ta b $tb {
+        if {$a eq "" || $b eq ""} break
+        lassign $a ka va ca; lassign $b kb vb cb
+        if {$ka ne $kb || ($ka eq "w" && $va ne $vb)} {
+            lappend out "text differs in $ca: '$va' committed, '$vb' regenerated"
+        } elseif {$ka eq "n"} {
+            set lim [expr {$rel * abs($va)}]
+            if {[lib_is_time $ca] && $abs > $lim} { set lim $abs }
+            if {abs($va - $vb) > $lim} {
+                lappend out "$ca: $va committed, $vb regenerated (tolerance $lim)"
+            }
+        }
+        if {[llength $out] >= $max} break
+    }
+    return $out
+}
+# Tokens {kind value context}: kind w (word or punctuation) or n (number);
+# context: the enclosing group path and the attribute, e.g.
+# library/cell(scl_buf_1)/pin(Y_P)/timing/cell_rise/values.
+proc wuscl::lib_tokens {text} {
+    set toks {}
+    set stack {}
+    set attr ""
+    set prev ""; set prevprev ""
+    set lastname ""
+    set inparen 0
+    foreach w [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|"[^"]*"|\S} $text] {
+        # split quoted strings into their own tokens (values lists live in quotes)
+        if {[string index $w 0] eq "\""} {
+            lappend toks [list w \" [join [concat $stack $attr] /]]
+            foreach x [lib_tokens_plain [string range $w 1 end-1]] {
+                lassign $x k v
+                lappend toks [list $k $v [join [concat $stack $attr] /]]
+            }
+            lappend toks [list w \" [join [concat $stack $attr] /]]
+            if {$inparen && ![info exists grpname]} { set grpname "$lastname\([string range $w 1 end-1]\)" }
+            set prevprev $prev; set prev $w
+            continue
+        }
+        switch -- $w {
+            "(" { set attr $prev; set lastname $prev; set inparen 1 }
+            ")" { set inparen 0 }
+            "\{" {
+                # a group opens: name(arg) then a brace
+                lappend stack [expr {[info exists grpname] ? $grpname : $attr}]
+                unset -nocomplain grpname
+                set attr ""
+            }
+            "\}" { set stack [lrange $stack 0 end-1]; set attr ""; unset -nocomplain grpname }
+            ";" { unset -nocomplain grpname; set attr "" }
+            ":" { set attr $prev }
+        }
+        if {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $w]} {
+            lappend toks [list n $w [join [concat $stack $attr] /]]
+        } else {
+            lappend toks [list w $w [join [concat $stack $attr] /]]
+        }
+        if {$w ne "(" && $w ne ")" } { set prevprev $prev; set prev $w }
+    }
+    return $toks
+}
+proc wuscl::lib_tokens_plain {text} {
+    set out {}
+    foreach w [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?|\S} $text] {
+        if {[regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $w]} {
+            lappend out [list n $w]
+        } else { lappend out [list w $w] }
+    }
+    return $out
+}
+# A figure is a time where it is a delay/transition table entry or a slew index.
+proc wuscl::lib_is_time {context} {
+    set parts [split $context /]
+    set attr [lindex $parts end]
+    set grp [lindex $parts end-1]
+    regsub {\(.*} $grp {} grp
+    if {$grp in {cell_rise cell_fall rise_transition fall_transition}} {
+        return [expr {$attr in {values index_1}}]
+    }
+    if {$grp eq "lu_table_template"} { return [expr {$attr eq "index_1"}] }
+    return 0
+}

@@ -1,0 +1,769 @@
+# verify.tcl -- physical checks of a committed cell layout.
+#
+#   DRC  the cell between two kit taps, and an abutment array (rows of cells
+#        with taps at the ends, odd rows mirrored so rows share a rail), each
+#        checked by Magic's full DRC style and by the kit's KLayout deck on the
+#        GDS Magic writes.  Spacing probes (two shapes one grid step closer than
+#        a rule, and exactly at it) prove both decks see what they must.
+#   LVS  Magic extraction (no parasitics) against the CDL written from the
+#        hand-written device list, judged by netgen's "Final result" line.
+#        Damaged copies (a contact removed, a net cut, two labels swapped)
+#        must each fail.
+#   XOR  bin/kit_xor.py compares each cell with every kit cell.
+#
+# Procs named wuscl::m_* run inside Magic; the others run in any Tcl and start
+# Magic, KLayout and netgen as child processes.  Coordinates inside Magic are
+# internal units ("i" suffix), read back with `box values`.
+
+namespace eval wuscl {}
+
+# --- paths --------------------------------------------------------------------
+
+proc wuscl::verifydir {name args} { return [rundir verify $name {*}$args] }
+proc wuscl::slurp {path} {
+    set f [open $path]
+    try { return [read $f] } finally { close $f }
+}
+
+# The committed layout, or an error naming it: a missing layout is a failure.
+proc wuscl::layout_of {name} {
+    set mag [viewfile mag $name]
+    if {![file exists $mag]} { error "wuscl: $name has no layout ($mag)" }
+    return $mag
+}
+
+# --- Magic side -------------------------------------------------------------------
+
+proc wuscl::m_box {x1 y1 x2 y2} { magic::box values ${x1}i ${y1}i ${x2}i ${y2}i }
+
+# The edit cell.  (`cellname list self` names the selection when there is one.)
+proc wuscl::m_self {} {
+    magic::select clear
+    return [magic::cellname list self]
+}
+
+# Load a .mag by path (its folder joins the search path, so its subcells load too).
+proc wuscl::m_load {mag} {
+    magic::addpath [file dirname [file normalize $mag]]
+    magic::load [file rootname [file normalize $mag]] -silent
+    set cell [file rootname [file tail $mag]]
+    if {[m_self] ne $cell} { error "wuscl: Magic could not load $mag" }
+    return $cell
+}
+
+# A fresh, empty cell NAME as the edit cell.  Stale files of that name in the
+# current folder would be read instead, so they go first.
+proc wuscl::m_new {name} {
+    file delete -force $name.mag
+    if {[magic::cellname list exists $name]} { error "wuscl: cell $name already exists in Magic" }
+    magic::load $name -silent
+    return $name
+}
+
+# FIXED_BBOX of a cell (internal units); every placeable cell has one.
+proc wuscl::m_fixed_bbox {cell} {
+    set here [m_self]
+    magic::load $cell -silent
+    set bb [magic::property FIXED_BBOX]
+    if {$here ne "" && $here ne "(UNNAMED)"} { magic::load $here -silent }
+    if {[llength $bb] != 4} { error "wuscl: cell $cell has no FIXED_BBOX property" }
+    return $bb
+}
+
+proc wuscl::m_place {cell x y {orient {}}} {
+    if {$orient eq "MX"} {
+        # mirrored about the x axis: the cell's y=0 goes to the top of its row
+        return [magic::getcell $cell v child 0 0 parent ${x}i ${y}i]
+    }
+    return [magic::getcell $cell child 0 0 parent ${x}i ${y}i]
+}
+
+# Cells in a row, abutting left to right from x=0.  Row r spans r*H..(r+1)*H;
+# odd rows are mirrored (MX) so neighbouring rows share the VPWR or VGND rail,
+# as placed rows do.  Returns the placed instance names.
+proc wuscl::m_rows {rows height} {
+    set uses {}
+    set r 0
+    foreach row $rows {
+        set x 0
+        foreach cell $row {
+            set bb [m_fixed_bbox $cell]
+            set w [expr {[lindex $bb 2] - [lindex $bb 0]}]
+            if {$r % 2} {
+                lappend uses [m_place $cell $x [expr {($r + 1) * $height}] MX]
+            } else {
+                lappend uses [m_place $cell $x [expr {$r * $height}]]
+            }
+            incr x $w
+        }
+        incr r
+    }
+    return $uses
+}
+
+# Row height in internal units: the kit tap's FIXED_BBOX height, which must be
+# the spec's template height (checked, so a wrong kit or scale shows here).
+proc wuscl::m_height {} {
+    set bb [m_fixed_bbox [spec kit tap]]
+    set h [expr {[lindex $bb 3] - [lindex $bb 1]}]
+    set want [expr {round([spec template height] / [spec template grid])}]
+    if {$h != $want} { error "wuscl: kit tap height $h internal units, spec says $want" }
+    return $h
+}
+
+# Magic's full DRC of the whole edit cell and everything under it.
+# Returns {count N why {text rects ...}}.
+proc wuscl::m_drc {} {
+    magic::drc style [spec verify drc_style]
+    magic::select top cell
+    magic::drc check
+    magic::drc catchup
+    set why [magic::drc listall why]
+    set n 0
+    foreach {text rects} $why { incr n [llength $rects] }
+    magic::select clear
+    return [dict create count $n why $why]
+}
+
+# The wrappers a cell is checked in: tap|cell|tap, and the abutment array.
+# Built and saved in the current folder, each written to GDS there.
+# Returns {case top-cell ...}.
+proc wuscl::m_drc_wrappers {name mag} {
+    set tap [spec kit tap]
+    set cell [m_load $mag]
+    m_fixed_bbox $cell
+    set out {}
+    set h [m_height]
+
+    m_new ${name}__taps
+    m_rows [list [list $tap $cell $tap]] $h
+    magic::save ${name}__taps
+    magic::gds write ${name}__taps.gds
+    lappend out taps ${name}__taps
+
+    set rows {}
+    for {set r 0} {$r < [spec verify array rows]} {incr r} {
+        set row [list $tap]
+        for {set c 0} {$c < [spec verify array cols]} {incr c} { lappend row $cell }
+        lappend row $tap
+        lappend rows $row
+    }
+    m_new ${name}__array
+    m_rows $rows $h
+    magic::save ${name}__array
+    magic::gds write ${name}__array.gds
+    lappend out array ${name}__array
+    return $out
+}
+
+# Spacing probes: the cell between taps plus two rectangles on one layer,
+# their gap a spec'd rule (case "at", must pass) or one grid step less (case
+# "below", must fail in each deck), drawn above the row so they touch nothing
+# of the cell.  Built like the wrappers; returns {case top ...}.
+proc wuscl::m_drc_probes {name mag} {
+    set tap [spec kit tap]
+    set grid [spec template grid]
+    set cell [m_load $mag]
+    set h [m_height]
+    set shape [spec verify probe_shape]
+    set pw [expr {round([dict get $shape w] / $grid)}]
+    set ph [expr {round([dict get $shape h] / $grid)}]
+    set y0 [expr {$h + round([dict get $shape above] / $grid)}]
+    set out {}
+    dict for {layer rule} [spec verify probes] {
+        set space [expr {round([dict get $rule space] / $grid)}]
+        foreach {kind gap} [list at $space below [expr {$space - 1}]] {
+            set top ${name}__probe_${layer}_$kind
+            m_new $top
+            m_rows [list [list $tap $cell $tap]] $h
+            set x0 0
+            m_box $x0 $y0 [expr {$x0 + $pw}] [expr {$y0 + $ph}]
+            magic::paint $layer
+            set x1 [expr {$x0 + $pw + $gap}]
+            m_box $x1 $y0 [expr {$x1 + $pw}] [expr {$y0 + $ph}]
+            magic::paint $layer
+            magic::select clear
+            magic::save $top
+            magic::gds write $top.gds
+            lappend out probe_${layer}_$kind $top
+        }
+    }
+    return $out
+}
+
+# Magic's DRC of each wrapper; one row {case magic count {} detail} per case.
+proc wuscl::m_drc_cases {cases} {
+    set rows {}
+    foreach {case top} $cases {
+        magic::load $top
+        set d [m_drc]
+        set rules {}
+        foreach {text rects} [dict get $d why] { lappend rules "$text ([llength $rects])" }
+        lappend rows [list $case magic [dict get $d count] {} [join $rules {; }]]
+    }
+    return $rows
+}
+
+# What a saved wrapper holds, read from its .mag: instances of NAME, kit
+# taps, and how many of them are mirrored about the x axis.
+proc wuscl::wrapper_facts {magfile name} {
+    set ncell 0; set ntap 0; set nmx 0
+    set use {}
+    foreach line [split [slurp $magfile] \n] {
+        if {[regexp {^use (\S+)} $line -> use]} {
+            if {$use eq $name} { incr ncell } elseif {$use eq [spec kit tap]} { incr ntap }
+        } elseif {$use ne {} && [regexp {^transform (\S+) \S+ \S+ \S+ (\S+)} $line -> a e]} {
+            if {$a == 1 && $e == -1} { incr nmx }
+            set use {}
+        }
+    }
+    return "cells=$ncell taps=$ntap mirrored=$nmx"
+}
+
+# --- LVS extraction and damage (Magic side) --------------------------------
+
+# Extract the edit cell for LVS (no parasitics) into DIR/NAME.spice.
+proc wuscl::m_extract_lvs {dir} {
+    set cell [m_self]
+    set here [pwd]
+    cd $dir
+    # .ext files go here, never beside the committed .mag
+    magic::extract path $dir
+    magic::extract no all
+    magic::extract all
+    magic::ext2spice lvs
+    magic::ext2spice -o [file join $dir $cell.spice]
+    cd $here
+    return [file join $dir $cell.spice]
+}
+
+# The rectangle and layer of the first label whose text is TEXT, or {}.
+proc wuscl::m_find_label {text} {
+    m_box -999999 -999999 -999999 -999999
+    magic::findlabel $text
+    set b [magic::box values]
+    if {$b eq {-999999 -999999 -999999 -999999}} { return {} }
+    magic::select clear
+    magic::select area labels
+    set layer {}
+    foreach l [lindex [magic::what -list] 1] {
+        if {[lindex $l 0] eq $text} { set layer [lindex $l 1] }
+    }
+    magic::select clear
+    m_box {*}$b
+    return [list $b $layer]
+}
+
+# Select the whole net NET of the edit cell: from its label if it has one;
+# otherwise from the extracted node of a device terminal (see m_node_point).
+proc wuscl::m_select_net {net {cellname {}}} {
+    set found [m_find_label $net]
+    if {$found ne {}} {
+        lassign $found b layer
+        lassign $b x1 y1 x2 y2
+        set x [expr {($x1 + $x2) / 2}]; set y [expr {($y1 + $y2) / 2}]
+    } else {
+        lassign [m_node_point $net $cellname] x y layer
+    }
+    m_box $x $y $x $y
+    magic::select clear
+    # a label sits on a layer but often over a contact: select through the
+    # tech's alias of the layer and every contact to it
+    set alias [dict create locali allli li allli metal1 allm1 m1 allm1 metal2 allm2 m2 allm2 \
+                   metal3 allm3 m3 allm3 metal4 allm4 m4 allm4 metal5 allm5 m5 allm5 poly allpoly]
+    if {[dict exists $alias $layer]} { set layer [dict get $alias $layer] }
+    magic::select net $layer
+    if {[lindex [magic::what -list] 0] eq {}} { error "wuscl: nothing selected for net $net at ($x,$y) on $layer" }
+}
+
+# A point on an unlabeled net, found through a device: the schematic (cells/NAME.tcl)
+# says which device terminal NET is on; the device is picked by its model where
+# that model occurs once in the schematic and once in the extraction, and the
+# extracted terminal node is the one that is not the device's other (labeled)
+# terminal.  The .ext gives that node's position and layer.
+proc wuscl::m_node_point {net cellname} {
+    if {$cellname eq {}} { error "wuscl: net $net has no label and no cell definition to locate it" }
+    set d [celldef $cellname]
+    set models {}
+    foreach {dev role conn} [dict get $d devices] {
+        dict lappend models [dict get [spec kit devices] $role] $dev
+    }
+    set here [pwd]
+    set tmp [rundir verify $cellname locate]
+    set cell [m_self]
+    cd $tmp
+    magic::extract path $tmp
+    magic::extract no all
+    magic::extract all
+    cd $here
+    set ext [slurp [file join $tmp $cell.ext]]
+    foreach {dev role conn} [dict get $d devices] {
+        set model [dict get [spec kit devices] $role]
+        if {[llength [dict get $models $model]] != 1} continue
+        foreach {term other} {d s s d} {
+            if {[dict get $conn $term] ne $net} continue
+            set lines [regexp -all -inline -line "^device \\S+ $model .*\$" $ext]
+            if {[llength $lines] != 1} continue
+            # device TYPE MODEL x y x y params... "sub" "gate" len attr "sd1" len attr "sd2" len attr
+            set nodes [regexp -all -inline {"[^"]*"} [lindex $lines 0]]
+            set sd [lmap n [lrange $nodes 2 3] {string trim $n \"}]
+            set keep [lsearch -all -inline -not -exact $sd [dict get $conn $other]]
+            if {[llength $keep] != 1} continue
+            set node [lindex $keep 0]
+            # node "NAME" R C x y type ...
+            foreach line [split $ext \n] {
+                if {[string first "node \"$node\" " $line] == 0} {
+                    lassign [lrange [regexp -all -inline {\S+} $line] 4 6] x y layer
+                    return [list $x $y $layer]
+                }
+            }
+        }
+    }
+    error "wuscl: cannot locate unlabeled net $net of $cellname (label it in the layout)"
+}
+
+# The rectangles of the current selection, as {type {x1 y1 x2 y2} ...}.
+proc wuscl::m_selection_rects {} {
+    set tmp [file join [pwd] __selection]
+    file delete -force $tmp.mag
+    magic::select save $tmp
+    set text [slurp $tmp.mag]
+    file delete -force $tmp.mag
+    set out {}
+    set type {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> t]} { set type $t; continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            if {$type ni {checkpaint labels properties end}} { lappend out $type [list $a $b $c $e] }
+        }
+    }
+    return $out
+}
+
+# Save the edit cell as DIR/NAME.mag (a path given to `save` would become the cell's name).
+proc wuscl::m_save_in {dir name} {
+    set here [pwd]
+    cd $dir
+    magic::save $name
+    cd $here
+}
+
+# Make a flat damaged copy of MAG named COPY and save it in DIR; the edit cell is then COPY.
+proc wuscl::m_damaged_copy {mag copy dir} {
+    set cell [m_load $mag]
+    file delete -force [file join $dir $copy.mag]
+    magic::flatten $copy
+    magic::load $copy
+    return $cell
+}
+
+# The layers a contact leaves when its cut is removed (Magic type names).
+proc wuscl::contact_residues {type} {
+    set r {polycont {poly locali} ndiffc {ndiff locali} pdiffc {pdiff locali}
+           psubdiffc {psubdiff locali} nsubdiffc {nsubdiff locali}
+           viali {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3}}
+    if {![dict exists $r $type]} { error "wuscl: no residues known for contact type $type" }
+    return [dict get $r $type]
+}
+
+# Damage: remove every contact of TYPE on NET (the wiring above and below
+# stays, so only the cut is missing).  Returns {spice count}.
+proc wuscl::m_damage_contact {mag net type copy dir} {
+    set cell [m_damaged_copy $mag $copy $dir]
+    m_select_net $net $cell
+    set n 0
+    foreach {t r} [m_selection_rects] {
+        if {$t ne $type} continue
+        m_box {*}$r
+        magic::erase $type
+        foreach l [contact_residues $type] { magic::paint $l }
+        incr n
+    }
+    magic::select clear
+    if {$n == 0} { error "wuscl: net $net of $mag has no $type contact" }
+    m_save_in $dir $copy
+    return [list [m_extract_lvs $dir] $n]
+}
+
+# Damage: cut NET into pieces -- erase its plain wiring (local interconnect
+# and metal tiles; contacts and diffusion stay), so each contact island of the
+# net stands alone.  Returns {spice count-of-erased-tiles}.
+proc wuscl::m_damage_cut {mag net copy dir} {
+    set cell [m_damaged_copy $mag $copy $dir]
+    m_select_net $net $cell
+    set n 0
+    foreach {t r} [m_selection_rects] {
+        if {$t ni {locali metal1 metal2 metal3 metal4 metal5}} continue
+        m_box {*}$r
+        magic::erase $t
+        incr n
+    }
+    magic::select clear
+    if {$n == 0} { error "wuscl: net $net of $mag has no wiring to cut" }
+    m_save_in $dir $copy
+    return [list [m_extract_lvs $dir] $n]
+}
+
+# Rename every label TEXT to NEW (at most LIMIT labels).  Returns how many.
+proc wuscl::m_relabel {text new {limit 100}} {
+    set n 0
+    while {$n < $limit} {
+        set found [m_find_label $text]
+        if {$found eq {}} break
+        m_box {*}[lindex $found 0]
+        magic::select clear
+        magic::select area labels
+        foreach l [lindex [magic::what -list] 1] {
+            if {[lindex $l 0] ne $text} { error "wuscl: label $text overlaps label [lindex $l 0]" }
+        }
+        magic::setlabel text $new
+        magic::select clear
+        incr n
+    }
+    return $n
+}
+
+# Damage: swap the labels A and B (port numbers stay where they were drawn).
+proc wuscl::m_damage_swap {mag a b copy dir} {
+    m_damaged_copy $mag $copy $dir
+    set tmp __swap__
+    set na [m_relabel $a $tmp]
+    set nb [m_relabel $b $a]
+    m_relabel $tmp $b
+    if {$na == 0 || $nb == 0} { error "wuscl: $mag lacks label $a or $b" }
+    m_save_in $dir $copy
+    return [list [m_extract_lvs $dir] [expr {$na + $nb}]]
+}
+
+# --- running the tools (any Tcl) --------------------------------------------------
+
+# Run BODY as a Magic script in DIR (Magic's cwd), batch, no display.  BODY
+# runs with the package loaded; any error makes Magic exit 1, and this proc
+# raises it with the log's tail.
+proc wuscl::magic_script {dir body {log magic.log}} {
+    variable root
+    file mkdir $dir
+    set script [file join $dir [file rootname $log].tcl]
+    write_atomic $script [join [list \
+        "lappend ::auto_path [list [file join $root tcl]]" \
+        "package require wuscl" \
+        "if {\[catch {$body} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
+        "exit 0"] \n]\n
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec magic -dnull -noconsole -rcfile [kitfile magicrc] $script \
+                       </dev/null >& [file join $dir $log]} msg]
+    cd $here
+    if {$rc} {
+        set text [slurp [file join $dir $log]]
+        set i [string first WUSCL-ERROR $text]
+        if {$i < 0} { set i [expr {max(0, [string length $text] - 600)}] }
+        error "wuscl: Magic failed in $dir: [string range $text $i [expr {$i + 600}]]"
+    }
+}
+
+# The kit's KLayout deck on GDS, with the rule groups on (without feol/beol/offgrid
+# the deck checks nothing): the command line for one run.
+proc wuscl::klayout_drc_cmd {gds top report} {
+    set cmd [list klayout -b -r [kitfile klayout_drc] -rd input=$gds -rd report=$report -rd top_cell=$top]
+    dict for {k v} [spec verify klayout_flags] { lappend cmd -rd $k=$v }
+    return $cmd
+}
+
+# Run commands, at most N at a time (the two-core limit), each with its output
+# to its log file.  Returns the exit status of each, in order.
+proc wuscl::run_jobs {jobs {n 2}} {
+    variable _jobs
+    set _jobs [dict create running 0 done 0 rc {}]
+    set queue {}
+    set i 0
+    foreach {cmd log} $jobs { lappend queue [list $i $cmd $log]; incr i }
+    set total $i
+    while {[dict get $_jobs done] < $total} {
+        while {$queue ne {} && [dict get $_jobs running] < $n} {
+            lassign [lindex $queue 0] k cmd log
+            set queue [lrange $queue 1 end]
+            set ch [open |[list {*}$cmd </dev/null 2>@1] r]
+            fconfigure $ch -blocking 0
+            set lf [open $log w]
+            fileevent $ch readable [list wuscl::_job_done $ch $lf $k]
+            dict incr _jobs running
+        }
+        vwait wuscl::_jobs
+    }
+    set out {}
+    for {set k 0} {$k < $total} {incr k} { lappend out [dict get $_jobs rc $k] }
+    return $out
+}
+proc wuscl::_job_done {ch lf k} {
+    variable _jobs
+    puts -nonewline $lf [read $ch]
+    if {![eof $ch]} return
+    close $lf
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch}]
+    set d $_jobs
+    dict incr d running -1
+    dict incr d done
+    dict set d rc $k $rc
+    set _jobs $d
+}
+
+# Count the items of a KLayout report database, by category.
+proc wuscl::read_lyrdb {report} {
+    if {![file exists $report]} { error "wuscl: no KLayout report $report" }
+    set text [slurp $report]
+    set items [regexp -all -inline {<item>.*?</item>} $text]
+    set rules {}
+    foreach it $items {
+        regexp {<category>'?([^<']*)'?</category>} $it -> cat
+        dict incr rules $cat
+    }
+    return [dict create count [llength $items] rules $rules]
+}
+
+# netgen LVS of an extracted netlist against the CDL, with the kit's setup.
+# Judged by the "Final result" line alone.  Returns {match 0|1 final TEXT}.
+proc wuscl::netgen_lvs {spice cell cdl out} {
+    set base [file rootname $out]
+    # both netlists are SPICE; name the format, since netgen guesses it from the extension
+    write_atomic $base.netgen.tcl [join [list \
+        "set layout \[readnet spice [list $spice]\]" \
+        "set schematic \[readnet spice [list $cdl]\]" \
+        "lvs \"\$layout [list $cell]\" \"\$schematic [list [file rootname [file tail $cdl]]]\" [list [kitfile netgen]] [list $out]" \
+        "quit"] \n]\n
+    file delete -force $out
+    set here [pwd]
+    cd [file dirname $out]
+    catch {exec netgen -batch source $base.netgen.tcl </dev/null >& $base.log}
+    cd $here
+    return [lvs_result $out]
+}
+proc wuscl::lvs_result {out} {
+    if {![file exists $out]} { error "wuscl: netgen wrote no report $out" }
+    set text [slurp $out]
+    if {![regexp {Final result:[ \t]*((?:[^\n]*\n?)*)} $text -> tail]} {
+        return [dict create match 0 final "no Final result line"]
+    }
+    # the block ends at the first empty line; netgen puts a lone "." after a match
+    set lines {}
+    foreach l [split $tail \n] {
+        set l [string trim $l]
+        if {$l eq {} && $lines ne {}} break
+        if {$l ni {{} .}} { lappend lines $l }
+    }
+    set final [join $lines { }]
+    return [dict create match [expr {$final eq "Circuits match uniquely."}] final $final]
+}
+
+# --- drivers -------------------------------------------------------------------------
+
+proc wuscl::tsv_write {path header rows} {
+    set t "[join $header \t]\n"
+    foreach r $rows { append t "[join [lmap c $r {string map {\t { } \n { }} $c}] \t]\n" }
+    write_atomic $path $t
+}
+proc wuscl::tsv_read {path} {
+    if {![file exists $path]} { error "wuscl: no results $path (run make first)" }
+    set f [open $path]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set head [split [lindex $lines 0] \t]
+    set rows {}
+    foreach l [lrange $lines 1 end] {
+        set d {}
+        foreach k $head v [split $l \t] { dict set d $k $v }
+        lappend rows $d
+    }
+    return $rows
+}
+
+# DRC of one cell: wrappers and probes built and checked in Magic, their GDS
+# checked by KLayout.  Writes build/verify/NAME/drc.tsv; returns its rows.
+proc wuscl::verify_drc {name {mag {}}} {
+    if {$mag eq {}} { set mag [layout_of $name] }
+    set mag [file normalize $mag]
+    set dir [verifydir $name drc]
+    foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    magic_script $dir [string map [list @N $name @M $mag] {
+        set cases [concat [wuscl::m_drc_wrappers @N @M] [wuscl::m_drc_probes @N @M]]
+        wuscl::tsv_write magic.tsv {case deck count layout detail} [wuscl::m_drc_cases $cases]
+        wuscl::write_atomic cases.txt $cases
+    }]
+    set cases [slurp [file join $dir cases.txt]]
+    set rows {}
+    foreach r [tsv_read [file join $dir magic.tsv]] {
+        set top [dict get $cases [dict get $r case]]
+        lappend rows [list [dict get $r case] magic [dict get $r count] \
+            [wrapper_facts [file join $dir $top.mag] $name] [dict get $r detail]]
+    }
+    set jobs {}
+    foreach {case top} $cases {
+        file delete -force [file join $dir $top.lyrdb]
+        lappend jobs [klayout_drc_cmd [file join $dir $top.gds] $top [file join $dir $top.lyrdb]] \
+            [file join $dir $top.klayout.log]
+    }
+    foreach rc [run_jobs $jobs 2] {cmd log} $jobs {
+        if {$rc} { error "wuscl: KLayout failed, see $log" }
+    }
+    foreach {case top} $cases {
+        set d [read_lyrdb [file join $dir $top.lyrdb]]
+        set detail {}
+        dict for {k v} [dict get $d rules] { lappend detail "$k ($v)" }
+        lappend rows [list $case klayout [dict get $d count] \
+            [wrapper_facts [file join $dir $top.mag] $name] [join $detail {; }]]
+    }
+    tsv_write [file join [verifydir $name] drc.tsv] {case deck count layout detail} $rows
+    return $rows
+}
+
+# The damaged copies every SCL cell gets, from its definition: the tail
+# device's gate net loses its poly contact, the tail node (tail drain) is cut,
+# the first input pair's labels are swapped.
+proc wuscl::lvs_damages {name} {
+    set d [celldef $name]
+    foreach {dev role conn} [dict get $d devices] {
+        if {$role eq "tail"} { set tail $conn }
+    }
+    if {![info exists tail]} { error "wuscl: $name has no tail device" }
+    set in [lindex [dict get $d inputs] 0]
+    return [list \
+        contact_[dict get $tail g] [list contact [dict get $tail g] polycont] \
+        cut_[dict get $tail d]     [list cut [dict get $tail d]] \
+        swap_${in}_P_${in}_N       [list swap ${in}_P ${in}_N]]
+}
+
+# LVS of one cell and of its damaged copies.  Writes build/verify/NAME/lvs.tsv.
+proc wuscl::verify_lvs {name {mag {}} {cdl {}}} {
+    if {$mag eq {}} { set mag [layout_of $name] }
+    set mag [file normalize $mag]
+    set dir [verifydir $name lvs]
+    foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    if {$cdl eq {}} { set cdl [viewfile cdl $name] }
+    if {![file exists $cdl]} { error "wuscl: $name has no CDL ($cdl)" }
+    set body "set out {}\n"
+    append body "wuscl::m_load [list $mag]\n"
+    append body "lappend out clean \[list \[wuscl::m_extract_lvs [list $dir]\] 0\]\n"
+    foreach {case how} [lvs_damages $name] {
+        set args [lrange $how 1 end]
+        set copy ${name}__$case
+        switch [lindex $how 0] {
+            contact { set call "wuscl::m_damage_contact [list $mag] $args $copy [list $dir]" }
+            cut     { set call "wuscl::m_damage_cut [list $mag] $args $copy [list $dir]" }
+            swap    { set call "wuscl::m_damage_swap [list $mag] $args $copy [list $dir]" }
+        }
+        append body "lappend out [list $case] \[$call\]\n"
+    }
+    append body "wuscl::write_atomic [list [file join $dir cases.txt]] \$out\n"
+    magic_script $dir $body
+    set cases [slurp [file join $dir cases.txt]]
+    # the netlist `make cells` extracted for LVS, checked against the same CDL
+    lappend cases cells_lvs [list [file join [rundir cells $name] $name.lvs.spice] 0]
+    set rows {}
+    foreach {case r} $cases {
+        if {![file exists [lindex $r 0]]} {
+            lappend rows [list $case nomatch 0 "missing [lindex $r 0]"]
+            continue
+        }
+        lassign $r spice n
+        set cell [lindex [split [file tail $spice] .] 0]
+        set res [netgen_lvs $spice $cell $cdl [file join $dir $case.lvs.out]]
+        lappend rows [list $case [expr {[dict get $res match] ? "match" : "nomatch"}] $n [dict get $res final]]
+    }
+    tsv_write [file join [verifydir $name] lvs.tsv] {case result damaged final} $rows
+    return $rows
+}
+
+# Kit XOR: each cell's GDS (written by Magic from its committed .mag) against
+# every cell of the kit's hd library, on the spec's layers (bin/kit_xor.py).
+# Writes build/verify/xor.tsv; returns its rows as dicts.
+proc wuscl::verify_xor {names} {
+    variable root
+    set dir [verifydir xor]
+    foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    set body {}
+    set pairs {}
+    foreach name $names {
+        set mag [file normalize [layout_of $name]]
+        append body "wuscl::m_load [list $mag]\nmagic::gds write [list $name.gds]\n"
+        lappend pairs $name=[file join $dir $name.gds]
+    }
+    magic_script $dir $body
+    set kit [kit]
+    set hd [spec kit hd]
+    set out [file join [verifydir {}] xor.tsv]
+    file delete -force $out
+    set cmd [list klayout -b -r [file join $root bin kit_xor.py] \
+        -rd kit=[file join $kit $hd gds [file tail $hd].gds] \
+        -rd lyp=[file join $kit libs.tech klayout tech [spec kit name].lyp] \
+        -rd layers=[join [spec verify xor_layers] ,] \
+        -rd cells=[join $pairs ,] \
+        -rd control=[spec verify kit_control] \
+        -rd grid=[spec template grid] \
+        -rd out=$out]
+    if {[catch {exec {*}$cmd >& [file join $dir kit_xor.log]}] || ![file exists $out]} {
+        error "wuscl: kit XOR failed: [slurp [file join $dir kit_xor.log]]"
+    }
+    return [tsv_read $out]
+}
+
+# --- verdicts (shared by bin/*.tcl; the tests check the same things one by one) --
+
+# DRC: the wrappers have no error in either deck.  A probe is judged by what
+# it adds to the plain tap wrapper (so a fault of the cell is reported once,
+# by the wrappers, and does not hide the probes): at the rule it adds nothing,
+# one grid step below it adds at least one error, in each deck.
+# Returns a list of problems.
+proc wuscl::drc_problems {rows} {
+    set bad {}
+    set base {}
+    foreach r $rows {
+        lassign $r case deck count
+        if {$case eq "taps"} { dict set base $deck $count }
+    }
+    foreach r $rows {
+        lassign $r case deck count
+        if {![string match probe_* $case]} {
+            if {$count != 0} { lappend bad "$case: $deck found $count ([lindex $r 4])" }
+            continue
+        }
+        if {![dict exists $base $deck]} { lappend bad "$case: no taps case for $deck"; continue }
+        set added [expr {$count - [dict get $base $deck]}]
+        if {[string match *_below $case] && $added < 1} {
+            lappend bad "$case: $deck found nothing one grid step below the rule"
+        } elseif {[string match *_at $case] && $added != 0} {
+            lappend bad "$case: $deck found $added error(s) at exactly the rule ([lindex $r 4])"
+        }
+    }
+    return $bad
+}
+proc wuscl::lvs_problems {rows} {
+    set bad {}
+    foreach r $rows {
+        lassign $r case result damaged final
+        if {$case in {clean cells_lvs}} {
+            if {$result ne "match"} { lappend bad "$case: $final" }
+        } elseif {$result ne "nomatch"} {
+            lappend bad "$case: damaged copy passed LVS ($final)"
+        }
+    }
+    return $bad
+}
+proc wuscl::xor_problems {rows} {
+    set bad {}
+    set control [spec verify kit_control]
+    foreach r $rows {
+        set k [dict get $r kind]; set e [dict get $r equal]
+        switch $k {
+            cell          { if {$e != 0} { lappend bad "[dict get $r cell] equals kit cell [dict get $r equal_to]" } }
+            control_self  { if {$e != 1} { lappend bad "control: $control differs from itself" } }
+            control_scan  { if {$control ni [dict get $r equal_to]} { lappend bad "control: scan did not find $control" } }
+            control_shift { if {$e != 0 || [dict get $r bbox_same] != 1} { lappend bad "control: a one-grid shift was not seen" } }
+        }
+    }
+    return $bad
+}
+
+# The kit cell run through the same DRC wrappers as a control.
+proc wuscl::kit_control_mag {} {
+    set c [spec verify kit_control]
+    return [file join [kit] [spec kit hd] mag $c.mag]
+}

@@ -1,0 +1,571 @@
+# verilog.tcl -- the Verilog view (logic + specify) and the datasheet stub of a
+# cell, both written from the cell's definition, the spec, the layout's stated
+# operating point and the Liberty file; plus the small Liberty reader they share.
+#     wuscl::verilog_text   NAME ?LIBFILE?    module text; specify from LIBFILE
+#     wuscl::datasheet_text NAME              markdown text
+#     wuscl::verilog_write  NAME / wuscl::datasheet_write NAME   write the views
+#     wuscl::lib_arcs NAME LIBFILE            timing arcs at the spec's quoted table entry
+#     wuscl::specify_arcs TEXT                the path delays a Verilog text states
+
+namespace eval wuscl::liberty {}
+
+# --- Liberty reader -----------------------------------------------------------------
+# A Liberty file becomes a Tcl list of statements:
+#     {attr NAME VALUE}            name : value ;
+#     {cattr NAME ARGS}            name (a, b) ;
+#     {group NAME ARGS BODY}       name (args) { statements }
+
+proc wuscl::liberty::tokens {text} {
+    regsub -all {/\*.*?\*/} $text { } text     ;# comments
+    regsub -all {\\\r?\n} $text { } text       ;# line continuations
+    return [regexp -all -inline {"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+} $text]
+}
+proc wuscl::liberty::unquote {t} {
+    if {[string index $t 0] eq "\""} { return [string range $t 1 end-1] }
+    return $t
+}
+proc wuscl::liberty::parse {text} {
+    set toks [tokens $text]
+    set i 0
+    set body [statements $toks i]
+    if {$i < [llength $toks]} { error "liberty: unexpected '[lindex $toks $i]' at token $i" }
+    return $body
+}
+proc wuscl::liberty::statements {toks iVar} {
+    upvar 1 $iVar i
+    set n [llength $toks]
+    set out {}
+    while {$i < $n} {
+        set name [lindex $toks $i]
+        if {$name eq "\}"} break
+        if {$name eq ";"} { incr i; continue }
+        incr i
+        set t [lindex $toks $i]
+        if {$t eq ":"} {
+            incr i
+            if {$i >= $n} { error "liberty: '$name :' has no value" }
+            lappend out [list attr $name [unquote [lindex $toks $i]]]
+            incr i
+        } elseif {$t eq "("} {
+            incr i
+            set args {}
+            while {$i < $n && [lindex $toks $i] ne ")"} {
+                set a [lindex $toks $i]
+                if {$a ne ","} { lappend args [unquote $a] }
+                incr i
+            }
+            if {$i >= $n} { error "liberty: '$name (' is not closed" }
+            incr i
+            if {[lindex $toks $i] eq "\{"} {
+                incr i
+                set b [statements $toks i]
+                if {[lindex $toks $i] ne "\}"} { error "liberty: group '$name ($args)' is not closed" }
+                incr i
+                lappend out [list group $name $args $b]
+            } else {
+                lappend out [list cattr $name $args]
+            }
+        } else {
+            error "liberty: unexpected '$t' after '$name'"
+        }
+    }
+    return $out
+}
+# Groups of one type in a body, optionally only those whose first argument matches.
+proc wuscl::liberty::groups {body type {first *}} {
+    set r {}
+    foreach s $body {
+        if {[lindex $s 0] eq "group" && [lindex $s 1] eq $type && [string match $first [lindex $s 2 0]]} {
+            lappend r $s
+        }
+    }
+    return $r
+}
+proc wuscl::liberty::group {body type first} {
+    set g [groups $body $type $first]
+    if {[llength $g] != 1} { error "liberty: [llength $g] groups '$type ($first)', wanted one" }
+    return [lindex $g 0]
+}
+proc wuscl::liberty::attr {body name {default {}}} {
+    foreach s $body {
+        if {[lindex $s 0] eq "attr" && [lindex $s 1] eq $name} { return [lindex $s 2] }
+    }
+    return $default
+}
+proc wuscl::liberty::cattr {body name {default {}}} {
+    foreach s $body {
+        if {[lindex $s 0] eq "cattr" && [lindex $s 1] eq $name} { return [lindex $s 2] }
+    }
+    return $default
+}
+proc wuscl::liberty::numbers {args} {
+    set r {}
+    foreach a $args {
+        foreach x [regexp -all -inline {[^\s,]+} $a] {
+            if {![string is double -strict $x]} { error "liberty: '$x' is not a number" }
+            lappend r $x
+        }
+    }
+    return $r
+}
+# "1ns" -> 1e-9 (seconds per Liberty time unit)
+proc wuscl::liberty::time_scale {text} {
+    if {![regexp {^\s*([0-9.eE+-]+)\s*(fs|ps|ns|us|ms|s)\s*$} $text -> k u]} {
+        error "liberty: cannot read time_unit '$text'"
+    }
+    return [expr {$k * [dict get {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6 ms 1e-3 s 1.0} $u]}]
+}
+# leakage_power_unit "1nW" -> 1e-9 (watts per Liberty power unit)
+proc wuscl::liberty::power_scale {text} {
+    if {![regexp {^\s*([0-9.eE+-]+)\s*(fW|pW|nW|uW|mW|W)\s*$} $text -> k u]} {
+        error "liberty: cannot read leakage_power_unit '$text'"
+    }
+    return [expr {$k * [dict get {fW 1e-15 pW 1e-12 nW 1e-9 uW 1e-6 mW 1e-3 W 1.0} $u]}]
+}
+# capacitive_load_unit (1, pf) -> 1e-12 (farads per Liberty capacitance unit)
+proc wuscl::liberty::cap_scale {args} {
+    lassign $args k u
+    set u [string tolower $u]
+    if {![string is double -strict $k] || ![dict exists {ff 1 pf 1 nf 1} $u]} {
+        error "liberty: cannot read capacitive_load_unit '$args'"
+    }
+    return [expr {$k * [dict get {ff 1e-15 pf 1e-12 nf 1e-9} $u]}]
+}
+# Read a Liberty file: dict with file, body (library group body), time and cap
+# scales (SI per unit) and templates (name -> body).
+proc wuscl::liberty::load {file} {
+    if {![file exists $file]} { error "wuscl: no Liberty file $file (run the characterization first)" }
+    set f [open $file]; set text [read $f]; close $f
+    set top [parse $text]
+    set libs [groups $top library]
+    if {[llength $libs] != 1} { error "liberty: $file holds [llength $libs] library groups" }
+    set body [lindex $libs 0 3]
+    set tu [attr $body time_unit]
+    if {$tu eq {}} { error "liberty: $file has no time_unit" }
+    set cu [cattr $body capacitive_load_unit]
+    if {$cu eq {}} { error "liberty: $file has no capacitive_load_unit" }
+    set templates {}
+    foreach g [groups $body lu_table_template] { dict set templates [lindex $g 2 0] [lindex $g 3] }
+    return [dict create file $file name [lindex $libs 0 2 0] body $body \
+        time [time_scale $tu] cap [cap_scale {*}$cu] templates $templates]
+}
+# One table group (cell_rise, rise_transition, ...) as a dict: variables, indices, values (rows).
+proc wuscl::liberty::table {lib tg} {
+    lassign $tg - type targs tbody
+    set tname [lindex $targs 0]
+    set tpl {}
+    if {[dict exists $lib templates $tname]} { set tpl [dict get $lib templates $tname] }
+    set t [dict create type $type]
+    foreach k {1 2} {
+        set var [attr $tpl variable_$k]
+        set idx [cattr $tbody index_$k [cattr $tpl index_$k]]
+        if {$var ne {}} { dict set t var_$k $var; dict set t index_$k [numbers {*}$idx] }
+    }
+    set rows {}
+    foreach r [cattr $tbody values] { lappend rows [numbers $r] }
+    dict set t values $rows
+    return $t
+}
+# The entry of table T at input slew SLEW and load LOAD (both SI), in SI units.
+# The table must have an index entry equal to each (to 1e-6): the quoted point is
+# a characterized one, never an interpolation.
+proc wuscl::liberty::entry {lib t slew load} {
+    set pos {}
+    foreach k {1 2} {
+        if {![dict exists $t var_$k]} continue
+        set var [dict get $t var_$k]
+        switch -- $var {
+            input_net_transition        { set want $slew; set unit [dict get $lib time] }
+            total_output_net_capacitance { set want $load; set unit [dict get $lib cap] }
+            default { error "liberty: [dict get $lib file]: table variable '$var' is not supported" }
+        }
+        set hit -1
+        set i 0
+        foreach x [dict get $t index_$k] {
+            if {abs($x*$unit - $want) <= 1e-6*abs($want)} { set hit $i }
+            incr i
+        }
+        if {$hit < 0} {
+            error "liberty: [dict get $lib file]: [dict get $t type] has no $var entry at $want (index_$k [dict get $t index_$k])"
+        }
+        lappend pos $hit
+    }
+    set rows [dict get $t values]
+    switch [llength $pos] {
+        0 { set v [lindex $rows 0 0] }
+        1 { set v [expr {[llength $rows] == 1 ? [lindex $rows 0 [lindex $pos 0]] : [lindex $rows [lindex $pos 0] 0]}] }
+        2 { set v [lindex $rows [lindex $pos 0] [lindex $pos 1]] }
+    }
+    if {$v eq {}} { error "liberty: [dict get $lib file]: [dict get $t type] values are short" }
+    return [expr {$v * [dict get $lib time]}]
+}
+
+# --- the quoted table entry ------------------------------------------------------------
+
+# The slew and load (SI) the Verilog specify and the datasheet quote: spec
+# `verilog point` indexes `char slews` / `char loads`.
+proc wuscl::quoted_point {} {
+    set slew [lindex [spec char slews] [spec verilog point slew]]
+    set load [lindex [spec char loads] [spec verilog point load]]
+    if {$slew eq {} || $load eq {}} { error "wuscl: spec verilog point indexes outside char slews/loads" }
+    return [list slew $slew load $load]
+}
+# Liberty file of the corner the Verilog view quotes.
+proc wuscl::verilog_libfile {} {
+    return [viewfile lib [libname [spec verilog corner]]]
+}
+
+# Timing arcs of cell NAME in LIBFILE at the quoted point, one dict per
+# (related pin, output pin): from to sense cell_rise cell_fall rise_transition
+# fall_transition (seconds; a missing table is left out).
+proc wuscl::lib_arcs {name libfile} {
+    set lib [liberty::load $libfile]
+    set cell [liberty::group [dict get $lib body] cell $name]
+    set pt [quoted_point]
+    set arcs {}
+    foreach pin [liberty::groups [lindex $cell 3] pin] {
+        set pbody [lindex $pin 3]
+        if {[liberty::attr $pbody direction] ne "output"} continue
+        foreach tm [liberty::groups $pbody timing] {
+            set tbody [lindex $tm 3]
+            set ttype [liberty::attr $tbody timing_type combinational]
+            if {$ttype ne "combinational"} continue
+            set a [dict create to [lindex $pin 2 0] sense [liberty::attr $tbody timing_sense non_unate]]
+            foreach tt {cell_rise cell_fall rise_transition fall_transition} {
+                set g [liberty::groups $tbody $tt]
+                if {[llength $g] == 1} {
+                    dict set a $tt [liberty::entry $lib [liberty::table $lib [lindex $g 0]] \
+                        [dict get $pt slew] [dict get $pt load]]
+                }
+            }
+            foreach from [liberty::attr $tbody related_pin] {
+                lappend arcs [dict merge $a [dict create from $from]]
+            }
+        }
+    }
+    return $arcs
+}
+# The arcs every SCL cell must have: each input rail to each output rail.
+proc wuscl::required_arcs {name} {
+    set d [celldef $name]
+    set r {}
+    foreach o [dict get $d outputs] {
+        foreach oo [list ${o}_P ${o}_N] {
+            foreach i [dict get $d inputs] {
+                foreach ii [list ${i}_P ${i}_N] { lappend r [list $ii $oo] }
+            }
+        }
+    }
+    return $r
+}
+proc wuscl::find_arc {arcs from to} {
+    foreach a $arcs {
+        if {[dict get $a from] eq $from && [dict get $a to] eq $to} { return $a }
+    }
+    return {}
+}
+
+# --- Verilog --------------------------------------------------------------------------
+
+# The cell's `logic` entry {OUT EXPR ...} as Verilog, each input name X replaced by
+# the wire in_X that carries X's decoded differential value.
+proc wuscl::logic_verilog {name} {
+    set d [celldef $name]
+    set inputs [dict get $d inputs]
+    set r {}
+    foreach {out expr} [dict get $d logic] {
+        if {$out ni [dict get $d outputs]} { error "wuscl: $name logic names '$out', which is no output" }
+        set v $expr
+        foreach s $inputs { regsub -all "\\m${s}\\M" $v "in_$s" v }
+        foreach w [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $v] {
+            if {![string match in_* $w]} { error "wuscl: $name logic '$expr' uses '$w', which is no input" }
+        }
+        lappend r $out $v
+    }
+    return $r
+}
+
+# Delays in the Verilog are in `lib time_unit`; 6 digits keep them well inside char tol.
+proc wuscl::vdelay {seconds} {
+    return [format %.6g [expr {$seconds / [spec lib time_unit]}]]
+}
+proc wuscl::timescale_text {} {
+    set r {}
+    foreach v [list [spec lib time_unit] [spec verilog precision]] {
+        foreach {u k} {s 1.0 ms 1e-3 us 1e-6 ns 1e-9 ps 1e-12 fs 1e-15} {
+            set m [expr {$v / $k}]
+            if {abs($m - round($m)) < 1e-9 && round($m) in {1 10 100}} { lappend r "[expr {round($m)}]$u"; break }
+        }
+    }
+    if {[llength $r] != 2} { error "wuscl: time_unit/precision are no Verilog time units" }
+    return [join $r { / }]
+}
+
+proc wuscl::verilog_text {name {libfile {}}} {
+    if {$libfile eq {}} { set libfile [verilog_libfile] }
+    set d [celldef $name]
+    set ports [ports $name]
+    set supplies {VGND VNB VPB VPWR}
+    set signals [lrange $ports 0 end-[llength $supplies]]
+    if {[lrange $ports end-3 end] ne $supplies} { error "wuscl: $name ports do not end in $supplies" }
+    set arcs [lib_arcs $name $libfile]
+    set pt [quoted_point]
+    set logic [logic_verilog $name]
+
+    set t "// $name -- wuscl STSCL cell, Verilog model with specify.\n"
+    append t "// Written by wuscl::verilog_text from cells/$name.tcl, spec/wuscl.spec.tcl and\n"
+    append t "// [file tail $libfile]; do not edit.\n"
+    append t "// Logic: [join [lmap {o e} [dict get $d logic] {format "%s = %s" $o $e}] {; }]\n"
+    append t "// Every input and output is a differential pair X_P/X_N: X_P carries X, X_N its\n"
+    append t "// complement.  An input whose two rails are equal (or unknown) is no logic value\n"
+    append t "// and drives the outputs to X.\n"
+    append t "// Path delays: Liberty table entry at input slew [format %g [expr {[dict get $pt slew]*1e9}]] ns, load\n"
+    append t "// [format %g [expr {[dict get $pt load]*1e15}]] fF per output rail.  VBN/VBP are analog bias inputs: not modelled.\n"
+    append t "// With USE_POWER_PINS the supplies are ports too (outputs go X unless VPWR=1, VGND=0).\n"
+    append t "`timescale [timescale_text]\n"
+    append t "`celldefine\n"
+    append t "module $name (\n"
+    append t "    [join $signals {, }]\n"
+    append t "`ifdef USE_POWER_PINS\n"
+    append t "    , [join $supplies {, }]\n"
+    append t "`endif\n"
+    append t ");\n"
+    foreach s [dict get $d inputs]  { append t "    input  ${s}_P, ${s}_N;\n" }
+    foreach s [dict get $d outputs] { append t "    output ${s}_P, ${s}_N;\n" }
+    append t "    /* verilator lint_off UNUSEDSIGNAL */\n"
+    append t "    input  [join [spec bias pins] {, }];\n"
+    append t "`ifdef USE_POWER_PINS\n"
+    append t "    input  [join $supplies {, }];\n"
+    append t "`else\n"
+    append t "    supply0 VGND, VNB;\n"
+    append t "    supply1 VPB, VPWR;\n"
+    append t "`endif\n"
+    append t "    /* verilator lint_on UNUSEDSIGNAL */\n"
+    append t "    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);\n"
+    foreach s [dict get $d inputs] {
+        append t "    wire in_$s = (${s}_P ^ ${s}_N) ? ${s}_P : 1'bx;\n"
+    }
+    foreach {o v} $logic {
+        append t "    wire out_$o = pwrgood ? ($v) : 1'bx;\n"
+        append t "    assign ${o}_P = out_$o;\n"
+        append t "    assign ${o}_N = ~out_$o;\n"
+    }
+    # Verilator does no timing from specify: it only says so (SPECIFYIGN).
+    append t "    /* verilator lint_off SPECIFYIGN */\n"
+    append t "    specify\n"
+    set missing {}
+    foreach pair [required_arcs $name] {
+        lassign $pair from to
+        set a [find_arc $arcs $from $to]
+        if {$a eq {} || ![dict exists $a cell_rise] || ![dict exists $a cell_fall]} {
+            lappend missing "$from->$to"
+            continue
+        }
+        set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
+        append t [format "        (%s %s %s) = (%s, %s);  // cell_rise, cell_fall\n" $from $op $to \
+            [vdelay [dict get $a cell_rise]] [vdelay [dict get $a cell_fall]]]
+    }
+    if {$missing ne {}} { error "wuscl: $libfile lacks timing arcs of $name: [join $missing {, }]" }
+    append t "    endspecify\n"
+    append t "    /* verilator lint_on SPECIFYIGN */\n"
+    append t "endmodule\n"
+    append t "`endcelldefine\n"
+    return $t
+}
+
+# The path delays a Verilog text states: list of {from to sense rise fall} (seconds).
+proc wuscl::specify_arcs {text} {
+    if {![regexp {specify(.*)endspecify} $text -> block]} { error "wuscl: no specify block" }
+    set r {}
+    foreach {- from op to rise fall} [regexp -all -inline \
+            {\(\s*(\w+)\s*([+-]?=>)\s*(\w+)\s*\)\s*=\s*\(\s*([^,\s]+)\s*,\s*([^)\s]+)\s*\)} $block] {
+        set sense [dict get {+=> positive_unate -=> negative_unate => non_unate} $op]
+        lappend r [list $from $to $sense [expr {$rise * [spec lib time_unit]}] [expr {$fall * [spec lib time_unit]}]]
+    }
+    return $r
+}
+# Differences between a Verilog text's specify and the Liberty arcs at the quoted
+# point, beyond `char tol` (the committed-vs-regenerated tolerance).  Empty = equal.
+proc wuscl::specify_errors {name text libfile} {
+    set arcs [lib_arcs $name $libfile]
+    set rel [spec char tol rel]; set abs [spec char tol abs]
+    set stated [specify_arcs $text]
+    set errs {}
+    foreach pair [required_arcs $name] {
+        lassign $pair from to
+        set s [lsearch -inline -index 0 [lsearch -all -inline -index 1 $stated $to] $from]
+        set a [find_arc $arcs $from $to]
+        if {$s eq {}} { lappend errs "$from->$to: not in the specify block"; continue }
+        if {$a eq {}} { lappend errs "$from->$to: not in the Liberty"; continue }
+        if {[lindex $s 2] ne [dict get $a sense]} { lappend errs "$from->$to: sense [lindex $s 2] vs [dict get $a sense]" }
+        foreach k {3 4} tab {cell_rise cell_fall} {
+            set v [lindex $s $k]; set want [dict get $a $tab]
+            if {abs($v - $want) > max($rel*abs($want), $abs)} {
+                lappend errs "$from->$to $tab: specify $v s vs Liberty $want s"
+            }
+        }
+    }
+    if {[llength $stated] != [llength [required_arcs $name]]} {
+        lappend errs "specify has [llength $stated] paths, the cell [llength [required_arcs $name]] arcs"
+    }
+    return $errs
+}
+
+# --- datasheet --------------------------------------------------------------------------
+
+proc wuscl::eng {v unit {digits 4}} {
+    if {$v == 0} { return "0 $unit" }
+    foreach {p k} {G 1e9 M 1e6 k 1e3 {} 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} {
+        if {abs($v) >= $k*0.9999999} { return "[format %.${digits}g [expr {$v/$k}]] $p$unit" }
+    }
+    return "[format %.${digits}g $v] $unit"
+}
+
+proc wuscl::datasheet_text {name} {
+    set d [celldef $name]
+    set op [built_op $name]
+    set drive [dict get $d drive]
+    set vdd [spec template vdd]
+    set pt [quoted_point]
+    set ports [ports $name]
+    set t "# $name\n\n"
+    append t "Written by wuscl::datasheet_text from cells/$name.tcl, spec/wuscl.spec.tcl, the layout's\n"
+    append t "stated operating point (libs.ref/[spec lib name]/mag/$name.mag) and the Liberty files.\n"
+    append t "Do not edit: regenerate (make views).\n\n"
+
+    append t "## Function\n\n"
+    foreach {o e} [dict get $d logic] { append t "    $o = $e\n" }
+    append t "\nSubthreshold source-coupled logic, drive $drive.  Every signal is a differential pair:\n"
+    append t "X_P carries X and X_N its complement; logic 1 is X_P = VDD, X_N = VDD - swing, logic 0 the\n"
+    append t "reverse.  An input with equal rails has no logic value.\n\n"
+
+    append t "## Pins\n\n| pin | direction | connects to |\n|---|---|---|\n"
+    set conns {}
+    foreach {dev role conn} [dict get $d devices] {
+        foreach term {d g s b} { dict lappend conns [dict get $conn $term] $dev.$term }
+    }
+    foreach p $ports {
+        if {$p in [lmap s [dict get $d inputs] {list ${s}_P}] || $p in [lmap s [dict get $d inputs] {list ${s}_N}]} {
+            set dir input
+        } elseif {$p in [lmap s [dict get $d outputs] {list ${s}_P}] || $p in [lmap s [dict get $d outputs] {list ${s}_N}]} {
+            set dir output
+        } elseif {$p in [spec bias pins]} {
+            set dir "bias input"
+        } else {
+            set dir supply
+        }
+        set c [expr {[dict exists $conns $p] ? [join [dict get $conns $p] {, }] : {-}}]
+        append t "| $p | $dir | $c |\n"
+    }
+
+    append t "\n## Operating point (as built)\n\n"
+    set itail [dict get $op itail]; set swing [dict get $op swing]
+    append t "| quantity | value |\n|---|---|\n"
+    append t "| tail current itail | [eng $itail A] |\n"
+    append t "| differential swing | [eng $swing V] |\n"
+    append t "| supply VDD | [eng $vdd V] |\n"
+    append t "| output high / low | [eng $vdd V] / [eng [expr {$vdd - $swing}] V] |\n"
+
+    append t "\n## Devices\n\n| device | role | model | W (um) | L (um) | nf | d | g | s | b |\n"
+    append t "|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach {dev role conn} [dict get $d devices] {
+        set sz [spec size $drive $role]
+        append t "| $dev | $role | [dict get [spec kit devices] $role] | [dict get $sz w] | [dict get $sz l] | [dict get $sz nf] |"
+        foreach term {d g s b} { append t " [dict get $conn $term] |" }
+        append t "\n"
+    }
+
+    set corners [spec corners ci]
+    set libs {}
+    foreach c $corners {
+        set lf [viewfile lib [libname $c]]
+        # the corner the Verilog quotes must be there; others may not be characterized yet
+        if {[file exists $lf] || $c eq [spec verilog corner]} {
+            set lib [liberty::load $lf]
+            dict set libs $c [list lib $lib cell [lindex [liberty::group [dict get $lib body] cell $name] 3] \
+                arcs [lib_arcs $name $lf]]
+        }
+    }
+    set head "| figure | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
+
+    append t "\n## Bias per corner (Liberty)\n\n"
+    append t "VBP is set so a replica of the load drops the swing at itail, VBN so the tail\n"
+    append t "carries itail; tail current and swing are then measured in the cell at rest.\n"
+    append t "The logic bench after extraction states its own solve in reports/${name}_operating_point.md.\n\n"
+    append t $head
+    foreach {label key scale} {
+        "VBN (mV)" wuscl_vbn 1e3  "VBP (mV)" wuscl_vbp 1e3
+        "tail current at rest (nA)" wuscl_itail_measured 1e9  "swing at rest (mV)" wuscl_swing_measured 1e3
+    } {
+        append t "| $label |"
+        foreach c $corners {
+            set v {}
+            if {[dict exists $libs $c]} {
+                set x [liberty::attr [dict get $libs $c cell] $key]
+                if {[string is double -strict $x]} { set v [format %.4g [expr {$x * $scale}]] }
+            }
+            append t " [expr {$v ne {} ? $v : [dict exists $libs $c] ? {not in Liberty} : {not characterized}}] |"
+        }
+        append t "\n"
+    }
+
+    append t "\n## Key figures (Liberty)\n\n"
+    append t "At input slew [eng [dict get $pt slew] s] ([expr {round(100*[spec char thresholds slew_lower])}]-[expr {round(100*[spec char thresholds slew_upper])}] % of the swing) and load [eng [dict get $pt load] F] per output rail.\n\n"
+    append t $head
+    set rows {}
+    lappend rows [list "area (um^2)" [list area]]
+    foreach s [dict get $d inputs] {
+        foreach p [list ${s}_P ${s}_N] { lappend rows [list "input capacitance $p (fF)" [list cap $p]] }
+    }
+    lappend rows [list "cell leakage power (pW)" [list leak]]
+    foreach pair [required_arcs $name] {
+        lassign $pair from to
+        foreach tab {cell_rise cell_fall rise_transition fall_transition} {
+            lappend rows [list "$tab $from->$to (ns)" [list arc $from $to $tab]]
+        }
+    }
+    foreach row $rows {
+        lassign $row label what
+        append t "| $label |"
+        foreach c $corners {
+            if {![dict exists $libs $c]} { append t " not characterized |"; continue }
+            set L [dict get $libs $c]
+            set v {}
+            switch [lindex $what 0] {
+                area { set v [liberty::attr [dict get $L cell] area] }
+                leak {
+                    set x [liberty::attr [dict get $L cell] cell_leakage_power]
+                    set pu [liberty::attr [dict get $L lib body] leakage_power_unit]
+                    if {$x ne {} && $pu ne {}} { set v [format %.4g [expr {$x * [liberty::power_scale $pu] * 1e12}]] }
+                }
+                cap {
+                    set pg [liberty::groups [dict get $L cell] pin [lindex $what 1]]
+                    if {[llength $pg] == 1} {
+                        set x [liberty::attr [lindex $pg 0 3] capacitance]
+                        if {$x ne {}} { set v [format %.4g [expr {$x * [dict get $L lib cap] * 1e15}]] }
+                    }
+                }
+                arc {
+                    set a [find_arc [dict get $L arcs] [lindex $what 1] [lindex $what 2]]
+                    if {$a ne {} && [dict exists $a [lindex $what 3]]} {
+                        set v [format %.4g [expr {[dict get $a [lindex $what 3]] * 1e9}]]
+                    }
+                }
+            }
+            append t " [expr {$v eq {} ? {not in Liberty} : $v}] |"
+        }
+        append t "\n"
+    }
+    return $t
+}
+
+proc wuscl::verilog_write {name} {
+    set f [viewfile verilog $name]
+    write_atomic $f [verilog_text $name]
+    return $f
+}
+proc wuscl::datasheet_write {name} {
+    set f [viewfile doc $name]
+    write_atomic $f [datasheet_text $name]
+    return $f
+}

@@ -1,0 +1,62 @@
+# 10_cell_drc: every cell is DRC-clean between two kit taps and in an abutment
+# array (rows of cells with taps at the ends, odd rows mirrored so rows share a
+# rail), in Magic's full DRC and in the kit's KLayout deck (`make drc`,
+# build/verify/NAME/drc.tsv).  Both decks catch two shapes one grid step closer
+# than a spacing rule and pass them at exactly the rule; the kit control cell
+# is clean in the same wrappers, so the wrappers themselves are clean.
+source [file join [file dirname [info script]] lib.tcl]
+
+set control [wuscl::spec verify kit_control]
+set rows_n [dict get [wuscl::spec verify array] rows]
+set cols_n [dict get [wuscl::spec verify array] cols]
+set want_layout [dict create \
+    taps  "cells=1 taps=2 mirrored=0" \
+    array "cells=[expr {$rows_n * $cols_n}] taps=[expr {2 * $rows_n}] mirrored=[expr {($rows_n / 2) * ($cols_n + 2)}]"]
+# a missing row reads as count -1 and layout "missing", so its check fails
+proc field {r case deck key} {
+    if {![dict exists $r $case $deck]} { return [expr {$key eq "count" ? -1 : "missing"}] }
+    return [dict get $r $case $deck $key]
+}
+check array_is_two_rows_of_three {$rows_n >= 2 && $cols_n >= 3} "spec verify array is $rows_n x $cols_n"
+
+foreach name [concat [wuscl::cellnames] [list $control]] {
+    if {$name eq $control} {
+        set mag [wuscl::kit_control_mag]
+    } else {
+        set mag [wuscl::viewfile mag $name]
+    }
+    if {![check ${name}_layout_exists {[file exists $mag]} "no layout $mag"]} continue
+    set tsv [file join $::wuscl_root build verify $name drc.tsv]
+    if {![check ${name}_drc_ran {[file exists $tsv]} "no $tsv (make drc)"]} continue
+    check ${name}_drc_newer_than_layout {[file mtime $tsv] >= [file mtime $mag]} "$tsv is older than $mag (make drc)"
+    set r {}
+    foreach row [wuscl::tsv_read $tsv] {
+        dict set r [dict get $row case] [dict get $row deck] $row
+    }
+    foreach case {taps array} {
+        check ${name}_${case}_layout {[field $r $case magic layout] eq [dict get $want_layout $case]} \
+            "wrapper holds [field $r $case magic layout], wanted [dict get $want_layout $case]"
+        foreach deck {magic klayout} {
+            check ${name}_${case}_${deck}_clean {[field $r $case $deck count] == 0} \
+                "[field $r $case $deck count] errors: [field $r $case $deck detail]"
+        }
+    }
+    foreach deck {magic klayout} {
+        set base [field $r taps $deck count]
+        foreach layer [dict keys [wuscl::spec verify probes]] {
+            set at [field $r probe_${layer}_at $deck count]
+            set below [field $r probe_${layer}_below $deck count]
+            check ${name}_probe_${layer}_at_rule_passes_${deck} {$base >= 0 && $at >= 0 && $at - $base == 0} \
+                "[expr {$at - $base}] error(s) at exactly the rule: [field $r probe_${layer}_at $deck detail]"
+            check ${name}_probe_${layer}_below_rule_fails_${deck} {$base >= 0 && $below >= 0 && $below - $base >= 1} \
+                "nothing found one grid step below the rule"
+        }
+    }
+}
+
+# the verdict the make target applies: just past each side of the probe gate
+set rows {{taps magic 0} {probe_x_at magic 0} {probe_x_below magic 1}}
+check verdict_clean_passes {[wuscl::drc_problems $rows] eq {}}
+check verdict_at_with_error_fails {[llength [wuscl::drc_problems {{taps magic 0} {probe_x_at magic 1}}]] == 1}
+check verdict_below_without_error_fails {[llength [wuscl::drc_problems {{taps magic 0} {probe_x_below magic 0}}]] == 1}
+check verdict_taps_error_fails {[llength [wuscl::drc_problems {{taps klayout 1}}]] == 1}

@@ -1,0 +1,153 @@
+# 31_views_verilog: for every cell, the Verilog view equals the committed one and
+# its regeneration; its specify delays equal the Liberty's quoted table entries
+# (within char tol, and a delay just past that tolerance fails); it compiles in
+# Icarus (-g2012, with and without USE_POWER_PINS) and lints clean in Verilator;
+# in Icarus it gives the cell's logic, X on an input with equal rails and X
+# without good power.  The datasheet stub equals the committed one and its regeneration.
+# Reads what `make views` wrote (after `make char`); runs no ngspice.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $::wuscl_root tests sim simlib.tcl]
+
+proc head_text {path} {
+    set rel [string range [file normalize $path] [string length $::wuscl_root]+1 end]
+    if {[catch {exec -keepnewline git -C $::wuscl_root show HEAD:$rel 2>/dev/null} t]} {
+        error "$rel is not committed"
+    }
+    return $t
+}
+proc text_of {path} { wuscl::sim::readfile $path }
+set rundir [wuscl::rundir sim views_verilog]
+
+# Expected value of each output for input values VALS (dict), from the cell's logic.
+proc expect_logic {name vals} {
+    set r {}
+    foreach {o v} [wuscl::logic_verilog $name] {
+        set e [string map {~ !} $v]
+        foreach {s x} $vals { regsub -all "\\min_${s}\\M" $e $x e }
+        dict set r $o [expr "($e) ? 1 : 0"]
+    }
+    return $r
+}
+
+# Icarus bench: each row sets the input rails (and supplies), waits longer than any
+# path delay, prints the output rails.
+proc logic_bench {name rows power} {
+    set d [wuscl::celldef $name]
+    set longest 0
+    foreach a [wuscl::specify_arcs [text_of [wuscl::viewfile verilog $name]]] {
+        set longest [expr {max($longest, [lindex $a 3], [lindex $a 4])}]
+    }
+    set wait [format %g [expr {ceil(2 * $longest / [wuscl::spec lib time_unit]) + 1}]]
+    set t "`timescale [wuscl::timescale_text]\nmodule tb;\n"
+    set conns {}
+    foreach s [dict get $d inputs] { append t "    reg ${s}_P, ${s}_N;\n"; lappend conns .${s}_P(${s}_P) .${s}_N(${s}_N) }
+    foreach s [dict get $d outputs] { append t "    wire ${s}_P, ${s}_N;\n"; lappend conns .${s}_P(${s}_P) .${s}_N(${s}_N) }
+    foreach b [wuscl::spec bias pins] { append t "    wire $b;\n"; lappend conns .$b\($b\) }
+    if {$power} {
+        append t "    reg VPWR, VGND;\n    wire VPB = VPWR, VNB = VGND;\n"
+        lappend conns .VPWR(VPWR) .VGND(VGND) .VPB(VPB) .VNB(VNB)
+    }
+    append t "    $name dut ([join $conns {, }]);\n    initial begin\n"
+    foreach row $rows {
+        foreach {k v} $row { append t "        $k = 1'b$v;\n" }
+        set f {}; set a {}
+        foreach s [dict get $d outputs] { lappend f "$s %b %b"; lappend a ${s}_P ${s}_N }
+        append t "        #$wait \$display(\"ROW [join $f { }]\", [join $a {, }]);\n"
+    }
+    append t "        \$finish;\n    end\nendmodule\n"
+    return $t
+}
+proc run_bench {name tag text defines} {
+    set tb [file join $::rundir ${name}_$tag.v]
+    wuscl::write_atomic $tb $text
+    exec iverilog -g2012 -gspecify {*}$defines -o $tb.vvp $tb [wuscl::viewfile verilog $name] 2>@1
+    set r {}
+    foreach line [split [exec vvp -n $tb.vvp] \n] {
+        if {[lindex $line 0] eq "ROW"} { lappend r [lrange $line 1 end] }
+    }
+    return $r
+}
+
+foreach name [wuscl::cellnames] {
+    set d [wuscl::celldef $name]
+    set vfile [wuscl::viewfile verilog $name]
+    if {[check ${name}_verilog_exists {[file exists $vfile]} "no $vfile (make views)"]} {
+        set text [text_of $vfile]
+        check ${name}_verilog_committed {[head_text $vfile] eq $text} "working copy differs from HEAD (regenerated view not committed)"
+        set regen [wuscl::verilog_text $name]
+        check ${name}_verilog_regenerates {$regen eq $text} "wuscl::verilog_text gives another text (stale view)"
+        check ${name}_verilog_ports {[regexp "module $name \\(\\s*([join [lrange [wuscl::ports $name] 0 end-4] {, }])\\s*`ifdef USE_POWER_PINS\\s*, VGND, VNB, VPB, VPWR" $text]} \
+            "port list is not wuscl::ports order"
+
+        # specify vs Liberty; the gate just past char tol on the first arc (on copies
+        # of the regenerated text, so they judge the gate, not this file)
+        set libfile [wuscl::verilog_libfile]
+        set errs [wuscl::specify_errors $name $text $libfile]
+        check ${name}_specify_equals_liberty {$errs eq {}} [join $errs "; "]
+        set arcs [wuscl::lib_arcs $name $libfile]
+        lassign [lindex [wuscl::required_arcs $name] 0] from to
+        set want [dict get [wuscl::find_arc $arcs $from $to] cell_rise]
+        set limit [expr {max([wuscl::spec char tol rel]*abs($want), [wuscl::spec char tol abs])}]
+        foreach {tag k fails} {past_above 1.01 1 inside_above 0.99 0 past_below -1.01 1 inside_below -0.99 0} {
+            set v [wuscl::vdelay [expr {$want + $k*$limit}]]
+            set re "(\\(\\s*$from\\s*\[+-\]?=>\\s*$to\\s*\\)\\s*=\\s*\\()\[^,\]+,"
+            set copy [regsub $re $regen "\\1$v,"]
+            set e [wuscl::specify_errors $name $copy $libfile]
+            check ${name}_specify_${tag}_tol {($e ne {}) == $fails} "delay $v (limit $limit s): errors '$e'"
+        }
+
+        # compiles
+        foreach {tag defs} {plain {} power_pins {-DUSE_POWER_PINS}} {
+            set bad [catch {exec iverilog -g2012 -gspecify {*}$defs -o [file join $rundir $name.vvp] $vfile 2>@1} m]
+            check ${name}_iverilog_$tag {!$bad} $m
+            set bad [catch {exec verilator --lint-only -Wall {*}$defs --top-module $name $vfile 2>@1} m]
+            check ${name}_verilator_$tag {!$bad} $m
+        }
+
+        # logic in Icarus: every input combination, then equal rails per input
+        set ins [dict get $d inputs]
+        set rows {}; set want {}
+        set n [llength $ins]
+        for {set m 0} {$m < (1 << $n)} {incr m} {
+            set row {}; set vals {}
+            set i 0
+            foreach s $ins {
+                set x [expr {($m >> $i) & 1}]
+                lappend row ${s}_P $x ${s}_N [expr {!$x}]
+                lappend vals $s $x
+                incr i
+            }
+            lappend rows $row
+            set e {}
+            dict for {o y} [expect_logic $name $vals] { lappend e $o $y [expr {!$y}] }
+            lappend want $e
+        }
+        set xrow {}
+        foreach o [dict get $d outputs] { lappend xrow $o x x }
+        foreach s $ins {
+            foreach same {0 1} {
+                set row {}
+                foreach s2 $ins { lappend row ${s2}_P 1 ${s2}_N 0 }
+                lappend row ${s}_P $same ${s}_N $same
+                lappend rows $row; lappend want $xrow
+            }
+        }
+        set got [run_bench $name logic [logic_bench $name $rows 0] {}]
+        check ${name}_icarus_logic {$got eq $want} "got {$got}, want {$want}"
+        # power pins: good power gives the logic, VPWR low gives X
+        set prow [lindex $rows end-[expr {2*$n}]]
+        set prows [list [concat $prow VPWR 1 VGND 0] [concat $prow VPWR 0 VGND 0]]
+        set got [run_bench $name power [logic_bench $name $prows 1] {-DUSE_POWER_PINS}]
+        check ${name}_icarus_power {$got eq [list [lindex $want end-[expr {2*$n}]] $xrow]} "got {$got}"
+    }
+
+    # datasheet stub
+    set dfile [wuscl::viewfile doc $name]
+    if {![check ${name}_datasheet_exists {[file exists $dfile]} "no $dfile (make views)"]} continue
+    set dtext [text_of $dfile]
+    check ${name}_datasheet_committed {[head_text $dfile] eq $dtext} "working copy differs from HEAD"
+    check ${name}_datasheet_regenerates {[wuscl::datasheet_text $name] eq $dtext} "wuscl::datasheet_text gives another text (stale)"
+    set op [wuscl::built_op $name]
+    check ${name}_datasheet_states_op {[string first "| tail current itail | [wuscl::eng [dict get $op itail] A] |" $dtext] >= 0 &&
+        [string first "| differential swing | [wuscl::eng [dict get $op swing] V] |" $dtext] >= 0} "itail/swing of the layout not stated"
+}

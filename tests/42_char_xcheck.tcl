@@ -1,0 +1,232 @@
+# 42_char_xcheck: the committed Liberty of scl_buf_1, each CI corner, against the
+# independent bench of tests/xcheck (no code shared with tcl/char.tcl; ngspice
+# measures, bias by DC sweeps).  Reads build/xcheck/scl_buf_1.CORNER.dict made by
+# `make xcheck` (one ngspice session per corner) and libs.ref/wuscl/lib/*.lib.
+#   bench_*     the bench's own result is sound (extraction, bias, slews, settling)
+#   arc_*       (a) one arc entry within spec char xcheck
+#   CORNER_*    (b) every Liberty figure type against the bench
+#   gate_*      (c) self-tests: limits just past/inside, doubled, swapped, min-for-max
+source [file join [file dirname [info script]] lib.tcl]
+set xdir [file join $::wuscl_root tests xcheck]
+source [file join $xdir bench.tcl]
+source [file join $xdir gate.tcl]
+source [file join $xdir toy.tcl]
+
+set cell scl_buf_1
+set corners [wuscl::spec corners ci]
+set sims {}
+
+proc readfile {path} { set f [open $path]; set t [read $f]; close $f; return $t }
+
+# --- the bench result, per corner ------------------------------------------------------
+foreach corner $corners {
+    set rf [xcheck::resultfile $cell $corner]
+    if {![check bench_${corner}_result_exists {[file exists $rf]} "no $rf: run make xcheck"]} continue
+    set sim [readfile $rf]
+    dict set sims $corner $sim
+    set pex [xcheck::pexfile $cell]
+    check bench_${corner}_on_extraction {![dict get $sim standin] && [dict get $sim netlist] eq $pex} \
+        "simulated [dict get $sim netlist], not the extraction $pex"
+    check bench_${corner}_newer_than_extraction {[file exists $pex] && [file mtime $rf] >= [file mtime $pex]} \
+        "$rf is older than $pex: run make xcheck"
+    set op [dict get $sim op]
+    set bop [wuscl::built_op $cell]
+    check bench_${corner}_built_op {[dict get $op itail] == [dict get $bop itail] && [dict get $op swing] == [dict get $bop swing]} \
+        "bench ran at $op, the layout was built at $bop"
+    # bias: inside the rails, tail at itail and low output at VDD-swing in both states
+    set b [wuscl::spec xcheck bias]
+    set vdd [dict get $sim vdd]
+    set vlo [expr {$vdd - [dict get $op swing]}]
+    foreach v {vbn vbp} {
+        set x [dict get $sim bias $v]
+        check bench_${corner}_${v}_inside_rails {$x > 0 && $x < $vdd} "$v = $x V"
+    }
+    foreach st {pos neg} {
+        set it [dict get $sim static $st itail]
+        check bench_${corner}_${st}_itail {abs($it - [dict get $op itail]) <= [dict get $b itail_rel] * [dict get $op itail]} \
+            "tail carries $it A, want [dict get $op itail] A"
+        set lowv [expr {min([dict get $sim static $st Y P], [dict get $sim static $st Y N])}]
+        check bench_${corner}_${st}_low_level {abs($lowv - $vlo) <= [dict get $b vlow_abs]} "low output $lowv V, want $vlo V"
+    }
+    # applied slews and settling at the end of each window
+    set sc [wuscl::spec xcheck selfcheck]
+    set slew_ok 1; set settle_ok 1; set why {}
+    dict for {k P} [dict get $sim point] {
+        foreach ev {pos neg} {
+            set sin [expr {abs([dict get $P $ev slew_in])}]
+            if {abs($sin - [dict get $P slew]) > [dict get $sc slew_rel] * [dict get $P slew]} {
+                set slew_ok 0; lappend why "point $k $ev: input slew $sin"
+            }
+            set st [expr {$ev eq "pos" ? "pos" : "neg"}]
+            foreach s {P N} {
+                set end [dict get $P $ev Y v$s]
+                set dc [dict get $sim static $st Y $s]
+                if {abs($end - $dc) > [dict get $sc settle_abs]} {
+                    set settle_ok 0; lappend why "point $k $ev: Y_$s ends at $end V, DC $dc V"
+                }
+            }
+        }
+    }
+    check bench_${corner}_input_slews $slew_ok [join $why {; }]
+    check bench_${corner}_settled $settle_ok [join $why {; }]
+}
+
+# --- the Liberty against the bench -------------------------------------------------------
+set arc [wuscl::spec xcheck arc]
+set tt [wuscl::spec char xcheck]
+dict for {corner sim} $sims {
+    set lf [file join [file dirname [wuscl::viewfile lib x]] [wuscl::libname $corner].lib]
+    if {![check ${corner}_liberty_exists {[file exists $lf]} "no $lf: run make char"]} continue
+    if {[catch {xcheck::libdata $lf $cell} lib]} { check ${corner}_liberty_reads 0 $lib; continue }
+    set exp [xcheck::expected $sim]
+    # (a) one arc at one grid point, by name
+    set s [lindex [wuscl::spec char slews] [dict get $arc slew]]
+    set l [lindex [wuscl::spec char loads] [dict get $arc load]]
+    set key [list [dict get $arc pin] [dict get $arc related]]
+    set want {}
+    dict for {k pe} [dict get $exp arcs $key point] {
+        if {[dict get $pe slew] == $s && [dict get $pe load] == $l} { set want [dict get $pe [dict get $arc table]] }
+    }
+    set name arc_${corner}_[dict get $arc related]_to_[dict get $arc pin]_[dict get $arc table]
+    if {[check ${name}_simulated {$want ne {}} "spec xcheck arc is not one of spec xcheck points"] &&
+        [check ${name}_in_liberty {[dict exists $lib arcs $key [dict get $arc table]]} "Liberty has no such table"]} {
+        set got [xcheck::entry [dict get $lib arcs $key [dict get $arc table]] $s $l]
+        check $name {[xcheck::within $got $want $tt]} \
+            "table [format %.5g $got] s, re-simulated [format %.5g $want] s at slew $s load $l (tolerance $tt)"
+    }
+    # (b) every figure
+    foreach r [xcheck::compare $lib $exp] {
+        lassign $r n ok d
+        check ${corner}_$n $ok $d
+    }
+}
+
+# --- (c) self-tests of the gate -----------------------------------------------------------
+# On a toy Liberty written from the bench's own figures of the first corner
+# (agrees exactly), read back through the same reader, then altered in memory.
+set m [wuscl::spec xcheck selftest_margin]
+set c0 [lindex $corners 0]
+if {![check gate_has_bench_result {[dict exists $sims $c0]} "no bench result for $c0: run make xcheck"]} {
+    return
+}
+set exp [xcheck::expected [dict get $sims $c0]]
+set toy [file join [wuscl::rundir xcheck] toy_$c0.lib]
+set base {}
+foreach tr {0 1} {
+    wuscl::write_atomic $toy [xcheck::toy_lib $exp -transpose $tr]
+    set lib [xcheck::libdata $toy $cell]
+    set bad {}
+    foreach r [xcheck::compare $lib $exp] { if {![lindex $r 1]} { lappend bad [lindex $r 0] } }
+    check gate_toy_agrees_template_order_$tr {![llength $bad]} "toy Liberty fails: $bad"
+    if {!$tr} { set base $lib }
+}
+# a copy of dict d with one key path set
+proc altered {d args} { dict set d {*}$args; return $d }
+# names of the checks a Liberty fails
+proc fails {lib} {
+    set out {}
+    foreach r [xcheck::compare $lib $::exp] { if {![lindex $r 1]} { lappend out [lindex $r 0] } }
+    return $out
+}
+# set one table entry (slew, load) of a normalized table
+proc tbl_set {tbl s l v} {
+    set i [xcheck::_index [dict get $tbl slews] $s]
+    set j [xcheck::_index [dict get $tbl loads] $l]
+    set rows [dict get $tbl values]
+    lset rows $i $j $v
+    dict set tbl values $rows
+    return $tbl
+}
+proc caught {name lib pattern} {
+    set f [fails $lib]
+    check $name {[llength [lsearch -all -inline $f $pattern]] > 0} "no check matching '$pattern' failed (failed: $f)"
+}
+
+# the (a) entry just past / just inside the relative limit, both sides
+set key [list [dict get $arc pin] [dict get $arc related]]
+set q [dict get $arc table]
+set s [lindex [wuscl::spec char slews] [dict get $arc slew]]
+set l [lindex [wuscl::spec char loads] [dict get $arc load]]
+set want [xcheck::entry [dict get $base arcs $key $q] $s $l]
+set an [dict get $arc related]_to_[dict get $arc pin]
+foreach {tag f expect} [list past_high [expr {1 + [dict get $tt rel]*(1+$m)}] fail \
+                             inside_high [expr {1 + [dict get $tt rel]*(1-$m)}] pass \
+                             past_low [expr {1 - [dict get $tt rel]*(1+$m)}] fail \
+                             inside_low [expr {1 - [dict get $tt rel]*(1-$m)}] pass] {
+    set lib [altered $base arcs $key $q [tbl_set [dict get $base arcs $key $q] $s $l [expr {$want * $f}]]]
+    set failed [expr {[lsearch [fails $lib] ${q}_${an}_p*] >= 0}]
+    check gate_rel_limit_$tag {$failed == ($expect eq "fail")} "entry x $f: [expr {$failed ? "failed" : "passed"}]"
+}
+# every tolerance at both limits on synthetic values (rel-bound and abs-bound)
+foreach type {timing cap energy leakage threshold} {
+    set t [xcheck::tol $type]
+    set rel [dict get $t rel]; set abs [dict get $t abs]
+    if {$rel > 0} {
+        # a reference large enough that rel binds
+        set ref [expr {$abs > 0 ? 100.0 * $abs / $rel : 1.0}]
+        check gate_${type}_rel_past   {![xcheck::within [expr {$ref * (1 + $rel*(1+$m))}] $ref $t]} "rel limit not enforced"
+        check gate_${type}_rel_inside {[xcheck::within [expr {$ref * (1 + $rel*(1-$m))}] $ref $t]} "inside rel limit refused"
+    }
+    if {$abs > 0} {
+        # a reference small enough that abs binds
+        set ref [expr {$rel > 0 ? 0.01 * $abs / $rel : 0.0}]
+        check gate_${type}_abs_past   {![xcheck::within [expr {$ref + $abs*(1+$m)}] $ref $t]} "abs limit not enforced"
+        check gate_${type}_abs_inside {[xcheck::within [expr {$ref + $abs*(1-$m)}] $ref $t]} "inside abs limit refused"
+    }
+}
+# doubled figures: one entry of each table type, the capacitance, the leakage, a threshold
+foreach tq {cell_rise cell_fall rise_transition fall_transition} {
+    set v [xcheck::entry [dict get $base arcs $key $tq] $s $l]
+    set lib [altered $base arcs $key $tq [tbl_set [dict get $base arcs $key $tq] $s $l [expr {2*$v}]]]
+    caught gate_doubled_$tq $lib ${tq}_${an}_p*
+}
+set pin [dict get $arc related]
+set lib [altered $base pins $pin capacitance [expr {2*[dict get $base pins $pin capacitance]}]]
+caught gate_doubled_capacitance $lib cap_$pin
+set lib [altered $base leakage cell [expr {2*[dict get $base leakage cell]}]]
+caught gate_doubled_leakage $lib leakage_cell
+set lib [altered $base thresholds slew_upper_threshold_pct_rise [expr {2*[dict get $base thresholds slew_upper_threshold_pct_rise]}]]
+caught gate_doubled_threshold $lib threshold_slew_upper_threshold_pct_rise
+# internal power doubled at its largest entry (the figures sit near zero: the
+# tail current is only steered, so only the larger entries can show a factor 2)
+set O [dict get $arc pin]
+set parc {}
+dict for {k g} [dict get $base power] { if {[lindex $k 0] eq $O} { set parc $k } }
+set big {0 0 0}
+dict for {k pe} [dict get $exp power $O point] {
+    if {abs([dict get $pe rise_power]) > abs([lindex $big 2])} { set big [list [dict get $pe slew] [dict get $pe load] [dict get $pe rise_power]] }
+}
+lassign $big bs bl bv
+set lib [altered $base power $parc rise_power [tbl_set [dict get $base power $parc rise_power] $bs $bl [expr {2*$bv}]]]
+caught gate_doubled_internal_power $lib rise_power_[lindex $parc 1]_to_${O}_p*
+# swapped rise and fall (delays and transitions together)
+set a [dict get $base arcs $key]
+set sw $a
+dict set sw cell_rise [dict get $a cell_fall]; dict set sw cell_fall [dict get $a cell_rise]
+dict set sw rise_transition [dict get $a fall_transition]; dict set sw fall_transition [dict get $a rise_transition]
+caught gate_swapped_rise_fall [altered $base arcs $key $sw] *transition_${an}_p*
+# swapped sense
+set other [expr {[dict get $a sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
+caught gate_swapped_sense [altered $base arcs $key sense $other] sense_$an
+# min for max: the load axis reversed (smallest-load entries where the largest belong)
+set tbl [dict get $a cell_rise]
+set rows {}
+foreach r [dict get $tbl values] { lappend rows [lreverse $r] }
+caught gate_load_axis_reversed [altered $base arcs $key cell_rise [altered $tbl values $rows]] cell_rise_${an}_*
+# the slew axis reversed, on the table that moves with slew (rise_transition)
+set tbl [dict get $a rise_transition]
+caught gate_slew_axis_reversed [altered $base arcs $key rise_transition [altered $tbl values [lreverse [dict get $tbl values]]]] rise_transition_${an}_*
+# a transposed table (slew and load indices exchanged)
+set tbl [dict get $a cell_rise]
+set v [dict get $tbl values]
+set tv {}
+for {set j 0} {$j < [llength [lindex $v 0]]} {incr j} {
+    set col {}
+    foreach r $v { lappend col [lindex $r $j] }
+    lappend tv $col
+}
+caught gate_transposed_table [altered $base arcs $key cell_rise [altered $tbl values $tv]] cell_rise_${an}_*
+# the direction check alone: values within tolerance but moving against the simulation
+set vals [list 1 1 1.0 1.0  1 2 0.99 2.0]
+check gate_direction_against {![lindex [xcheck::directions $vals $tt] 0]} "a table falling where the simulation rises passed"
+check gate_direction_with {[lindex [xcheck::directions [list 1 1 1.0 1.0  1 2 2.0 2.0] $tt] 0]} "a table rising with the simulation failed"

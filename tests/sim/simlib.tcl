@@ -1,0 +1,430 @@
+# simlib.tcl -- simulation after extraction vs the Verilog model.
+# Sourced by bin/simcheck.tcl (runs the ngspice benches: `make sim`) and by
+# tests/20_sim_extracted.tcl (judges their results).  Needs package wuscl.
+#
+# One stimulus list, tests/cases/NAME.stim, drives both benches:
+#   - ngspice on the extracted netlist, one session per corner: bias solve
+#     (.dc/.meas: VBP so a replica load drops the swing at itail, VBN so the
+#     cell's tail carries itail), then a transient with the inputs at differential levels
+#     (1: X_P=VDD X_N=VDD-swing, 0: the reverse), outputs sampled once per vector
+#     and decoded by the sign of Y_P-Y_N;
+#   - Icarus on the Verilog view, with the same vectors and step.
+
+namespace eval wuscl::sim {}
+
+proc wuscl::sim::readfile {file} {
+    set f [open $file]; set t [read $f]; close $f
+    return $t
+}
+proc wuscl::sim::sha1 {file} {
+    if {![file exists $file]} { return {} }
+    return [lindex [exec sha1sum $file] 0]
+}
+proc wuscl::sim::casefile {name} { return [file join $::wuscl::root tests cases $name.stim] }
+proc wuscl::sim::pexfile {name}  { return [file join $::wuscl::root build cells $name $name.pex.spice] }
+proc wuscl::sim::resultdir {name} { return [wuscl::rundir sim $name] }
+proc wuscl::sim::report_file {name} { return [file join $::wuscl::root reports ${name}_operating_point.md] }
+
+# --- stimulus ---------------------------------------------------------------------------
+# One vector per line: every input with its value, then every output with the
+# value it must take, e.g. "A 1  Y 1".  '#' starts a comment.  Returns a list of
+# dicts {line N in {A 1} out {Y 1}}.
+proc wuscl::sim::stim_parse {name text {src stimulus}} {
+    set d [wuscl::celldef $name]
+    set ins [dict get $d inputs]; set outs [dict get $d outputs]
+    set vecs {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set line [string trim [regsub {#.*} $line {}]]
+        if {$line eq {}} continue
+        if {[llength $line] % 2} { error "$src:$n: names and values come in pairs: '$line'" }
+        set in {}; set out {}
+        foreach {k v} $line {
+            if {$v ni {0 1}} { error "$src:$n: $k has value '$v', not 0 or 1" }
+            if {$k in $ins} { dict set in $k $v } elseif {$k in $outs} { dict set out $k $v } else {
+                error "$src:$n: '$k' is no pin of $name (inputs $ins, outputs $outs)"
+            }
+        }
+        foreach k $ins  { if {![dict exists $in $k]}  { error "$src:$n: input $k has no value" } }
+        foreach k $outs { if {![dict exists $out $k]} { error "$src:$n: output $k has no expected value" } }
+        lappend vecs [dict create line $n in $in out $out]
+    }
+    if {$vecs eq {}} { error "$src: no vectors" }
+    return $vecs
+}
+proc wuscl::sim::stim_read {name {file {}}} {
+    if {$file eq {}} { set file [casefile $name] }
+    if {![file exists $file]} { error "wuscl: no stimulus list $file" }
+    return [stim_parse $name [readfile $file] $file]
+}
+# What the list fails to cover: each input at 0 and at 1, and each input rising
+# and falling between consecutive vectors.  Empty = covered.
+proc wuscl::sim::stim_gaps {name vecs} {
+    set gaps {}
+    foreach s [dict get [wuscl::celldef $name] inputs] {
+        set seen {}
+        set prev {}
+        foreach v $vecs {
+            set x [dict get $v in $s]
+            dict set seen $x 1
+            if {$prev ne {} && $prev ne $x} { dict set seen [expr {$x ? "rise" : "fall"}] 1 }
+            set prev $x
+        }
+        foreach k {0 1 rise fall} { if {![dict exists $seen $k]} { lappend gaps "$s $k" } }
+    }
+    return $gaps
+}
+
+# --- ngspice bench ---------------------------------------------------------------------
+
+# Ports of the subckt in a netlist, in its own order (continuation lines joined).
+proc wuscl::sim::subckt_ports {file name} {
+    set text [regsub -all {\n\+} [readfile $file] { }]
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $name} {
+            return [lmap p [lrange $line 2 end] { if {[string match *=* $p]} break; set p }]
+        }
+    }
+    error "wuscl: $file has no .subckt $name"
+}
+
+# Time per stimulus vector: the outputs settle with (load C) x (output
+# resistance), which scales as 1/itail, so the step does too.
+proc wuscl::sim::step_time {op} {
+    return [expr {[wuscl::spec sim step_charge] / [dict get $op itail]}]
+}
+
+# Input levels: logic 1 -> X_P at VDD, X_N at VDD-swing.
+proc wuscl::sim::levels {x vdd swing} {
+    set hi $vdd; set lo [expr {$vdd - $swing}]
+    return [expr {$x ? [list $hi $lo] : [list $lo $hi]}]
+}
+
+# The ngspice deck of one corner: bias solve, operating point, transient, one
+# sample per vector.  Prints lines the parser reads: BIAS VBN VBP, OP ..., SAMPLE ...
+proc wuscl::sim::deck {name corner netlist vecs op} {
+    set d [wuscl::celldef $name]
+    set c [wuscl::spec corner $corner]
+    set vdd [dict get $c vdd]
+    set itail [dict get $op itail]; set swing [dict get $op swing]
+    set step [step_time $op]
+    set pt [wuscl::quoted_point]
+    set thr [wuscl::spec char thresholds]
+    set edge [expr {[dict get $pt slew] / ([dict get $thr slew_upper] - [dict get $thr slew_lower])}]
+    set load [dict get $pt load]
+    if {$edge >= $step / 2} { error "wuscl: input edge [format %.3g $edge] s is not short against the step [format %.3g $step] s (itail $itail A)" }
+    set nvec [llength $vecs]
+    set tstop [expr {$nvec * $step}]
+    set tmax [expr {$step / [wuscl::spec sim tran_points]}]
+    set bs [wuscl::spec sim bias_solve]
+    set outs [dict get $d outputs]
+    set ins [dict get $d inputs]
+
+    set t "* $name after extraction, corner $corner -- written by tests/sim/simlib.tcl\n"
+    append t ".lib \"[wuscl::kitfile models]\" [dict get $c section]\n"
+    append t ".include \"[file normalize $netlist]\"\n"
+    append t ".temp [dict get $c temp]\n"
+    append t ".option gmin=[wuscl::spec char gmin]\n"
+    # supplies: VGND of the cell on its own source, so its current is the tail current
+    append t "vsup_vpwr vpwr 0 $vdd\nvsup_vpb vpb 0 $vdd\nvsup_vgnd vgnd 0 0\nvsup_vnb vnb 0 0\n"
+    append t "vsup_vbn vbn 0 0\nvsup_vbp vbp 0 0\n"
+    foreach s $ins {
+        foreach rail {P N} k {0 1} {
+            set pwl {}
+            set prev {}
+            set i 0
+            foreach v $vecs {
+                set lv [lindex [levels [dict get $v in $s] $vdd $swing] $k]
+                if {$prev eq {}} {
+                    lappend pwl 0 $lv
+                } else {
+                    lappend pwl [format %.9g [expr {$i*$step}]] $prev [format %.9g [expr {$i*$step + $edge}]] $lv
+                }
+                set prev $lv
+                incr i
+            }
+            append t "vin_[string tolower ${s}_$rail] [string tolower ${s}_$rail] 0 pwl([join $pwl { }])\n"
+        }
+    }
+    foreach o $outs {
+        foreach rail {P N} { append t "cload_[string tolower ${o}_$rail] [string tolower ${o}_$rail] 0 $load\n" }
+    }
+    # the cell, connected by port name whatever order the extractor wrote
+    set known [wuscl::ports $name]
+    set nodes {}
+    foreach p [subckt_ports $netlist $name] {
+        if {$p in $known} { lappend nodes [string tolower $p] } elseif {[string match -nocase *sub* $p]} {
+            lappend nodes 0      ;# the extractor's substrate node
+        } else { error "wuscl: $netlist: port '$p' of $name is no cell port ($known)" }
+    }
+    foreach p $known {
+        if {[string tolower $p] ni $nodes} { error "wuscl: $netlist: $name has no port $p" }
+    }
+    append t "xdut [join $nodes { }] $name\n"
+
+    # bias solve, the way a bias cell would set it: VBP so a replica of the load
+    # (source at VDD, drain held at VDD-swing) carries itail, then VBN so the
+    # cell's own tail carries itail with that VBP, both by .dc sweep and meas:
+    # first over the rails at `coarse`, then +-window at `fine`.  The cell's
+    # achieved swing is then a measurement, not a setting.
+    set vlow [expr {$vdd - $swing}]
+    set sz [wuscl::spec size [dict get $d drive] load]
+    append t [format "vsup_rep rep_d 0 %s\nxrep_load rep_d vbp vpwr vpb %s w=%s l=%s\n" \
+        $vlow [dict get [wuscl::spec kit devices] load] [dict get $sz w] [dict get $sz l]]
+    set co [dict get $bs coarse]; set fi [dict get $bs fine]; set w [dict get $bs window]
+    append t ".control\n"
+    append t "set vbn = none\nset vbp = none\n"     ;# so a failed meas still prints its BIAS line
+    foreach {q src meas} [list vbp vsup_vbp "i(vsup_rep)=$itail" vbn vsup_vbn "i(vsup_vgnd)=$itail"] {
+        append t "dc $src 0 $vdd $co\n"
+        append t "meas dc ${q}_1 when $meas\n"
+        append t "let lo = ${q}_1 - $w\nlet hi = ${q}_1 + $w\nset lo = \"\$&lo\"\nset hi = \"\$&hi\"\n"
+        append t "dc $src \$lo \$hi $fi\n"
+        append t "meas dc ${q}_2 when $meas\n"
+        append t "set $q = \"\$&${q}_2\"\n"
+        append t "alter $src dc = \$$q\n"
+    }
+    append t "echo BIAS \$vbn \$vbp\n"
+    append t "op\n"
+    append t "let op_itail = i(vsup_vgnd)\n"
+    set oprint {}
+    foreach o $outs {
+        foreach rail {P N} {
+            set n [string tolower ${o}_$rail]
+            append t "let op_$n = v($n)\n"
+            lappend oprint "${o}_$rail \$&op_$n"
+        }
+    }
+    append t "echo OP itail \$&op_itail [join $oprint { }]\n"
+    append t "tran $tmax $tstop 0 $tmax\n"
+    foreach o $outs {
+        append t "let yd_[string tolower $o] = v([string tolower ${o}_P]) - v([string tolower ${o}_N])\n"
+    }
+    append t "let itail_t = i(vsup_vgnd)\n"
+    set sample [wuscl::spec sim sample]
+    for {set i 0} {$i < $nvec} {incr i} {
+        set at [format %.9g [expr {($i + $sample) * $step}]]
+        set pr {}
+        foreach o $outs {
+            set m s${i}_[string tolower $o]
+            append t "meas tran $m find yd_[string tolower $o] at=$at\n"
+            lappend pr "$o \$&$m"
+        }
+        append t "meas tran s${i}_itail find itail_t at=$at\n"
+        append t "echo SAMPLE $i itail \$&s${i}_itail [join $pr { }]\n"
+    }
+    append t "echo DONE\n"
+    append t ".endc\n.end\n"
+    return $t
+}
+
+# Read the printed lines of one session into a result dict.
+proc wuscl::sim::parse_output {name text} {
+    set r [dict create samples {}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        switch -glob -- $line {
+            "BIAS*" {
+                lassign $line - vbn vbp
+                if {![string is double -strict $vbp]} {
+                    error "bias solve: no VBP in 0..VDD lets the replica load carry itail at a drop of swing (VBP outside the rails)"
+                }
+                if {![string is double -strict $vbn]} {
+                    error "bias solve: no VBN in 0..VDD gives the tail current itail (VBN outside the rails)"
+                }
+                dict set r vbn $vbn; dict set r vbp $vbp
+            }
+            "OP *" {
+                set rest [lrange $line 1 end]
+                foreach {k v} $rest {
+                    if {![string is double -strict $v]} { error "operating point: $k is '$v'" }
+                }
+                dict set r op $rest
+            }
+            "SAMPLE *" {
+                set rest [lrange $line 2 end]
+                foreach {k v} $rest {
+                    if {![string is double -strict $v]} { error "sample [lindex $line 1]: $k is '$v'" }
+                }
+                dict lappend r samples $rest
+            }
+            "DONE" { dict set r done 1 }
+        }
+    }
+    foreach k {vbn vbp op done} {
+        if {![dict exists $r $k]} { error "ngspice output has no $k" }
+    }
+    return $r
+}
+
+# Run one corner: deck + .spiceinit in build/sim/NAME/CORNER/, one ngspice session.
+proc wuscl::sim::run_corner {name corner netlist vecs op} {
+    set dir [wuscl::rundir sim $name $corner]
+    wuscl::write_atomic [file join $dir .spiceinit] \
+        "set ngbehavior=hsa\nset num_threads=[wuscl::spec char ngspice_threads]\n"
+    set deckfile [file join $dir $name.spice]
+    wuscl::write_atomic $deckfile [deck $name $corner $netlist $vecs $op]
+    set ::env(OMP_NUM_THREADS) [wuscl::spec char ngspice_threads]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $name.spice 2>@1} out]
+    cd $here
+    wuscl::write_atomic [file join $dir ngspice.log] $out
+    if {[catch {parse_output $name $out} r]} {
+        error "wuscl: ngspice $corner ($dir/ngspice.log): $r"
+    }
+    dict set r corner $corner
+    return $r
+}
+
+# --- Icarus bench -------------------------------------------------------------------------
+
+proc wuscl::sim::icarus_tb {name vecs op} {
+    set d [wuscl::celldef $name]
+    set ins [dict get $d inputs]; set outs [dict get $d outputs]
+    set unit [wuscl::spec lib time_unit]
+    set step [expr {[step_time $op] / $unit}]
+    set at [expr {[wuscl::spec sim sample] * $step}]
+    set t "// Icarus bench for $name -- written by tests/sim/simlib.tcl from the stimulus list\n"
+    append t "`timescale [wuscl::timescale_text]\nmodule tb;\n"
+    set conns {}
+    foreach s $ins { append t "    reg ${s}_P, ${s}_N;\n"; lappend conns ".${s}_P(${s}_P)" ".${s}_N(${s}_N)" }
+    foreach s $outs { append t "    wire ${s}_P, ${s}_N;\n"; lappend conns ".${s}_P(${s}_P)" ".${s}_N(${s}_N)" }
+    foreach b [wuscl::spec bias pins] { append t "    wire $b;\n"; lappend conns ".$b\($b\)" }
+    append t "    $name dut ([join $conns {, }]);\n"
+    append t "    initial begin\n"
+    set i 0
+    foreach v $vecs {
+        foreach s $ins {
+            set x [dict get $v in $s]
+            append t "        ${s}_P = 1'b$x; ${s}_N = 1'b[expr {!$x}];\n"
+        }
+        set fmt {}; set args {}
+        foreach s $outs { lappend fmt "$s %b %b"; lappend args ${s}_P ${s}_N }
+        append t "        #[format %g $at] \$display(\"VEC $i [join $fmt { }]\", [join $args {, }]);\n"
+        append t "        #[format %g [expr {$step - $at}]];\n"
+        incr i
+    }
+    append t "        \$finish;\n    end\nendmodule\n"
+    return $t
+}
+# Compile and run; returns a list of dicts {Y {P N}} per vector.
+proc wuscl::sim::run_icarus {name verilog vecs op} {
+    set dir [wuscl::rundir sim $name icarus]
+    set tb [file join $dir tb.v]
+    wuscl::write_atomic $tb [icarus_tb $name $vecs $op]
+    exec iverilog -g2012 -gspecify -o [file join $dir tb.vvp] $tb $verilog 2>@1
+    set out [exec vvp -n [file join $dir tb.vvp]]
+    set r {}
+    foreach line [split $out \n] {
+        if {[lindex $line 0] ne "VEC"} continue
+        set row {}
+        foreach {o p n} [lrange $line 2 end] { dict set row $o [list $p $n] }
+        lappend r $row
+    }
+    if {[llength $r] != [llength $vecs]} { error "icarus printed [llength $r] of [llength $vecs] vectors:\n$out" }
+    return $r
+}
+
+# --- judging ----------------------------------------------------------------------------------
+
+# Logic value of an output from a spice sample (sign of Y_P-Y_N) or Icarus rails.
+proc wuscl::sim::decode_diff {yd} { return [expr {$yd > 0 ? 1 : 0}] }
+proc wuscl::sim::decode_rails {pn} {
+    lassign $pn p n
+    if {$p eq "1" && $n eq "0"} { return 1 }
+    if {$p eq "0" && $n eq "1"} { return 0 }
+    return x
+}
+# Mismatches between the stimulus' expected outputs, the spice samples (per corner)
+# and the Icarus rails.  Empty = all agree.
+proc wuscl::sim::logic_errors {name vecs spice icarus} {
+    set outs [dict get [wuscl::celldef $name] outputs]
+    set errs {}
+    if {[llength $icarus] != [llength $vecs]} { lappend errs "icarus has [llength $icarus] of [llength $vecs] vectors" }
+    foreach corner [dict keys $spice] {
+        set s [dict get $spice $corner samples]
+        if {[llength $s] != [llength $vecs]} { lappend errs "$corner has [llength $s] of [llength $vecs] samples" }
+    }
+    set i 0
+    foreach v $vecs {
+        foreach o $outs {
+            set want [dict get $v out $o]
+            set irow [lindex $icarus $i]
+            set iv [expr {[dict exists $irow $o] ? [decode_rails [dict get $irow $o]] : "missing"}]
+            if {$iv ne $want} { lappend errs "vector $i (line [dict get $v line]): Icarus $o=$iv, expected $want" }
+            foreach corner [dict keys $spice] {
+                set srow [lindex [dict get $spice $corner samples] $i]
+                if {![dict exists $srow $o]} { lappend errs "vector $i: no ngspice $corner sample"; continue }
+                set yd [dict get $srow $o]
+                set sv [decode_diff $yd]
+                if {$sv ne $want} { lappend errs "vector $i (line [dict get $v line]): ngspice $corner $o=$sv (Y_P-Y_N=$yd V), expected $want" }
+                if {$sv ne $iv} { lappend errs "vector $i: ngspice $corner $o=$sv vs Icarus $iv" }
+            }
+        }
+        incr i
+    }
+    return $errs
+}
+# |measured - stated| <= rel * stated
+proc wuscl::sim::within {measured stated rel} {
+    expr {abs($measured - $stated) <= $rel * abs($stated)}
+}
+# Achieved swing |Y_P-Y_N| and tail current at every sample vs the stated ones.
+proc wuscl::sim::op_errors {name result op} {
+    set rel [wuscl::spec sim swing_tol rel]
+    set errs {}
+    set i 0
+    foreach s [dict get $result samples] {
+        foreach o [dict get [wuscl::celldef $name] outputs] {
+            set a [expr {abs([dict get $s $o])}]
+            if {![within $a [dict get $op swing] $rel]} {
+                lappend errs "sample $i: |${o}_P-${o}_N| = $a V, stated swing [dict get $op swing] V +- [expr {$rel*100}] %"
+            }
+        }
+        if {![within [dict get $s itail] [dict get $op itail] $rel]} {
+            lappend errs "sample $i: tail current [dict get $s itail] A, stated [dict get $op itail] A +- [expr {$rel*100}] %"
+        }
+        incr i
+    }
+    return $errs
+}
+# This bench's bias vs another solve's (the Liberty's): |a - b| <= sim bias_xcheck
+proc wuscl::sim::bias_agrees {a b} {
+    expr {[string is double -strict $b] && abs($a - $b) <= [wuscl::spec sim bias_xcheck]}
+}
+# 0 < v < vdd
+proc wuscl::sim::inside_rails {v vdd} { expr {$v > 0 && $v < $vdd} }
+
+# --- report --------------------------------------------------------------------------------
+
+proc wuscl::sim::swings {name result} {
+    set r {}
+    foreach s [dict get $result samples] {
+        foreach o [dict get [wuscl::celldef $name] outputs] { lappend r [expr {abs([dict get $s $o])}] }
+    }
+    return $r
+}
+proc wuscl::sim::report_text {name results op netlist} {
+    set o [lindex [dict get [wuscl::celldef $name] outputs] 0]
+    set t "# $name operating point after extraction\n\n"
+    append t "Written by bin/simcheck.tcl (make sim; do not edit): ngspice on\n"
+    append t "[string map [list $::wuscl::root/ {}] [file normalize $netlist]], one session per corner.  Bias by\n"
+    append t ".dc/.meas as a bias cell would set it: VBP so a replica of the load drops the swing\n"
+    append t "at itail, VBN so the cell's tail carries itail.  Tail current and swing\n"
+    append t "|${o}_P - ${o}_N| are then measured in the cell, once per stimulus vector\n"
+    append t "(tests/cases/$name.stim) at the end of its step.\n\n"
+    append t "Stated: itail [format %.4g [expr {[dict get $op itail]*1e9}]] nA, swing [format %.4g [expr {[dict get $op swing]*1e3}]] mV.\n\n"
+    append t "| corner | VBN (mV) | VBP (mV) | tail current (nA) | swing min (mV) | swing max (mV) | VDD (mV) |\n"
+    append t "|---|---|---|---|---|---|---|\n"
+    foreach c [dict keys $results] {
+        set r [dict get $results $c]
+        set sw [swings $name $r]
+        append t [format "| %s | %.1f | %.1f | %.3f | %.1f | %.1f | %.1f |\n" $c \
+            [expr {[dict get $r vbn]*1e3}] [expr {[dict get $r vbp]*1e3}] \
+            [expr {[dict get $r op itail]*1e9}] \
+            [expr {[tcl::mathfunc::min {*}$sw]*1e3}] [expr {[tcl::mathfunc::max {*}$sw]*1e3}] \
+            [expr {[dict get [wuscl::spec corner $c] vdd]*1e3}]]
+    }
+    return $t
+}

@@ -1,0 +1,351 @@
+# tests/xcheck/gate.tcl -- compare a Liberty cell with the independent bench.
+#
+#   xcheck::libdata FILE CELL      Liberty -> normalized data (SI units, tables as slew x load)
+#   xcheck::expected SIM           bench result (xcheck::resim) -> what the Liberty should say
+#   xcheck::compare LIB EXP        -> list of {name ok detail}, one per figure compared
+#
+# Conventions the comparison holds the Liberty to (the library's stated method):
+#   * thresholds in percent of VDD: delay at the differential midpoint VDD-swing/2
+#     on every pin; slew 20/80 % of the swing above VDD-swing;
+#   * cell_rise/rise_transition of arc R->O: the event in which O rises, delay
+#     from input differential crossing to output differential crossing,
+#     transition 20-80 % of the swing on O;
+#   * timing_sense from the simulated logic: positive_unate when O moves with R;
+#   * internal_power rise_power/fall_power of O (any related pin): half the supply
+#     energy beyond the static current of the event in which O rises/falls (both
+#     output pins switch in every event; the library splits it evenly);
+#   * leakage_power: VDD x static supply current (VPWR+VPB);
+#   * input pin capacitance: full-swing input charge / swing.
+# Each figure type has its own tolerance (spec xcheck tol); timing uses spec char xcheck.
+
+namespace eval xcheck {}
+source [file join [file dirname [info script]] liberty.tcl]
+
+# --- Liberty side --------------------------------------------------------------------
+
+proc xcheck::libdata {file cell} {
+    if {![file exists $file]} { error "xcheck: no Liberty $file" }
+    set tree [lib_read $file]
+    set lib [lib_group $tree library]
+    set L [lib_kids $lib]
+    set u [lib_units $lib]
+    set d [dict create file $file units $u]
+    # thresholds: every *_threshold_pct_* attribute of the library
+    foreach n $L {
+        if {[lindex $n 0] eq "attr" && [string match *threshold_pct* [lindex $n 1]]} {
+            dict set d thresholds [lindex $n 1] [lindex $n 2]
+        }
+    }
+    dict set d nom_voltage [lib_attr $L nom_voltage {}]
+    # table templates: variable order
+    set tmpl {}
+    foreach type {lu_table_template power_lut_template} {
+        foreach g [lib_groups $L $type] {
+            set k [lib_kids $g]
+            set ix {}
+            foreach i {index_1 index_2} {
+                if {[catch {lib_call $k $i} a]} { lappend ix {} } else { lappend ix [string map {, " "} [lindex $a 0]] }
+            }
+            dict set tmpl [lindex $g 2 0] [list [lib_attr $k variable_1 {}] [lib_attr $k variable_2 {}] {*}$ix]
+        }
+    }
+    set c [lib_group $L cell $cell]
+    set C [lib_kids $c]
+    dict set d area [lib_attr $C area {}]
+    set leak [lib_attr $C cell_leakage_power {}]
+    dict set d leakage cell [expr {$leak eq {} ? {} : $leak * [dict get $u leak]}]
+    set states {}
+    foreach g [lib_groups $C leakage_power] {
+        set k [lib_kids $g]
+        lappend states [lib_attr $k when {}] [expr {[lib_attr $k value] * [dict get $u leak]}]
+    }
+    dict set d leakage states $states
+    dict set d pins {}
+    dict set d arcs {}
+    dict set d power {}
+    foreach p [lib_groups $C pin] {
+        set pn [lindex $p 2 0]
+        set P [lib_kids $p]
+        set info [dict create direction [lib_attr $P direction {}]]
+        foreach a {capacitance rise_capacitance fall_capacitance} {
+            set v [lib_attr $P $a {}]
+            dict set info $a [expr {$v eq {} ? {} : $v * [dict get $u cap]}]
+        }
+        dict set info function [lib_attr $P function {}]
+        dict set d pins $pn $info
+        foreach t [lib_groups $P timing] {
+            set T [lib_kids $t]
+            set rp [lib_attr $T related_pin]
+            set arc [dict create sense [lib_attr $T timing_sense {}]]
+            foreach q {cell_rise cell_fall rise_transition fall_transition} {
+                set g [lib_groups $T $q]
+                if {[llength $g] == 1} {
+                    dict set arc $q [norm_table [lindex $g 0] $tmpl [dict get $u time] [dict get $u time] [dict get $u cap]]
+                }
+            }
+            dict set d arcs [list $pn $rp] $arc
+        }
+        foreach t [lib_groups $P internal_power] {
+            set T [lib_kids $t]
+            set rp [lib_attr $T related_pin {}]
+            foreach q {rise_power fall_power} {
+                set g [lib_groups $T $q]
+                if {[llength $g] == 1} {
+                    dict set d power [list $pn $rp] $q [norm_table [lindex $g 0] $tmpl [dict get $u energy] [dict get $u time] [dict get $u cap]]
+                }
+            }
+        }
+    }
+    return $d
+}
+
+# A table in SI units, arranged as rows = input slew, columns = output load,
+# whatever order the template names its variables in.
+proc xcheck::norm_table {group tmpl vscale tscale cscale} {
+    set t [lib_table $group]
+    set name [dict get $t template]
+    if {![dict exists $tmpl $name]} { error "xcheck: liberty: table uses unknown template '$name'" }
+    lassign [dict get $tmpl $name] v1 v2 ti1 ti2
+    # a table without its own index uses the template's
+    if {![llength [dict get $t index_1]]} { dict set t index_1 $ti1 }
+    if {![llength [dict get $t index_2]]} { dict set t index_2 $ti2 }
+    set scale {input_net_transition tscale input_transition_time tscale total_output_net_capacitance cscale}
+    set sc [dict create tscale $tscale cscale $cscale]
+    set idx {}
+    foreach v [list $v1 $v2] i {index_1 index_2} {
+        if {$v eq ""} continue
+        if {![dict exists $scale $v]} { error "xcheck: liberty: template $name has variable '$v'" }
+        set s [dict get $sc [dict get $scale $v]]
+        set l {}
+        foreach x [dict get $t $i] { lappend l [expr {$x * $s}] }
+        dict set idx $v $l
+    }
+    set rows {}
+    foreach r [dict get $t values] {
+        set o {}
+        foreach x $r { lappend o [expr {$x * $vscale}] }
+        lappend rows $o
+    }
+    # power templates name the slew input_transition_time
+    if {[dict exists $idx input_transition_time]} { dict set idx input_net_transition [dict get $idx input_transition_time] }
+    if {$v1 eq "total_output_net_capacitance"} {
+        # transpose to slew x load
+        set tr {}
+        for {set j 0} {$j < [llength [lindex $rows 0]]} {incr j} {
+            set col {}
+            foreach r $rows { lappend col [lindex $r $j] }
+            lappend tr $col
+        }
+        set rows $tr
+    }
+    return [dict create slews [dict get $idx input_net_transition] \
+                loads [dict get $idx total_output_net_capacitance] values $rows]
+}
+
+# Entry of a normalized table at (slew, load); the point must be an index of the table.
+proc xcheck::entry {tbl slew load} {
+    set i [_index [dict get $tbl slews] $slew]
+    set j [_index [dict get $tbl loads] $load]
+    if {$i < 0} { error "xcheck: table has no slew index $slew (has [dict get $tbl slews])" }
+    if {$j < 0} { error "xcheck: table has no load index $load (has [dict get $tbl loads])" }
+    return [lindex [dict get $tbl values] $i $j]
+}
+proc xcheck::_index {list x} {
+    set k 0
+    foreach v $list {
+        if {abs($v - $x) <= 1e-6 * abs($x)} { return $k }
+        incr k
+    }
+    return -1
+}
+
+# --- bench side ---------------------------------------------------------------------
+
+# What the Liberty should hold, from a bench result of an SCL cell with one
+# switched input pair.  Keys follow libdata: arcs {O R} -> sense and, per point
+# k, cell_rise ...; power O -> rise_power/fall_power per point; pins; leakage; thresholds.
+proc xcheck::expected {sim} {
+    set cell [dict get $sim cell]
+    set d [wuscl::celldef $cell]
+    set inp [dict get $sim input]
+    set vdd [dict get $sim vdd]
+    set sw [dict get $sim op swing]
+    set th [wuscl::spec char thresholds]
+    set e [dict create cell $cell corner [dict get $sim corner]]
+    # thresholds in percent of VDD
+    set mid [expr {100.0 * ($vdd - $sw / 2.0) / $vdd}]
+    set lo  [expr {100.0 * ($vdd - $sw + [dict get $th slew_lower] * $sw) / $vdd}]
+    set hi  [expr {100.0 * ($vdd - $sw + [dict get $th slew_upper] * $sw) / $vdd}]
+    foreach rf {rise fall} {
+        dict set e thresholds input_threshold_pct_$rf $mid
+        dict set e thresholds output_threshold_pct_$rf $mid
+        dict set e thresholds slew_lower_threshold_pct_$rf $lo
+        dict set e thresholds slew_upper_threshold_pct_$rf $hi
+    }
+    # static: leakage power per input state
+    foreach st {pos neg} {
+        dict set e leakage $st [expr {$vdd * [dict get $sim static $st isup]}]
+    }
+    # input pin capacitance: full-swing charge per swing, mean of both edges
+    set pts [dict get $sim point]
+    foreach s {P N} {
+        set c {}
+        dict for {k P} $pts {
+            foreach ev {pos neg} { lappend c [expr {abs([dict get $P $ev q_in$s]) / $sw}] }
+        }
+        dict set e pins ${inp}_$s capacitance [expr {[tcl::mathop::+ {*}$c] / [llength $c]}]
+    }
+    foreach y [dict get $d outputs] {
+        foreach s {P N} {
+            set O ${y}_$s
+            # direction of O in the pos event, from the settled levels at the window end
+            set P0 [dict get $pts [lindex [dict keys $pts] 0]]
+            set up [expr {[dict get $P0 pos $y v$s] > [dict get $P0 neg $y v$s] ? 1 : -1}]
+            set evr [expr {$up > 0 ? "pos" : "neg"}]
+            set evf [expr {$up > 0 ? "neg" : "pos"}]
+            foreach r {P N} {
+                set R ${inp}_$r
+                set rdir [expr {$r eq "P" ? 1 : -1}]
+                set sense [expr {$rdir * $up > 0 ? "positive_unate" : "negative_unate"}]
+                dict set e arcs [list $O $R] sense $sense
+                dict for {k P} $pts {
+                    dict set e arcs [list $O $R] point $k [dict create \
+                        slew [dict get $P slew] load [dict get $P load] \
+                        cell_rise [dict get $P $evr $y delay] \
+                        cell_fall [dict get $P $evf $y delay] \
+                        rise_transition [dict get $P $evr $y tr$s] \
+                        fall_transition [expr {-[dict get $P $evf $y tr$s]}]]
+                }
+            }
+            # internal energy: the event's supply energy beyond the static current,
+            # split evenly over the two output pins that switch in it
+            dict for {k P} $pts {
+                dict set e power $O point $k [dict create \
+                    slew [dict get $P slew] load [dict get $P load] \
+                    rise_power [expr {$vdd * [dict get $P $evr q_sup] / 2.0}] \
+                    fall_power [expr {$vdd * [dict get $P $evf q_sup] / 2.0}]]
+            }
+        }
+    }
+    return $e
+}
+
+# --- the comparison -----------------------------------------------------------------
+
+# |v - ref| <= max(rel*|ref|, abs)
+proc xcheck::within {v ref tol} {
+    expr {abs($v - $ref) <= max([dict get $tol rel] * abs($ref), [dict get $tol abs])}
+}
+proc xcheck::tol {type} {
+    if {$type eq "timing"} { return [wuscl::spec char xcheck] }
+    return [wuscl::spec xcheck tol $type]
+}
+
+# Compare; returns a list of {name ok detail}.
+proc xcheck::compare {lib exp} {
+    set out {}
+    set add [list apply {{name ok detail} { upvar 1 out out; lappend out [list $name $ok $detail] }}]
+    # thresholds: exact to the Liberty's printed precision
+    dict for {k v} [dict get $exp thresholds] {
+        if {![dict exists $lib thresholds $k]} { {*}$add threshold_$k 0 "Liberty has no $k"; continue }
+        set got [dict get $lib thresholds $k]
+        {*}$add threshold_$k [within $got $v [tol threshold]] "Liberty $k=$got, expected [format %.4g $v] (% of VDD)"
+    }
+    # leakage: each state the Liberty names, and the cell value, against both states
+    set lk [dict get $exp leakage]
+    set lmin [expr {min([dict get $lk pos], [dict get $lk neg])}]
+    set lmax [expr {max([dict get $lk pos], [dict get $lk neg])}]
+    set lt [tol leakage]
+    set cellleak [dict get $lib leakage cell]
+    if {$cellleak eq {} && ![llength [dict get $lib leakage states]]} {
+        {*}$add leakage_present 0 "Liberty has neither cell_leakage_power nor leakage_power"
+    }
+    if {$cellleak ne {}} {
+        set ok [expr {[within $cellleak $lmin $lt] || [within $cellleak $lmax $lt] ||
+                      ($cellleak >= $lmin && $cellleak <= $lmax)}]
+        {*}$add leakage_cell $ok "cell_leakage_power $cellleak W, simulated [format %.4g $lmin]..[format %.4g $lmax] W"
+    }
+    foreach {when v} [dict get $lib leakage states] {
+        set ok [expr {[within $v $lmin $lt] || [within $v $lmax $lt]}]
+        regsub -all {[^A-Za-z0-9_]+} [string map {! not_ & _and_ | _or_} $when] _ wn
+        {*}$add leakage_state_$wn $ok "leakage_power when '$when' $v W, simulated [format %.4g $lmin]..[format %.4g $lmax] W"
+    }
+    # input capacitance
+    dict for {pin pe} [dict get $exp pins] {
+        if {![dict exists $lib pins $pin]} { {*}$add cap_$pin 0 "Liberty has no pin $pin"; continue }
+        set got [dict get $lib pins $pin capacitance]
+        if {$got eq {}} { {*}$add cap_$pin 0 "pin $pin has no capacitance"; continue }
+        set want [dict get $pe capacitance]
+        {*}$add cap_$pin [within $got $want [tol cap]] "capacitance $got F, simulated [format %.4g $want] F"
+    }
+    # arcs
+    set tt [tol timing]
+    dict for {arc ae} [dict get $exp arcs] {
+        lassign $arc O R
+        set an "${R}_to_$O"
+        if {![dict exists $lib arcs $arc]} { {*}$add arc_$an 0 "Liberty has no timing arc $R -> $O"; continue }
+        set la [dict get $lib arcs $arc]
+        {*}$add sense_$an [expr {[dict get $la sense] eq [dict get $ae sense]}] \
+            "timing_sense [dict get $la sense], simulated [dict get $ae sense]"
+        foreach q {cell_rise cell_fall rise_transition fall_transition} {
+            if {![dict exists $la $q]} { {*}$add ${q}_$an 0 "arc $R -> $O has no $q"; continue }
+            set tbl [dict get $la $q]
+            set vals {}
+            dict for {k pe} [dict get $ae point] {
+                set s [dict get $pe slew]; set l [dict get $pe load]
+                if {[catch {entry $tbl $s $l} got]} { {*}$add ${q}_${an}_p$k 0 $got; continue }
+                set want [dict get $pe $q]
+                {*}$add ${q}_${an}_p$k [within $got $want $tt] \
+                    "[format %.4g $got] s in the table at slew $s load $l, simulated [format %.4g $want] s"
+                lappend vals $s $l $got $want
+            }
+            {*}$add ${q}_${an}_direction {*}[directions $vals $tt]
+        }
+    }
+    # internal power: every internal_power group of an output pin (whatever its
+    # related pin) against that pin's share of the event energy; each output
+    # pin needs at least one group
+    set pt [tol energy]
+    dict for {O pe0} [dict get $exp power] {
+        set groups {}
+        dict for {arc g} [dict get $lib power] { if {[lindex $arc 0] eq $O} { lappend groups $arc } }
+        if {![llength $groups]} { {*}$add power_$O 0 "Liberty has no internal_power on $O"; continue }
+        foreach arc $groups {
+            set an "[lindex $arc 1]_to_$O"
+            foreach q {rise_power fall_power} {
+                if {![dict exists $lib power $arc $q]} { {*}$add ${q}_$an 0 "internal_power $an has no $q"; continue }
+                set tbl [dict get $lib power $arc $q]
+                dict for {k pe} [dict get $pe0 point] {
+                    set s [dict get $pe slew]; set l [dict get $pe load]
+                    if {[catch {entry $tbl $s $l} got]} { {*}$add ${q}_${an}_p$k 0 $got; continue }
+                    set want [dict get $pe $q]
+                    {*}$add ${q}_${an}_p$k [within $got $want $pt] \
+                        "[format %.4g $got] J in the table at slew $s load $l, simulated [format %.4g $want] J"
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# Direction check over the points of one table: wherever the simulation moves
+# by more than the tolerance between two points that differ in one index, the
+# table must move the same way.  vals: flat list {slew load table sim ...}.
+# Returns {ok detail}.
+proc xcheck::directions {vals tol} {
+    set bad {}
+    set n 0
+    foreach {s1 l1 g1 w1} $vals {
+        foreach {s2 l2 g2 w2} $vals {
+            if {!(($s1 == $s2 && $l1 < $l2) || ($l1 == $l2 && $s1 < $s2))} continue
+            if {[within $w2 $w1 $tol]} continue   ;# the simulation sees no clear change
+            incr n
+            set sw [expr {$w2 > $w1 ? 1 : -1}]
+            set sg [expr {$g2 > $g1 ? 1 : ($g2 < $g1 ? -1 : 0)}]
+            if {$sw != $sg} { lappend bad "($s1,$l1)->($s2,$l2): table [format %.4g $g1]->[format %.4g $g2], simulated [format %.4g $w1]->[format %.4g $w2]" }
+        }
+    }
+    if {$n == 0} { return [list 0 "no pair of points differs clearly in the simulation: direction untested"] }
+    if {[llength $bad]} { return [list 0 "table moves against the simulation: [join $bad {; }]"] }
+    return [list 1 "$n index steps move the same way as the simulation"]
+}

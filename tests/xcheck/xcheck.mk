@@ -1,0 +1,20 @@
+# tests/xcheck/xcheck.mk -- make targets of the cross-check bench and the hd comparison.
+# Wire in from the Makefile:   include tests/xcheck/xcheck.mk
+# and add xcheck-report to STEPS after char (it runs xcheck and xcheck-hd first).
+#   make xcheck         scl_buf_1 on spec xcheck points, one ngspice per CI corner
+#                       -> build/xcheck/scl_buf_1.CORNER.dict   (tests/42_char_xcheck.tcl)
+#   make xcheck-hd      Magic extracts sky130_fd_sc_hd__buf_1 from the kit GDS,
+#                       ngspice per CI corner -> build/xcheck/hd.CORNER.dict
+#   make xcheck-report  reports/scl_buf_1_vs_hd_buf_1.md from both (tests/60_report.tcl)
+TCLSH ?= tclsh
+
+.PHONY: xcheck xcheck-hd xcheck-report
+
+xcheck:
+	$(TCLSH) tests/xcheck/run.tcl xcheck
+
+xcheck-hd:
+	$(TCLSH) tests/xcheck/run.tcl hd
+
+xcheck-report: xcheck xcheck-hd
+	$(TCLSH) tests/xcheck/run.tcl report
