@@ -4,7 +4,7 @@
 #   make allcorners   characterization at every corner of the spec
 # Order matters: char reads the extraction of cells; views (Verilog specify)
 # reads char's Liberty; block reads the LEF, CDL and Liberty.
-# An entry script that does not exist yet makes its target fail, never pass.
+# With no kit every step stops at once with an error that says nokit.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -18,10 +18,10 @@ TCLSH   = tclsh
 # every corner the spec names (spec corners all)
 ALL_CORNERS = $(shell echo 'package require wuscl; puts [wuscl::spec corners all]' | $(TCLSH))
 
-# $(call need,FILE): fail loudly when an entry script is missing
-need = @test -f $(1) || { echo "make $@: $(1) does not exist yet" >&2; exit 1; }
+# $(kit): stop with "nokit" when PDK_ROOT holds no sky130A (before any tool is started)
+kit = @test -f $(MAGICRC) || { echo "make $@: nokit: no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
-STEPS = cells char views block drc lvs xor
+STEPS = cells char xcheck-report views block drc lvs xor
 
 .PHONY: all setup test $(STEPS) allcorners clean
 
@@ -31,35 +31,35 @@ setup:
 	bash bin/setup.sh
 
 cells:
-	$(call need,bin/cells.tcl)
+	$(kit)
 	$(MAGIC) bin/cells.tcl </dev/null
 
 views:
-	$(call need,bin/views.tcl)
+	$(kit)
 	$(MAGIC) bin/views.tcl </dev/null
 
 char:
-	$(call need,bin/char.tcl)
+	$(kit)
 	$(TCLSH) bin/char.tcl
 
 allcorners:
-	$(call need,bin/char.tcl)
+	$(kit)
 	$(TCLSH) bin/char.tcl -corners "$(ALL_CORNERS)"
 
 block:
-	$(call need,bin/block.tcl)
+	$(kit)
 	$(TCLSH) bin/block.tcl
 
 drc:
-	$(call need,bin/drc.tcl)
+	$(kit)
 	$(TCLSH) bin/drc.tcl
 
 lvs:
-	$(call need,bin/lvs.tcl)
+	$(kit)
 	$(TCLSH) bin/lvs.tcl
 
 xor:
-	$(call need,bin/kit_xor.tcl)
+	$(kit)
 	$(TCLSH) bin/kit_xor.tcl
 
 # Every step runs even when one fails (-k), so the tests report what each
@@ -70,3 +70,7 @@ test:
 
 clean:
 	rm -rf build
+
+# the independent cross-check bench and the comparison with the kit's buf_1
+# (included last: the first target of this file stays the default, `all`)
+include tests/xcheck/xcheck.mk

@@ -4,7 +4,9 @@
 #   1 netlist   tclsh block/netlist.tcl     block/scl_spine.v + .sdc, regenerated in place (committed)
 #   2 standin   tclsh block/standin.tcl     dev stand-ins, only for cell views not yet committed
 #   3 pnr       openroad block/pnr.tcl      floorplan..route, fill, DEF/Verilog, SPEF per RC corner
-#   4 sta       sta block/sta.tcl           per-corner timing with its RC, derates and limits from the SDC
+#   3b repeat   the same again into build/block/repeat/ (the DEFs must be identical)
+#   4 sta       sta block/sta.tcl           per-corner timing with its RC, derates and limits from the SDC,
+#                                           and each corner's gate checks (slack, limits)
 #   5 magic     magic block/magic.tcl       merged GDS, drc(full), extraction, DRC and LVS cases
 #   6 klayout   tclsh block/klayout_drc.tcl kit deck on the merged GDS and the DRC cases
 #   7 lvs       tclsh block/lvs.tcl         netgen against the Verilog + CDL, block and cut case
@@ -20,11 +22,15 @@ set kit [wuscl::kit]
 set out [wuscl::block::dir]
 set ::env(OMP_WAIT_POLICY) passive
 set ::env(OMP_NUM_THREADS) 2
+# every seed is spec block seed; OR_SEED is the variable OpenROAD flows pass it in
+set ::env(OR_SEED) [wuscl::spec block seed]
+set repeat [file join $out repeat]
 set magicrc [wuscl::kitfile magicrc]
 set steps [list \
     netlist [list tclsh block/netlist.tcl] \
     standin [list tclsh block/standin.tcl] \
     pnr     [list openroad -threads 2 -no_init -exit block/pnr.tcl] \
+    repeat  [list env WUSCL_BLOCK_PNR_DIR=$repeat openroad -threads 2 -no_init -exit block/pnr.tcl] \
     sta     [list sta -no_init -exit block/sta.tcl] \
     magic   [list magic -dnull -noconsole -rcfile $magicrc [file join $root block magic.tcl]] \
     klayout [list tclsh block/klayout_drc.tcl] \
@@ -71,6 +77,24 @@ proc summary {} {
         if {$pd ne "max"} continue
         append s "| $c | [dict get [wuscl::spec block rc] $c] | $from -> $to | $arr | $slk |\n"
     }
+    # the timing gates per corner, and every pin past a limit
+    append s "\n| corner | worst setup slack (ns) | gates failed |\n|---|---|---|\n"
+    set viol {}
+    foreach c [dict keys [wuscl::spec block rc]] {
+        set rpt [file join $out sta_checks_$c.rpt]
+        set ws [lmap e [wuscl::block::get [wuscl::block::checks $rpt] setup] {dict get $e slack}]
+        set failed {}
+        foreach {k pin why} [wuscl::block::gate_failures $rpt] {
+            if {$k ni $failed} { lappend failed $k }
+            if {$pin ne "-"} { lappend viol "| $c | $k | $pin | [lindex $why 0] | [lindex $why end] |" }
+        }
+        append s "| $c | [join $ws {, }] | [expr {$failed eq {} ? {none} : [join $failed {, }]}] |\n"
+    }
+    if {[llength $viol]} {
+        append s "\n| corner | check | pin | figure | limit |\n|---|---|---|---|---|\n[join $viol \n]\n"
+    }
+    set d [wuscl::block::def_diff [file join $out $top.def] [file join $out repeat $top.def]]
+    append s "\nRepeat run (same seed [wuscl::spec block seed]): DEF [expr {$d eq {} ? {identical} : "differs, $d"}].\n"
     set stand [regexp -all -line {standin$} $v]
     if {$stand} { append s "\nBuilt with $stand development stand-in view(s): see build/block/views.txt.\n" }
     wuscl::write_atomic [file join $root reports $top.md] $s

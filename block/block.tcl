@@ -300,8 +300,8 @@ proc wuscl::block::rc_check {setup_file} {
     return $bad
 }
 
-# The limits STA applied (report_check_types -verbose output: "max slew 1500.000000",
-# "max capacitance 0.020000", "max fanout 8") against spec block limits.
+# The limits STA applied (report_check_types -verbose output: "max slew 5120.000000",
+# "max capacitance 0.008000", "max fanout 8") against spec block limits.
 proc wuscl::block::limits_check {report} {
     set t [slurp $report]
     set bad {}
@@ -348,4 +348,151 @@ proc wuscl::block::text {file} {
 proc wuscl::block::safe {args} {
     if {[catch {uplevel 1 $args} r]} { return [list "error: $r"] }
     return $r
+}
+
+# --- timing gates (tests/50_block_sta) ------------------------------------------------------
+
+# The checks of one corner (sta_checks_<corner>.rpt, written by block/sta.tcl): the
+# worst setup path (report_check_types -max_delay -verbose) and every pin's row of
+# the limit tables (report_check_types -max_slew -max_capacitance -max_fanout
+# -max_count <all pins>: "Pin Limit Figure Slack (MET|VIOLATED)").  Every pin, not
+# just -violators: OpenSTA's violator filter compares slack with a tolerance in SI
+# units and drops small capacitance violations (c3/Y_N 0.008029 pF over 0.008 at
+# tt was not listed).  Returns a dict:
+#   setup            {{slack S} ...}                    one per path group
+#   max_slew|max_capacitance|max_fanout  {{pin P limit L value V sta_slack S} ...}
+# A check the report does not hold is absent from the dict.
+proc wuscl::block::checks {report} {
+    set t [slurp $report]
+    set d {}
+    foreach {-> slack} [regexp -all -inline -line {^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$} $t] {
+        dict lappend d setup [list slack $slack]
+    }
+    set key ""
+    foreach line [split $t \n] {
+        if {[regexp {^max (slew|capacitance|fanout)\s*$} $line -> k]} { set key max_$k; continue }
+        if {$key eq ""} continue
+        if {[regexp {^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \((?:MET|VIOLATED)\)\s*$} $line -> pin limit value slack]} {
+            dict lappend d $key [list pin $pin limit $limit value $value sta_slack $slack]
+        }
+    }
+    return $d
+}
+
+# The gates on one corner's checks: worst setup slack >= 0, and no pin past
+# its max_transition / max_capacitance / max_fanout limit (figure > limit; a
+# figure equal to its limit is within it).  The verdict is computed from the
+# printed figures, not from STA's MET/VIOLATED word.  Returns {key subject why ...}:
+# one entry per failure (a check missing from the report fails too).
+proc wuscl::block::gate_failures {report} {
+    set d [checks $report]
+    set bad {}
+    if {![dict exists $d setup]} {
+        lappend bad setup - "no setup path in $report"
+    } else {
+        foreach e [dict get $d setup] {
+            set s [dict get $e slack]
+            if {![finite $s]} { lappend bad setup - "slack '$s' is not a number"; continue }
+            if {$s < 0} { lappend bad setup - "worst setup slack $s < 0" }
+        }
+    }
+    foreach key {max_slew max_capacitance max_fanout} {
+        if {![dict exists $d $key]} { lappend bad $key - "no $key table in $report"; continue }
+        foreach e [dict get $d $key] {
+            dict with e {
+                if {![finite $limit] || ![finite $value]} {
+                    lappend bad $key $pin "limit '$limit' figure '$value' not numbers"
+                } elseif {$value > $limit} {
+                    lappend bad $key $pin "$value > limit $limit"
+                }
+            }
+        }
+    }
+    return $bad
+}
+
+# --- the limits are the edges of the Liberty's tables (tests/50_block_sdc) ----------------------
+
+# Every NLDM/power table of a Liberty with its axes: {table template {variable last-index ...} ...}
+# and the library's units: {time_unit seconds cap_unit farads tables {...}}.
+proc wuscl::block::liberty_axes {lib} {
+    set t [slurp $lib]
+    regsub -all {/\*.*?\*/} $t {} t
+    set scale {ps 1e-12 ns 1e-9 us 1e-6 ff 1e-15 pf 1e-12}
+    if {![regexp {time_unit\s*:\s*"(\d+)(ps|ns|us)"} $t -> n u]} { error "wuscl: block: $lib: no time_unit" }
+    set tu [expr {$n * [dict get $scale $u]}]
+    if {![regexp {capacitive_load_unit\s*\(\s*(\d+)\s*,\s*(ff|pf)\s*\)} $t -> n u]} { error "wuscl: block: $lib: no capacitive_load_unit" }
+    set cu [expr {$n * [dict get $scale $u]}]
+    # templates: name -> {variable_N value ...} and their own index_N
+    set tmpl {}
+    foreach {-> name body} [regexp -all -inline {(?:lu_table_template|power_lut_template)\s*\(\s*"?(\w+)"?\s*\)\s*\{([^{}]*)\}} $t] {
+        set v {}
+        foreach {-> k var} [regexp -all -inline {variable_(\d)\s*:\s*(\w+)} $body] { dict set v var$k $var }
+        foreach {-> k idx} [regexp -all -inline {index_(\d)\s*\(\s*"([^"]*)"\s*\)} $body] { dict set v idx$k $idx }
+        dict set tmpl $name $v
+    }
+    set tables {}
+    foreach {-> kind name body} [regexp -all -inline {(\w+)\s*\(\s*"?(\w+)"?\s*\)\s*\{([^{}]*values[^{}]*)\}} $t] {
+        if {![dict exists $tmpl $name]} { error "wuscl: block: $lib: table $kind uses unknown template $name" }
+        set v [dict get $tmpl $name]
+        foreach {-> k idx} [regexp -all -inline {index_(\d)\s*\(\s*"([^"]*)"\s*\)} $body] { dict set v idx$k $idx }
+        set axes {}
+        foreach k {1 2 3} {
+            if {![dict exists $v var$k]} continue
+            if {![dict exists $v idx$k]} { error "wuscl: block: $lib: $kind ($name) has no index_$k" }
+            set vals [split [string map {" " ""} [dict get $v idx$k]] ,]
+            lappend axes [dict get $v var$k] [lindex $vals end]
+        }
+        lappend tables [list $kind $name $axes]
+    }
+    return [dict create time_unit $tu cap_unit $cu tables $tables]
+}
+
+# The Liberty against spec block limits: its units are spec lib time_unit/cap_unit
+# (the SDC's numbers are in them), and every table's transition axis ends at
+# max_transition and its load axis at max_capacitance -- equal at the Liberty's
+# printed precision (spec char digits), so STA never extrapolates within the limits.
+# Returns the mismatches.
+proc wuscl::block::edge_check {lib} {
+    set a [liberty_axes $lib]
+    set bad {}
+    foreach {k sk} {time_unit time_unit cap_unit cap_unit} {
+        set want [wuscl::spec lib $sk]
+        if {abs([dict get $a $k] - $want) > 1e-6 * $want} { lappend bad "$k: Liberty [dict get $a $k], spec $want" }
+    }
+    set digits [wuscl::spec char digits]
+    set lim [wuscl::spec block limits]
+    set axis {input_net_transition max_transition input_transition_time max_transition
+              total_output_net_capacitance max_capacitance}
+    set n 0
+    foreach tb [dict get $a tables] {
+        lassign $tb kind name axes
+        foreach {var last} $axes {
+            if {![dict exists $axis $var]} continue
+            set key [dict get $axis $var]
+            set want [dict get $lim $key]
+            incr n
+            if {![finite $last] || [format %.*g $digits $last] != [format %.*g $digits $want]} {
+                lappend bad "$kind ($name): $var ends at $last, spec block limits $key $want"
+            }
+        }
+    }
+    if {$n == 0} { lappend bad "no table with a transition or load axis in $lib" }
+    return $bad
+}
+
+# --- determinism (tests/50_block_route) ------------------------------------------------------
+
+# The first line where two DEFs differ ("" when identical, byte for byte).
+proc wuscl::block::def_diff {a b} {
+    set la [split [slurp $a] \n]
+    set lb [split [slurp $b] \n]
+    set n [expr {max([llength $la], [llength $lb])}]
+    for {set i 0} {$i < $n} {incr i} {
+        if {[lindex $la $i] ne [lindex $lb $i]} {
+            return "line [expr {$i + 1}]: '[lindex $la $i]' vs '[lindex $lb $i]'"
+        }
+    }
+    if {[slurp $a] ne [slurp $b]} { return "trailing bytes differ" }
+    return ""
 }

@@ -1,7 +1,8 @@
 # block/pnr.tcl -- floorplan, taps, power grid, place, route, fill and RC
 # extraction of the block, in OpenROAD:
 #     OMP_WAIT_POLICY=passive openroad -exit block/pnr.tcl
-# Reads block/scl_spine.v (generated); writes into build/block/:
+# Reads block/scl_spine.v (generated); writes into build/block/ (or into the folder
+# $WUSCL_BLOCK_PNR_DIR: bin/block.tcl's repeat run, whose DEF must equal the first):
 #     scl_spine.def, scl_spine.routed.v, scl_spine.odb, scl_spine.<rc>.spef,
 #     route_drc.rpt (the detailed router's violations), route.txt (key value facts).
 # No repair_design or buffering: it would buffer the bias nets, which must reach
@@ -13,8 +14,18 @@ source [file join [file dirname [info script]] block.tcl]
 set kit [wuscl::kit]
 set top [wuscl::block::name]
 set out [wuscl::block::dir]
+if {[info exists ::env(WUSCL_BLOCK_PNR_DIR)]} {
+    set out [file normalize $::env(WUSCL_BLOCK_PNR_DIR)]
+    file mkdir $out
+}
 foreach f {route.txt route_drc.rpt} { file delete [file join $out $f] }
+# The one seed of the flow.  Only the detailed router takes one (place_pins'
+# -random_seed is obsolete: its pin assignment is deterministic); OR_SEED, the
+# flows' variable for it, must not say otherwise.
 set seed [wuscl::spec block seed]
+if {[info exists ::env(OR_SEED)] && $::env(OR_SEED) != $seed} {
+    error "wuscl: block: OR_SEED=$::env(OR_SEED) but spec block seed is $seed"
+}
 set layers [wuscl::spec block layers]
 set pdn [wuscl::spec block pdn]
 set hd [file join $kit [wuscl::spec kit hd]]
@@ -151,6 +162,7 @@ proc placed_shapes {inst pin} {
     return $r
 }
 set t "# written by block/pnr.tcl\n"
+append t "seed $seed\n"
 append t "route_drc_violations $drc\n"
 append t "routed_nets $routed_nets\n"
 append t "unrouted_nets [list $unrouted]\n"

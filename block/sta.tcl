@@ -6,6 +6,8 @@
 # OpenRCX rules (build/block/route.txt says which).  Writes into build/block/:
 #     sta_<corner>.rpt   full report of every expected path, max and min
 #     sta_limits.rpt     max slew / capacitance / fanout checks with the limits STA applied
+#     sta_checks_<corner>.rpt  the corner's worst setup path and every pin's max slew /
+#                              capacitance / fanout row (the gates of tests/50_block_sta)
 #     sta_paths.tsv      corner from to path_delay arrival slack, one line per expected path
 #     sta_setup.txt      what was read for each corner (the SDC test compares it with the spec)
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
@@ -69,8 +71,18 @@ foreach corner $corners {
 }
 # limits as STA applies them (all corners): the worst pin of each check with its limit
 set lim [file join $out sta_limits.rpt]
-report_check_types -max_slew -max_capacitance -max_fanout -verbose -digits 6 > $lim
-report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 6 >> $lim
+set digits [wuscl::spec block sta_digits]
+report_check_types -max_slew -max_capacitance -max_fanout -verbose -digits $digits > $lim
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits $digits >> $lim
+# per corner, the gates' input: the worst setup path, and every pin's row of each
+# limit (not -violators: its filter drops small capacitance violations)
+set npins [expr {[llength [get_pins -hierarchical *]] + [llength [get_ports *]]}]
+foreach corner $corners {
+    set f [file join $out sta_checks_$corner.rpt]
+    report_check_types -max_delay -verbose -scenes $corner -digits $digits > $f
+    report_check_types -max_slew -max_capacitance -max_fanout -scenes $corner \
+        -max_count $npins -digits $digits >> $f
+}
 
 # derates as STA applies them: one path's arrival with and without them.  Input
 # delay is 0 and derates scale delays only, so the ratio is the derate itself.

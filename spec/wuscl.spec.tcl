@@ -87,12 +87,20 @@ spec corners all  {tt ss ff sf fs ss_cold ff_hot}
 
 # --- characterization -----------------------------------------------------------
 # Slews are 20-80 % of the stated swing; loads are added to each output.
-spec char slews      {20e-9 80e-9 320e-9}
-spec char loads      {0.5e-15 2e-15 8e-15}
+# The falling output ends on the saturated pfet load's output resistance, so its
+# 20-80 % transition is 5-7x the rising one (1.4 us at 2 fF, 4.2 us at 8 fF, tt).
+# Both axes reach past what the cells meet in a block (the spine's trunk cell
+# drives four branches and ~8 fF of wire), so STA never extrapolates.
+spec char slews      {20e-9 80e-9 320e-9 1280e-9 5120e-9 20480e-9}
+spec char loads      {0.5e-15 2e-15 8e-15 32e-15}
 spec char thresholds {slew_lower 0.20 slew_upper 0.80}  ;# fractions of the swing
 spec char gmin       1e-15     ;# kit cells leak tens of fA at 0.5 V: default gmin 1e-12 would hide it
 spec char tstep_per_slew 0.01  ;# transient step = this * shortest edge
-spec char settle     8         ;# settle time before an edge, in output time constants (swing*C/I)
+# Settle time after an edge, in output time constants C*max(swing/itail, 1/G),
+# C = load + the output's own C, G = its small-signal conductance in the low
+# state at rest (the falling output ends on the saturated pfet load's output
+# resistance, 1/G ~ 1.6 x swing/itail at tt).
+spec char settle     8
 spec char tol        {rel 0.01 abs 0.5e-12}     ;# committed vs regenerated Liberty
 spec char xcheck     {rel 0.05 abs 2e-12}       ;# independent bench vs table
 spec char ngspice_threads 1
@@ -107,15 +115,20 @@ spec block utilization 0.40
 spec block aspect      1.0
 spec block seed        42        ;# OR_SEED and every other seed
 spec block rows_min    2
+# SDC in the Liberty's units (ns, pF).  Six stages of ~400 ns (ss) fit the period.
 spec block sdc {
-    clock_period   2000.0
+    clock_period   5000.0
     input_delay    0.0
     output_delay   0.0
     input_transition 80.0
     load           0.002
 }
 spec block derate {early 0.95 late 1.05}
-spec block limits {max_transition 1500.0 max_capacitance 0.02 max_fanout 8}
+# Limits are the edges of the characterized tables: past them STA would extrapolate.
+spec block limits [list \
+    max_transition  [expr {[lindex [specval char slews] end] / [specval lib time_unit]}] \
+    max_capacitance [expr {[lindex [specval char loads] end] / [specval lib cap_unit]}] \
+    max_fanout      8]
 # corner -> RC: the library corner paired with the extraction rule set it is timed with
 spec block rc {tt nom ss max}
 
@@ -142,6 +155,10 @@ spec block lvs_probe {pin VBN margin 0.07}
 # STA check of the derates as applied: (derated / underated arrival) vs spec block derate.
 # OpenSTA keeps delays in single precision (~1.2e-7 relative), so 1e-6 still catches any other derate.
 spec block derate_tol {rel 1e-6}
+# Digits of STA's limit and gate reports (sta_limits.rpt, sta_checks_<corner>.rpt): the
+# gates read the printed figures, and their self-tests move a figure by one unit of
+# this last digit (1e-6 ns, 1e-6 pF = 1 aF) past its limit.
+spec block sta_digits 6
 
 # --- cross-check bench and comparison report (tests/xcheck, tests/42, tests/60) ---
 # Bias by DC sweeps (not the char engine's bisection): sweep VBN, then VBP, pick
@@ -160,7 +177,7 @@ spec xcheck tran {lead 0.1 settle 24 points 2000 tmax auto options {reltol=1e-4 
 spec xcheck standin_cout 2e-15   ;# output wiring C of the stand-in netlist used until the extraction exists
 # Points simulated per corner, as {slew-index load-index} into char slews/loads:
 # the four corners of the table (both ends and both directions of each index) and the middle.
-spec xcheck points {{0 0} {0 2} {1 1} {2 0} {2 2}}
+spec xcheck points {{0 0} {0 3} {1 1} {5 0} {5 3}}
 # Tolerances of the Liberty-vs-bench gate per figure type ({rel abs}, SI units;
 # timing uses spec char xcheck).  threshold: the percent figures, to their print
 # precision.  leakage: VDD x static supply current.  cap: the full-swing input
@@ -214,7 +231,8 @@ spec sim tran_points   500         ;# max transient step = step / tran_points
 # load (drain held at VDD-swing) carries itail, then VBN so the cell's tail
 # carries itail.  Each: one sweep over the rails at `coarse`, one +-window
 # around that at `fine` (meas interpolates linearly between points).
-spec sim bias_solve    {coarse 2e-3 fine 0.05e-3 window 4e-3}
+spec sim bias_solve    {iterations 2 coarse 10e-3 fine 0.2e-3 window 2e-3 reach 0.1 start_vbp 0.0}
+spec sim bias_residual {itail_rel 1e-3 low_abs 0.1e-3}
 # Achieved |Y_P-Y_N| and tail current at every sample vs the stated swing and
 # itail.  With the replica bias the cell's swing falls short of the stated one
 # because the pair does not steer all of itail: at a 0.2 V input differential the
@@ -238,10 +256,15 @@ spec lib current_unit 1e-6
 spec lib power_unit   1e-9        ;# leakage_power_unit: a cell at rest draws ~VDD*itail = 1 nW
 spec lib resistance_unit 1e3
 spec char bias_iterations 40      ;# bisection steps per bias voltage: VDD/2^40, far below any figure
-spec char cin_step   0.05         ;# input capacitance: charge for a step of this fraction of the swing
+# Replica bias (a copy of the cell, A at 1): VBN bisected for the tail, then VBP
+# for the low output, `bias_rounds` times (each moves the other a little); then
+# the replica must sit within bias_residual of both targets: 1e-4 of itail and
+# 10 uV of VDD-swing move no Liberty figure by more than 1e-4 (char tol rel 0.01).
+spec char bias_rounds 4
+spec char bias_residual {itail_rel 1e-4 low_abs 10e-6}
+spec char cin_step   0.05         ;# bias pins' capacitance: charge for a step of this fraction of the swing
 spec char se50 {delay 0.50 slew_lower 0.20 slew_upper 0.80}  ;# tests/41: conventional thresholds, fractions of VDD
 spec char digits     6            ;# significant digits of every Liberty figure
-spec char standin_cout 2e-15      ;# build/char-dev stand-in only: wiring C per output until the extracted netlist exists
 spec char probe_freq 1.0          ;# Hz: AC probe of an output's own C and G at rest, far below its pole (~100 kHz at nA/fF)
 
 # --- verification: DRC, LVS, kit XOR (tcl/verify.tcl, bin/drc.tcl, bin/lvs.tcl, bin/kit_xor.tcl)

@@ -1,40 +1,77 @@
 # char.tcl -- characterization: one ngspice session per cell run, one Liberty per corner.
 #
-#     wuscl::char NAME ?-corners {tt ss}?
+#     wuscl::char NAME ?-corners {tt ss}? ?-partial 1?
 #
 # Reads the extracted netlist build/cells/NAME/NAME.pex.spice (only that), the
-# operating point the cell was built with (wuscl::built_op) and the spec, and
-# measures the cell the way it works: inputs driven differentially between VDD
-# and VDD-swing, delay from the input differential crossing (A_P=A_N) to the
-# output crossing (Y_P=Y_N), transitions 20-80 % of the stated swing on each
-# output node.  The bias (VBN, VBP) is solved per corner inside the same session
-# by bisection on ideal sources: VBN so the cell's tail carries itail, VBP so a
-# replica load drops exactly `swing` at itail (a real scl_bias cell comes later).
+# operating point the cell was built with (wuscl::built_op, from the .mag) and
+# the spec, and measures the cell the way it works: inputs driven
+# differentially between VDD and VDD-swing, delay from the input differential
+# crossing (A_P=A_N) to the output crossing (Y_P=Y_N), transitions 20-80 % of
+# the stated swing on each output node.
 #
-# Every Liberty file is written only after the whole session succeeded, so any
-# failure (no kit, no netlist, ngspice error, a bias outside the rails) leaves
-# the committed files as they were.  A corner's file holds every characterized
-# cell: characterizing one cell replaces only that cell's group.
+# Bias, per corner inside the same session, as a replica bias of the cell sets
+# it: a copy of the whole cell (its own supply and ground sources, so it never
+# counts as the cell's power) with A at 1 (A_P=VDD, A_N=VDD-swing); VBN by
+# bisection so the copy's tail carries itail, then VBP by bisection so its low
+# output sits exactly at VDD-swing, repeated `char bias_rounds` times (each
+# moves the other a little).  The characterized cell shares VBN/VBP; its high
+# output sags below VDD by what the off-side transistor still carries, so its
+# differential swing at rest is slightly below the stated one (stated in the
+# Liberty as wuscl_swing_measured).
+#
+# Input pin capacitance: the charge the input source delivers over a full
+# logic edge (DC state to DC state, Miller charge included) divided by the
+# swing, per edge direction (rise_capacitance, fall_capacitance; capacitance
+# is the larger).  Bias pins: the charge of a small step at rest.
+#
+# Nothing is written unless it is complete: by default (make char) every
+# Liberty file is written only after the whole session succeeded at every
+# corner, so any failure (no kit, no netlist, ngspice error, a bias outside the
+# rails) leaves the committed files as they were.  With -partial 1 (make
+# allcorners) each corner whose bias fits the rails gets its Liberty, written
+# atomically, a corner whose bias would leave the rails gets nothing, and the
+# command then fails naming those corners and their figures.  A corner's file
+# holds every characterized cell: characterizing one cell replaces only that
+# cell's group.
 
 # --- public entry ------------------------------------------------------------------
 
 proc wuscl::char {name args} {
-    set o [options $args {corners}]
+    set o [options $args {corners partial}]
+    set partial [expr {[dict exists $o partial] && [dict get $o partial]}]
     kit
     celldef $name
     set netlist [char_netlist $name]
-    set op [char_op $name]
+    set op [built_op $name]
+    set run [expr {$partial ? [rundir char-all $name] : [rundir char $name]}]
     return [char_cell $name [dict get $o corners] $netlist $op \
-        [file dirname [viewfile lib x]] [rundir char $name]]
+        [file dirname [viewfile lib x]] $run $partial]
 }
 
 # Run one cell at the corners and update each corner's Liberty in LIBDIR.
-# Nothing in LIBDIR changes unless every step succeeded.
-proc wuscl::char_cell {name corners netlist op libdir run} {
+# partial 0: nothing in LIBDIR changes unless every corner succeeded.
+# partial 1: every corner that succeeded is written; then, if a corner's bias
+# left the rails, an error naming it (errorcode {WUSCL CHAR_PARTIAL summary}).
+proc wuscl::char_cell {name corners netlist op libdir run {partial 0}} {
     if {![file exists $netlist]} { error "wuscl: char $name: no netlist $netlist" }
     set res [char_run $name $corners $netlist $op $run]
-    char_write_libs $name $corners $op $res $libdir $netlist
-    return [char_summary $corners $res]
+    set good {}; set errs {}
+    foreach c $corners {
+        set e [dict get $res $c errors]
+        if {[llength $e]} { lappend errs {*}$e } else { lappend good $c }
+    }
+    if {[llength $errs] && !$partial} {
+        error "wuscl: char $name: [join $errs {; }] (no Liberty written)"
+    }
+    char_write_libs $name $good $op $res $libdir $netlist
+    set sum [char_summary $corners $res]
+    if {[llength $errs]} {
+        set bad {}
+        foreach c $corners { if {$c ni $good} { lappend bad $c } }
+        return -code error -errorcode [list WUSCL CHAR_PARTIAL $sum] \
+            "wuscl: char $name: no Liberty for corner[expr {[llength $bad] > 1 ? "s" : ""}] [join $bad {, }]: [join $errs {; }] (written: [expr {[llength $good] ? [join $good {, }] : "none"}])"
+    }
+    return $sum
 }
 
 # The extracted netlist, the one input of characterization.
@@ -47,49 +84,24 @@ proc wuscl::char_netlist {name} {
     return $f
 }
 
-# The operating point: the one stored in the .mag the cell was built with.
-proc wuscl::char_op {name} {
-    if {![file exists [viewfile mag $name]]} { return [char_op_spec_default_until_mag_exists $name] }
-    return [built_op $name]
-}
-# TEMPORARY -- remove once every cell has a committed .mag: without a layout
-# there is no built operating point, so characterize at the spec defaults.
-proc wuscl::char_op_spec_default_until_mag_exists {name} {
-    puts stderr "wuscl: char $name: WARNING no layout [viewfile mag $name]: using the spec default operating point"
-    return [dict create itail [spec op itail default] swing [spec op swing default]]
-}
-
-# What wuscl::char returns: corner -> {vbn vbp itail swing} (V, V, A, V; measured at rest).
+# What wuscl::char returns: corner -> {vbn vbp itail swing itl_vdd low_vbp0}
+# (V, V, A, V, A, V): the bias, tail current and differential swing at rest,
+# and the rail margins: the replica's tail at VBN=VDD (VBP 0) and its low
+# output at VBP=0 (VBN solved).  A corner whose bias left the rails has
+# {error MESSAGE itl_vdd .. low_vbp0 ..} instead.
 proc wuscl::char_summary {corners res} {
     set out {}
     foreach c $corners {
         set r [dict get $res $c]
-        dict set out $c [dict create vbn [dict get $r vbn] vbp [dict get $r vbp] \
-            itail [dict get $r itail] swing [dict get $r swing]]
+        set m [dict create itl_vdd [dict get $r itlv] low_vbp0 [dict get $r low0]]
+        if {[llength [dict get $r errors]]} {
+            dict set out $c [dict merge [dict create error [join [dict get $r errors] {; }]] $m]
+            continue
+        }
+        dict set out $c [dict merge [dict create vbn [dict get $r vbn] vbp [dict get $r vbp] \
+            itail [dict get $r itail] swing [dict get $r swing]] $m]
     }
     return $out
-}
-
-# Development stand-in (never for libs.ref): the schematic netlist plus
-# standin_cout on each output, under build/char-dev/.  Liberty goes to
-# build/char-dev/lib/.  Remove together with the .mag fallback.
-proc wuscl::char_dev {name args} {
-    set o [options $args {corners}]
-    kit
-    set corners [dict get $o corners]
-    set dir [rundir char-dev $name]
-    set net [file join $dir $name.standin.spice]
-    set t "* STAND-IN for $name.pex.spice (schematic + [spec char standin_cout] F per output), development only\n"
-    set cdl [cdl_text $name]
-    set ends ".ends $name\n"
-    set cdl [string range $cdl 0 end-[string length $ends]]
-    append t $cdl
-    foreach p [ports $name] {
-        if {[string match Y_* $p]} { append t "Cstandin_$p $p VGND [spec char standin_cout]\n" }
-    }
-    append t $ends
-    write_atomic $net $t
-    return [char_cell $name $corners $net [char_op $name] [file join [rundir char-dev] lib] $dir]
 }
 
 # --- the bench ---------------------------------------------------------------------
@@ -123,25 +135,28 @@ proc wuscl::char_check_netlist {name netlist} {
     }
 }
 
-# One deck per corner: models, temperature, the cell, ideal sources, replica load.
-# Node names are the lower-case port names.  VPWR and VPB share the supply
-# source (their sum is the cell's supply current); VGND goes through its own
-# 0 V source, which measures the tail current.  The replica load has its own
-# supply so it never counts as cell power.
+# One deck per corner: models, temperature, the cell, ideal sources, the
+# replica.  Node names are the lower-case port names.  VPWR and VPB share the
+# supply source (their sum is the cell's supply current); VGND goes through its
+# own 0 V source, which measures the tail current.  The replica (rep_*) has its
+# own supply and ground sources, so it never counts as cell power and its
+# ground source measures its tail; its bias gates hang on the DC bias sources
+# (vbn0, vbp0), not behind the step sources, so the bias pins' capacitance is
+# the cell's alone.
 proc wuscl::char_deck {name corner netlist op} {
     set c [spec corner $corner]
     set vdd [dict get $c vdd]
     set swing [dict get $op swing]
     set pins [char_pins $name]
-    set drive [dict get [celldef $name] drive]
-    set load [spec size $drive load]
     set nodes {}
+    set rnodes {}
     foreach p [ports $name] {
         switch -- $p {
-            VPWR - VPB { lappend nodes vdd }
-            VGND       { lappend nodes vgnd }
-            VNB        { lappend nodes 0 }
-            default    { lappend nodes [string tolower $p] }
+            VPWR - VPB { lappend nodes vdd; lappend rnodes rep_vdd }
+            VGND       { lappend nodes vgnd; lappend rnodes rep_vgnd }
+            VNB        { lappend nodes 0; lappend rnodes 0 }
+            VBN - VBP  { lappend nodes [string tolower $p]; lappend rnodes [string tolower $p]0 }
+            default    { lappend nodes [string tolower $p]; lappend rnodes rep_[string tolower $p] }
         }
     }
     set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
@@ -167,11 +182,12 @@ proc wuscl::char_deck {name corner netlist op} {
     append t "Cln $yn 0 [lindex [spec char loads] 0]\n"
     # AC probe for the output's own capacitance (dc 0: no effect on op or tran)
     append t "Iacp 0 $yp dc 0 ac 1\n"
-    # replica load: the load device, source at VDD, drain held at VDD-swing
-    append t "Vrepvdd repvdd 0 dc $vdd\n"
-    append t "Vrepd repd 0 dc $lo\n"
-    append t [format "XREPL repd vbp0 repvdd repvdd %s w=%s l=%s\n" \
-        [dict get [spec kit devices] load] [dict get $load w] [dict get $load l]]
+    # the replica: A at 1, outputs unloaded (DC only)
+    append t "XREP [join $rnodes { }] $name\n"
+    append t "Vrepvdd rep_vdd 0 dc $vdd\n"
+    append t "Vrepgnd rep_vgnd 0 dc 0\n"
+    append t "Vrepap rep_$ap 0 dc $vdd\n"
+    append t "Vrepan rep_$an 0 dc $lo\n"
     append t ".end\n"
     return $t
 }
@@ -192,36 +208,44 @@ proc wuscl::char_se_levels {corner op} {
         semid [list [expr {$vdd - $swing/2.0}] [expr {$lo + [dict get $th slew_lower]*$swing}] [expr {$lo + [dict get $th slew_upper]*$swing}]]]
 }
 
-# Transient timing that does not depend on the cell: step, ramp per slew.
+# The 20-80 fraction of a linear ramp: the full ramp of a slew is slew/frac.
 proc wuscl::char_timing {} {
     set th [spec char thresholds]
-    set frac [expr {[dict get $th slew_upper] - [dict get $th slew_lower]}]
-    set slews [spec char slews]
-    set minslew [tcl::mathfunc::min {*}$slews]
-    # the shortest edge in every run is the shortest input slew
-    set tstep [expr {[spec char tstep_per_slew] * $minslew}]
-    return [dict create frac $frac tstep $tstep minslew $minslew]
+    return [dict create frac [expr {[dict get $th slew_upper] - [dict get $th slew_lower]}]]
 }
 
 # The control script: every corner in one session.  Values come back as
 # `print` lines "rK_item = value" (K = corner index); Tcl parses them.
 # Vectors that must survive analyses live in one plot per corner ($bp); each
-# analysis plot is read as {$op}.vector and destroyed.
+# analysis plot is read as {$op}.vector and destroyed.  A corner whose bias
+# would leave the rails prints its bracket figures and skips the rest; the
+# session goes on with the next corner.
 proc wuscl::char_control {name corners op {mode full}} {
     set pins [char_pins $name]
     set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
     set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
+    # the replica has A at 1: Y_P high, Y_N low
+    set replow v(rep_$yn)
     set itail [dict get $op itail]
     set swing [dict get $op swing]
     set tm [char_timing]
-    set tstep [dict get $tm tstep]
     set frac [dict get $tm frac]
     set N [spec char bias_iterations]
     set settle [spec char settle]
-    set th [spec char thresholds]
 
     set s "* wuscl char $name: one session for corners $corners\n"
     append s "Rdummy dummy 0 1\n.control\nset numdgt = 15\n"
+    # one op; `let` the named quantities from it into $bp
+    set opq {{lets} {
+        set x "op\nset op = \$curplot\nsetplot \$bp\n"
+        # a leading - negates (ngspice wants it outside the plot prefix)
+        foreach {v e} $lets {
+            set sg ""
+            if {[string index $e 0] eq "-"} { set sg -; set e [string range $e 1 end] }
+            append x "let $v = $sg\{\$op\}.$e\n"
+        }
+        append x "destroy \$op\n"
+    }}
     set k -1
     foreach corner $corners {
         incr k
@@ -230,34 +254,40 @@ proc wuscl::char_control {name corners op {mode full}} {
         set lo [char_num [expr {$vdd - $swing}]]
         append s "\n* ===== corner $corner =====\nsource deck_$corner.cir\nsetplot new\nset bp = \$curplot\n"
         append s "echo \"WUSCL corner $k $corner\"\n"
-        # one op; `let` the named quantities from it into $bp
-        set opq {{lets} {
-            set x "op\nset op = \$curplot\nsetplot \$bp\n"
-            # a leading - negates (ngspice wants it outside the plot prefix)
-            foreach {v e} $lets {
-                set sg ""
-                if {[string index $e 0] eq "-"} { set sg -; set e [string range $e 1 end] }
-                append x "let $v = $sg\{\$op\}.$e\n"
+        # --- the rails: VBN bracket at VBP=0 (the load at its strongest)
+        append s "* bias brackets: the replica's tail at VBN=0 and VDD, its low output at VBP=0 and VDD\n"
+        append s "alter vvbp dc = 0\n"
+        append s "alter vvbn dc = 0\n" [apply $opq [list ${r}_itl0 vrepgnd#branch]]
+        append s "alter vvbn dc = $vdd\n" [apply $opq [list ${r}_itlv vrepgnd#branch]]
+        append s "let ${r}_bvbn = (${r}_itl0 >= $itail) + (${r}_itlv <= $itail)\n"
+        # outside the rails VBN stays at the rail it would pass, so the VBP
+        # bracket below is still taken (it is a figure of the report)
+        append s "let ${r}_vbn = $vdd*(${r}_itlv <= $itail)\n"
+        append s "if ${r}_bvbn > 0\n  echo \"WUSCL corner $k VBN outside the rails\"\nelse\n"
+        append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
+        append s "let ${r}_vbn = (blo+bhi)/2\nend\nalter vvbn dc = ${r}_vbn\n"
+        append s "alter vvbp dc = 0\n" [apply $opq [list ${r}_low0 $replow]]
+        append s "alter vvbp dc = $vdd\n" [apply $opq [list ${r}_lowv $replow]]
+        append s "print ${r}_itl0 ${r}_itlv ${r}_low0 ${r}_lowv\n"
+        append s "let ${r}_bgate = ${r}_bvbn + (${r}_low0 <= $lo) + (${r}_lowv >= $lo)\n"
+        append s "if ${r}_bgate > 0\n  echo \"WUSCL corner $k bias outside the rails\"\nelse\n"
+        # --- the solve: VBP (low output at VDD-swing), then rounds of VBN, VBP
+        set rounds [spec char bias_rounds]
+        for {set q 1} {$q <= $rounds} {incr q} {
+            if {$q > 1} {
+                append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
+                append s "let ${r}_vbn = (blo+bhi)/2\nalter vvbn dc = ${r}_vbn\n"
             }
-            append x "destroy \$op\n"
-        }}
-        # --- VBP: the replica load carries itail at Vsd = swing
-        append s "* VBP by bisection on the replica load\n"
-        append s "alter vvbp dc = 0\n" [apply $opq [list ${r}_irep0 vrepd#branch]]
-        append s "alter vvbp dc = $vdd\n" [apply $opq [list ${r}_irepv vrepd#branch]]
-        append s "print ${r}_irep0 ${r}_irepv\n"
-        append s [char_bisect vvbp vrepd#branch $itail $vdd $N lo]
-        append s "let ${r}_vbp = (blo+bhi)/2\nalter vvbp dc = ${r}_vbp\nprint ${r}_vbp\n"
-        # --- VBN: the cell's tail carries itail (state 0)
-        append s "* VBN by bisection on the cell's tail current\n"
-        append s "alter vvbn dc = 0\n" [apply $opq [list ${r}_itl0 vvgnd#branch]]
-        append s "alter vvbn dc = $vdd\n" [apply $opq [list ${r}_itlv vvgnd#branch]]
-        append s "print ${r}_itl0 ${r}_itlv\n"
-        # the bias gate, here too, so a bias outside the rails ends the session at once
-        append s "let bgate = (${r}_irep0 <= $itail) + (${r}_irepv >= $itail) + (${r}_itlv <= $itail) + (${r}_itl0 >= $itail)\n"
-        append s "if bgate > 0\n  echo \"WUSCL bias outside the rails\"\n  quit\nend\n"
-        append s [char_bisect vvbn vvgnd#branch $itail $vdd $N hi]
-        append s "let ${r}_vbn = (blo+bhi)/2\nalter vvbn dc = ${r}_vbn\nprint ${r}_vbn\n"
+            # more VBP, weaker load, lower low output: the pfet direction
+            append s [char_bisect vvbp $replow $lo $vdd $N lo]
+            append s "let ${r}_vbp = (blo+bhi)/2\nalter vvbp dc = ${r}_vbp\n"
+            append s "let ${r}_round${q}_vbn = ${r}_vbn\nlet ${r}_round${q}_vbp = ${r}_vbp\n"
+            append s "print ${r}_round${q}_vbn ${r}_round${q}_vbp\n"
+        }
+        append s "print ${r}_vbn ${r}_vbp\n"
+        # what the replica settled on (the residual gate)
+        append s [apply $opq [list ${r}_rep_itail vrepgnd#branch ${r}_rep_low $replow]]
+        append s "print ${r}_rep_itail ${r}_rep_low\n"
         # --- rest, both states: tail current, supply current, outputs
         foreach st {0 1} {
             if {$st} { set vp $vdd; set vn $lo } else { set vp $lo; set vn $vdd }
@@ -266,31 +296,33 @@ proc wuscl::char_control {name corners op {mode full}} {
                 ${r}_s${st}_vyp v($yp) ${r}_s${st}_vyn v($yn)]]
             append s "print ${r}_s${st}_itail ${r}_s${st}_isup ${r}_s${st}_vyp ${r}_s${st}_vyn\n"
         }
-        if {$mode eq "bias"} continue
-        # --- the output's own C and its conductance in the low state (state 0,
-        # no load): the settle time constant.  Where the loads run saturated the
-        # low level is set by two high output resistances, and C/G is several
-        # times swing*C/I; settle uses the longer of the two.
-        set fp [spec char probe_freq]
-        set rs [char_num [expr {double($swing)/$itail}]]
-        append s "alter @vap\[pwl\] = \[ 0 $lo 1 $lo \]\nalter @van\[pwl\] = \[ 0 $vdd 1 $vdd \]\n"
-        append s "alter clp = 0\nalter cln = 0\nac lin 1 $fp $fp\nset op = \$curplot\nsetplot \$bp\n"
-        append s "let ${r}_cself = imag(1/\{\$op\}.v($yp))/(2*pi*$fp)\n"
-        append s "let ${r}_gout = real(1/\{\$op\}.v($yp))\ndestroy \$op\n"
-        append s "let ${r}_rset = 1/${r}_gout\nif ${r}_rset < $rs\n  let ${r}_rset = $rs\nend\n"
-        append s "print ${r}_cself ${r}_gout ${r}_rset\n"
-        # --- input capacitance: charge for a small step at rest
-        append s [char_cin_script $r $pins $vdd $lo $swing $itail $tstep $settle]
-        # --- the NLDM grid
-        set i -1
-        foreach slew [spec char slews] {
-            incr i
-            set j -1
-            foreach load [spec char loads] {
-                incr j
-                append s [char_point_script $r ${i}x$j $corner $op $pins $slew $load $tstep $frac $settle]
+        if {$mode ne "bias"} {
+            # --- the output's own C and its conductance in the low state (state 0,
+            # no load): the settle time constant.  Where the loads run saturated the
+            # low level is set by two high output resistances, and C/G is several
+            # times swing*C/I; settle uses the longer of the two.
+            set fp [spec char probe_freq]
+            set rs [char_num [expr {double($swing)/$itail}]]
+            append s "alter @vap\[pwl\] = \[ 0 $lo 1 $lo \]\nalter @van\[pwl\] = \[ 0 $vdd 1 $vdd \]\n"
+            append s "alter clp = 0\nalter cln = 0\nac lin 1 $fp $fp\nset op = \$curplot\nsetplot \$bp\n"
+            append s "let ${r}_cself = imag(1/\{\$op\}.v($yp))/(2*pi*$fp)\n"
+            append s "let ${r}_gout = real(1/\{\$op\}.v($yp))\ndestroy \$op\n"
+            append s "let ${r}_rset = 1/${r}_gout\nif ${r}_rset < $rs\n  let ${r}_rset = $rs\nend\n"
+            append s "print ${r}_cself ${r}_gout ${r}_rset\n"
+            # --- bias pins' capacitance: charge for a small step at rest
+            append s [char_cin_script $r $swing $itail $settle]
+            # --- the NLDM grid (also the input pins' full-edge charge)
+            set i -1
+            foreach slew [spec char slews] {
+                incr i
+                set j -1
+                foreach load [spec char loads] {
+                    incr j
+                    append s [char_point_script $r ${i}x$j $corner $op $pins $slew $load $frac $settle]
+                }
             }
         }
+        append s "echo \"WUSCL corner $k complete\"\nend\n"
     }
     append s "\necho \"WUSCL done\"\n.endc\n.end\n"
     return $s
@@ -313,68 +345,44 @@ proc wuscl::char_bisect {src vec target vdd N dir} {
     return $x
 }
 
-# Input capacitance: at rest in each state, step each input by cin_step*swing
-# towards the other level (bias pins: up, state 0 only), let it settle, step
-# back; C = charge delivered by the source during the first step / step.
-# The gate draws no DC current, so the window's ends do not matter.  The bias
-# pins step through their own PWL source in series with the DC bias source.
-proc wuscl::char_cin_script {r pins vdd lo swing itail tstep settle} {
+# Bias pins' capacitance: at rest (state 0), step each bias pin up by
+# cin_step*swing through its step source, let it settle, step back; C = charge
+# delivered by the step source during the first step / step.  A bias net sits
+# at DC, so the small-signal charge at rest is what loads it.  The gate draws
+# no DC current, so the window's ends do not matter.
+proc wuscl::char_cin_script {r swing itail settle} {
     set dv [char_num [expr {[spec char cin_step] * $swing}]]
-    set lo [char_num $lo]
     set frac [char_num [dict get [char_timing] frac]]
-    # slots: {source state}; "switch" moves the inputs to the other state and settles
-    set steps {{vap 0} {van 0} {vstepbn 0} {vstepbp 0} {switch 1} {vap 1} {van 1}}
-    set n [llength $steps]
-    set x "* input capacitance: steps of $dv V, window settle*tau at no load\n"
-    # edge: the cell's own output edge (frac*C*swing/I); step: 1 % of it (tstep_per_slew)
+    set srcs {vstepbn vstepbp}
+    set n [llength $srcs]
+    set x "* bias pin capacitance: steps of $dv V, window settle*tau at no load\n"
+    # edge: the cell's own output edge (frac*C*swing/I); step: tstep_per_slew of it
     append x "let cs_edge = $frac*${r}_cself*$swing/$itail\n"
     append x "let cs_dt = [spec char tstep_per_slew]*cs_edge\n"
     append x "let cs_w = ceil($settle*${r}_cself*${r}_rset/cs_dt)*cs_dt\n"
     set edge cs_edge
     # slot q: step at t0 = q*2*(w+edge)+edge, back at t1 = t0+w+edge, settle w
-    foreach s {vap van vstepbn vstepbp} { set pts($s) {} }
-    set lev(vap) $lo; set lev(van) $vdd; set lev(vstepbn) 0; set lev(vstepbp) 0
     set q 0
-    foreach step $steps {
-        lassign $step src st
+    foreach src $srcs {
         set t0 "($q*2*(cs_w+$edge)+$edge)"
         set t1 "($t0+cs_w+$edge)"
-        if {$src eq "switch"} {
-            foreach s {vap van} { lappend pts($s) $t0 $lev($s) }
-            if {$st} { set lev(vap) $vdd; set lev(van) $lo } else { set lev(vap) $lo; set lev(van) $vdd }
-            foreach s {vap van} { lappend pts($s) "$t0+$edge" $lev($s) }
-            incr q
-            continue
-        }
-        foreach s {vap van vstepbn vstepbp} {
-            set base $lev($s)
-            if {$s eq $src} {
-                set up [expr {($s eq "vap" && !$st) || ($s eq "van" && $st) || [string match vstep* $s]}]
-                set sdv($q) [char_num [expr {$up ? $dv : -$dv}]]
-                set to [char_num [expr {$base + $sdv($q)}]]
-                lappend pts($s) $t0 $base "$t0+$edge" $to $t1 $to "$t1+$edge" $base
-            } else {
-                lappend pts($s) $t0 $base "$t1+$edge" $base
-            }
-        }
+        set pts($src) [list 0 0 $t0 0 "$t0+$edge" $dv $t1 $dv "$t1+$edge" 0]
         append x "let cs_a$q = $t0\nlet cs_b$q = $t1\nset cs_a$q = \"\$&cs_a$q\"\nset cs_b$q = \"\$&cs_b$q\"\n"
         incr q
     }
-    foreach s {vap van vstepbn vstepbp} {
-        append x "let cs_$s = vector([llength $pts($s)])\n"
+    foreach src $srcs {
+        append x "let cs_$src = vector([llength $pts($src)])\n"
         set i 0
-        foreach v $pts($s) { append x "let cs_$s\[$i\] = $v\n"; incr i }
-        append x "alter @$s\[pwl\] = cs_$s\n"
+        foreach v $pts($src) { append x "let cs_$src\[$i\] = $v\n"; incr i }
+        append x "alter @$src\[pwl\] = cs_$src\n"
     }
     append x "let cs_stop = $n*2*(cs_w+$edge)+$edge\nset cs_stop = \"\$&cs_stop\"\nset cs_dt = \"\$&cs_dt\"\n"
     append x "tran \$cs_dt \$cs_stop 0 \$cs_dt\nset op = \$curplot\n"
-    set q -1
-    foreach step $steps {
-        lassign $step src st
-        incr q
-        if {$src eq "switch"} continue
+    set q 0
+    foreach src $srcs {
         append x "meas tran ${r}_q$q integ $src#branch from=\$cs_a$q to=\$cs_b$q\n"
-        append x "setplot \$bp\nlet ${r}_cin_${src}_$st = -\{\$op\}.${r}_q$q/($sdv($q))\nprint ${r}_cin_${src}_$st\nsetplot \$op\n"
+        append x "setplot \$bp\nlet ${r}_cin_$src = -\{\$op\}.${r}_q$q/$dv\nprint ${r}_cin_$src\nsetplot \$op\n"
+        incr q
     }
     append x "setplot \$bp\ndestroy \$op\n"
     # back to rest for what follows
@@ -386,7 +394,7 @@ proc wuscl::char_cin_script {r pins vdd lo swing itail tstep settle} {
 # settle, fall edge, settle.  Timing in ngspice vectors at full precision; the
 # measurement windows go through $& (6 digits), harmless because the
 # integrands are zero at rest.
-proc wuscl::char_point_script {r g corner op pins slew load tstep frac settle} {
+proc wuscl::char_point_script {r g corner op pins slew load frac settle} {
     set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
     set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
     set vdd [dict get [spec corner $corner] vdd]
@@ -431,7 +439,12 @@ proc wuscl::char_point_script {r g corner op pins slew load tstep frac settle} {
     append x [char_tran_meas ${p}_diff $yp $yn $l20 $l80]
     append x "meas tran ${p}_diff_qr integ ixr from=\$pt_r0 to=\$pt_f0\n"
     append x "meas tran ${p}_diff_qf integ ixf from=\$pt_f0 to=\$pt_stop\n"
-    foreach q {dr df tpr tpf tnr tnf qr qf} { append x "print ${p}_diff_$q\n" }
+    # the input sources' charge over each full edge, DC state to DC state
+    # (negated: the branch current flows into the source's + node)
+    foreach {src ev from to} {vap r pt_r0 pt_f0 van r pt_r0 pt_f0 vap f pt_f0 pt_stop van f pt_f0 pt_stop} {
+        append x "meas tran ${p}_diff_qin_$src$ev integ $src#branch from=\$$from to=\$$to\n"
+    }
+    foreach q {dr df tpr tpf tnr tnf qr qf qin_vapr qin_vanr qin_vapf qin_vanf} { append x "print ${p}_diff_$q\n" }
     # single-ended sets on the same waveforms (may find no crossing: then no value)
     dict for {m lev} [char_se_levels $corner $op] {
         lassign [lmap v $lev {char_num $v}] ld ls lu
@@ -480,7 +493,7 @@ proc wuscl::char_run {name corners netlist op dir {mode full}} {
     set rc [catch {exec {*}$ng -b control.sp >& ngspice.log} msg]
     cd $here
     set f [open $log]; set text [read $f]; close $f
-    if {$rc && ![string match "*WUSCL done*" $text] && ![string match "*WUSCL bias outside*" $text]} {
+    if {$rc && ![string match "*WUSCL done*" $text]} {
         error "wuscl: char $name: ngspice failed ($msg), see $log"
     }
     set res [char_parse $name $corners $op $text $log $mode]
@@ -489,7 +502,10 @@ proc wuscl::char_run {name corners netlist op dir {mode full}} {
     return $res
 }
 
-# Parse the session's print lines; check completeness; build per-corner results.
+# Parse the session's print lines; check completeness; build per-corner
+# results.  Every corner's dict has `errors`: empty, or why it has no Liberty
+# (its bias would leave the rails, or the replica did not settle on its
+# targets); such a corner holds the bracket figures only.
 proc wuscl::char_parse {name corners op text log mode} {
     set val {}
     foreach line [split $text \n] {
@@ -508,54 +524,55 @@ proc wuscl::char_parse {name corners op text log mode} {
     if {[llength $bad]} {
         error "wuscl: char $name: ngspice reported: [join [lrange $bad 0 4] {; }] (see $log)"
     }
-    # the bias gate first: a session it stopped has no more figures
-    set k -1
-    set errs {}
-    foreach corner $corners {
-        incr k
-        set c {}
-        foreach q {irep0 irepv itl0 itlv} {
-            if {[dict exists $val r${k}_$q]} { dict set c $q [dict get $val r${k}_$q] }
-        }
-        if {[dict size $c] == 4} {
-            lappend errs {*}[char_bias_check $corner [dict get [spec corner $corner] vdd] [dict get $op itail] $c]
-        }
-    }
-    if {[llength $errs]} { error "wuscl: char $name: [join $errs {; }]" }
     if {![string match "*WUSCL done*" $text]} { error "wuscl: char $name: ngspice session did not finish (see $log)" }
-    set need [list irep0 irepv vbp itl0 itlv vbn]
-    foreach st {0 1} { foreach q {itail isup vyp vyn} { lappend need s${st}_$q } }
-    set res {}
     set swing [dict get $op swing]
     set itail [dict get $op itail]
+    set rounds [spec char bias_rounds]
+    set res {}
     set k -1
-    set errs {}
     foreach corner $corners {
         incr k
         set r r$k
+        set vdd [dict get [spec corner $corner] vdd]
         set get [list apply {{val r q} {
             if {![dict exists $val ${r}_$q]} { return -code error "missing $q" }
             return [dict get $val ${r}_$q]
         }} $val $r]
+        set need [list itl0 itlv low0 lowv]
         set c {}
         foreach q $need {
             if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
             dict set c $q $v
         }
-        set vdd [dict get [spec corner $corner] vdd]
-        # the bias gate: both solves must be bracketed inside 0..VDD
-        lappend errs {*}[char_bias_check $corner $vdd $itail $c]
+        # the bias gate first: a corner it stopped has no more figures
+        set errs [char_bias_check $corner $vdd $itail $swing $c]
+        if {![llength $errs] && ![string match "*WUSCL corner $k complete*" $text]} {
+            error "wuscl: char $name: corner $corner did not complete (see $log)"
+        }
+        dict set c errors $errs
+        if {[llength $errs]} { dict set res $corner $c; continue }
+        lappend need vbn vbp rep_itail rep_low
+        foreach st {0 1} { foreach q {itail isup vyp vyn} { lappend need s${st}_$q } }
+        if {$mode eq "full"} { lappend need cself gout rset cin_vstepbn cin_vstepbp }
+        foreach q $need {
+            if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
+            dict set c $q $v
+        }
+        for {set q 1} {$q <= $rounds} {incr q} {
+            foreach b {vbn vbp} {
+                if {[catch {{*}$get round${q}_$b} v]} { error "wuscl: char $name: corner $corner: no value for round${q}_$b (see $log)" }
+                dict lappend c rounds $v
+            }
+        }
+        set errs [char_bias_residual $corner $vdd $itail $swing $c]
+        dict set c errors $errs
         dict set c itail [expr {([dict get $c s0_itail] + [dict get $c s1_itail]) / 2.0}]
         dict set c swing [expr {(abs([dict get $c s0_vyn] - [dict get $c s0_vyp]) + abs([dict get $c s1_vyp] - [dict get $c s1_vyn])) / 2.0}]
         if {$mode eq "full"} {
-            foreach q {cself gout rset cin_vap_0 cin_van_0 cin_vap_1 cin_van_1 cin_vstepbn_0 cin_vstepbp_0} {
-                if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
-                dict set c $q $v
-            }
             set ns [llength [spec char slews]]; set nl [llength [spec char loads]]
             for {set i 0} {$i < $ns} {incr i} {
                 for {set j 0} {$j < $nl} {incr j} {
-                    foreach q {dr df tpr tpf tnr tnf qr qf} {
+                    foreach q {dr df tpr tpf tnr tnf qr qf qin_vapr qin_vanr qin_vapf qin_vanf} {
                         if {[catch {{*}$get g${i}x${j}_diff_$q} v]} {
                             error "wuscl: char $name: corner $corner: grid $i,$j: no value for $q (see $log)"
                         }
@@ -569,29 +586,70 @@ proc wuscl::char_parse {name corners op text log mode} {
                     }
                 }
             }
+            dict set c cin [char_input_caps $c $swing]
         }
         dict set res $corner $c
     }
-    if {[llength $errs]} { error "wuscl: char $name: [join $errs {; }]" }
     return $res
 }
 
-# The bias gate: VBP in 0..VDD needs the replica to carry more than itail at
-# VBP=0 and less at VBP=VDD; VBN needs the tail below itail at 0 and above at
-# VDD.  Returns the list of violations (empty: both biases inside the rails).
-proc wuscl::char_bias_check {corner vdd itail c} {
+# Input pin capacitance from the grid's full edges: charge delivered by the
+# pin's source over the edge in which the pin rises (falls), / swing, the
+# largest over the grid.  A_P rises in the rise event (r), A_N in the fall
+# event (f).  Returns {A_P {rise C fall C} A_N {...}} keyed by source (vap, van).
+proc wuscl::char_input_caps {c swing} {
+    set out {}
+    foreach {src rev fev} {vap r f van f r} {
+        foreach {dir ev} [list rise $rev fall $fev] {
+            set m 0.0
+            dict for {g d} [dict get $c grid] {
+                set m [expr {max($m, abs([dict get $d diff qin_$src$ev]) / $swing)}]
+            }
+            dict set out $src $dir $m
+        }
+    }
+    return $out
+}
+
+# The bias gate on the replica's bracket figures (c: itl0 itlv = its tail
+# current at VBN=0 and VBN=VDD, VBP 0; low0 lowv = its low output at VBP=0 and
+# VBP=VDD, VBN solved or at the rail it would pass).  VBN lies inside the
+# rails when the tail carries less than itail at 0 and more at VDD; VBP when
+# the low output sits above VDD-swing at 0 (the load at its strongest) and
+# below it at VDD.  Returns the violations (empty: both inside the rails).
+proc wuscl::char_bias_check {corner vdd itail swing c} {
     set e {}
-    if {[dict get $c irep0] <= $itail} {
-        lappend e "corner $corner: VBP would be below 0 V (replica load carries [dict get $c irep0] A < itail $itail A at VBP=0)"
-    }
-    if {[dict get $c irepv] >= $itail} {
-        lappend e "corner $corner: VBP would be above VDD (replica load carries [dict get $c irepv] A > itail at VBP=VDD)"
-    }
+    set vlow [expr {$vdd - $swing}]
+    set vbnat [expr {[dict get $c itlv] <= $itail ? "VDD" : ([dict get $c itl0] >= $itail ? "0 V" : "its solution")}]
     if {[dict get $c itlv] <= $itail} {
-        lappend e "corner $corner: VBN would be above VDD=$vdd V (tail carries [dict get $c itlv] A < itail $itail A at VBN=VDD)"
+        lappend e "corner $corner: VBN would be above VDD=$vdd V (the replica's tail carries [char_fmt [dict get $c itlv]] A < itail $itail A at VBN=VDD, VBP=0)"
     }
     if {[dict get $c itl0] >= $itail} {
-        lappend e "corner $corner: VBN would be below 0 V (tail carries [dict get $c itl0] A > itail at VBN=0)"
+        lappend e "corner $corner: VBN would be below 0 V (the replica's tail carries [char_fmt [dict get $c itl0]] A > itail $itail A at VBN=0)"
+    }
+    if {[dict get $c low0] <= $vlow} {
+        lappend e "corner $corner: VBP would be below 0 V (the replica's low output sits at [char_fmt [dict get $c low0]] V <= VDD-swing [char_fmt $vlow] V at VBP=0, VBN at $vbnat)"
+    }
+    if {[dict get $c lowv] >= $vlow} {
+        lappend e "corner $corner: VBP would be above VDD (the replica's low output sits at [char_fmt [dict get $c lowv]] V >= VDD-swing [char_fmt $vlow] V at VBP=VDD, VBN at $vbnat)"
+    }
+    return $e
+}
+
+# The solve settled on its targets: the replica's tail within itail_rel of
+# itail and its low output within low_abs of VDD-swing (spec char
+# bias_residual), after the fixed number of rounds.  Returns the violations.
+proc wuscl::char_bias_residual {corner vdd itail swing c} {
+    set lim [spec char bias_residual]
+    set e {}
+    set vlow [expr {$vdd - $swing}]
+    set it [dict get $c rep_itail]
+    if {abs($it - $itail) > [dict get $lim itail_rel] * $itail} {
+        lappend e "corner $corner: the bias did not settle: the replica's tail carries [char_fmt $it] A, not itail $itail A +- [dict get $lim itail_rel]"
+    }
+    set lw [dict get $c rep_low]
+    if {abs($lw - $vlow) > [dict get $lim low_abs]} {
+        lappend e "corner $corner: the bias did not settle: the replica's low output sits at [char_fmt $lw] V, not VDD-swing [char_fmt $vlow] V +- [dict get $lim low_abs] V"
     }
     return $e
 }
@@ -731,9 +789,11 @@ proc wuscl::char_cell_group {name corner op r netlist} {
     lassign [char_template_names] dt et
     set rel [file join {*}[lrange [file split [file normalize $netlist]] [llength [file split $root]] end]]
     set t "    cell (\"$name\") \{\n"
-    append t "        /* from $rel, one ngspice session; ideal replica bias at this corner:\n"
-    append t "           VBN [char_fmt [dict get $r vbn]] V (tail carries itail), VBP [char_fmt [dict get $r vbp]] V (replica load drops the swing at itail).\n"
-    append t "           At rest: tail [char_fmt [dict get $r itail]] A, swing [char_fmt [dict get $r swing]] V (stated: [char_fmt [dict get $op itail]] A, [char_fmt [dict get $op swing]] V).\n"
+    append t "        /* from $rel, one ngspice session.  Bias at this corner as a replica bias of the cell sets it\n"
+    append t "           (a copy of the cell with A at 1): VBN [char_fmt [dict get $r vbn]] V so its tail carries itail, VBP [char_fmt [dict get $r vbp]] V so\n"
+    append t "           its low output sits at VDD-swing.  At rest: tail [char_fmt [dict get $r itail]] A, differential swing |Y_P-Y_N|\n"
+    append t "           [char_fmt [dict get $r swing]] V (stated: [char_fmt [dict get $op itail]] A, [char_fmt [dict get $op swing]] V; the high output sags by what the\n"
+    append t "           off-side transistor still carries).  Input capacitance: charge over a full edge / swing.\n"
     append t "           Internal energy: supply charge minus the static current, times VDD, split evenly between Y_P and Y_N.\n"
     append t "           Tables assume the same load on both outputs (the pair always drives two equal nets). */\n"
     append t "        wuscl_itail : [char_fmt [dict get $op itail]];\n"
@@ -761,18 +821,19 @@ proc wuscl::char_cell_group {name corner op r netlist} {
     append t "        pg_pin (\"VNB\") \{\n            pg_type : \"pwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        \}\n"
     append t "        pg_pin (\"VPB\") \{\n            pg_type : \"nwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        \}\n"
     append t "        pg_pin (\"VPWR\") \{\n            pg_type : \"primary_power\";\n            voltage_name : \"VPWR\";\n        \}\n"
-    # input pins: capacitance measured for a small step, the larger of the two states
+    # input pins: full-edge charge / swing per direction; capacitance the larger
     foreach {pin src} [list $ap vap $an van] {
-        set c0 [dict get $r cin_${src}_0]; set c1 [dict get $r cin_${src}_1]
+        set cr [dict get $r cin $src rise]; set cf [dict get $r cin $src fall]
         append t "        pin (\"$pin\") \{\n            direction : input;\n"
-        append t "            /* [char_fmt $c0 $cu] pF with A low, [char_fmt $c1 $cu] pF with A high */\n"
-        append t "            capacitance : [char_fmt [expr {max($c0,$c1)}] $cu];\n"
+        append t "            capacitance : [char_fmt [expr {max($cr,$cf)}] $cu];\n"
+        append t "            rise_capacitance : [char_fmt $cr $cu];\n"
+        append t "            fall_capacitance : [char_fmt $cf $cu];\n"
         append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}\n"
     }
     foreach {pin src} {VBN vstepbn VBP vstepbp} {
         append t "        pin (\"$pin\") \{\n            direction : input;\n"
-        append t "            /* bias input: no timing arcs */\n"
-        append t "            capacitance : [char_fmt [dict get $r cin_${src}_0] $cu];\n"
+        append t "            /* bias input: no timing arcs; capacitance for a small step at rest */\n"
+        append t "            capacitance : [char_fmt [dict get $r cin_$src] $cu];\n"
         append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n        \}\n"
     }
     # outputs: each rail gets arcs from both inputs (OpenSTA ignores complementary_pin)

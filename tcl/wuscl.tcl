@@ -24,6 +24,8 @@ proc wuscl::load_spec {{file {}}} {
     set i [interp create -safe]
     set S {}
     interp alias $i spec {} wuscl::_spec_set
+    # a value set earlier in the file, so a number derived from another is never retyped
+    interp alias $i specval {} wuscl::_spec_get
     set f [open $file]; set text [read $f]; close $f
     $i eval $text
     interp delete $i
@@ -33,6 +35,11 @@ proc wuscl::_spec_set {args} {
     variable S
     if {[llength $args] < 2} { error "spec: needs a key and a value: $args" }
     dict set S {*}$args
+}
+proc wuscl::_spec_get {args} {
+    variable S
+    if {![dict exists $S {*}$args]} { error "spec: '[join $args { }]' is used before it is set" }
+    return [dict get $S {*}$args]
 }
 proc wuscl::spec {args} {
     variable S

@@ -56,3 +56,11 @@ check_error char_unknown_corner {wuscl::char scl_buf_1 -corners {tt zz}} "*unkno
 set lafter {}
 foreach l $libs { lappend lafter [slurp $l] [file mtime $l] }
 check bad_input_leaves_liberty {$lbefore eq $lafter} "a Liberty file changed after refused commands"
+
+# every make step stops with nokit before starting a tool
+set mk [slurp [file join $::wuscl_root Makefile]]
+regexp {\nSTEPS = ([^\n]*)} $mk -> steps
+foreach step [concat $steps allcorners] {
+    set code [catch {exec make -s -C $::wuscl_root $step PDK_ROOT=/nonexistent/pdk 2>@1} out]
+    check make_${step}_nokit {$code && [string match "*nokit*" $out]} $out
+}

@@ -17,11 +17,12 @@ proc lef_pins {text} {
     }
     return $pins
 }
-# label name -> {layer x1 y1 x2 y2} (um) from a .mag text
+# port label name -> {layer x1 y1 x2 y2} (um) from a .mag text (plain labels
+# name internal nets and are no pins)
 proc mag_labels {text} {
     set g [wuscl::spec template grid]
     set l {}
-    foreach {- layer a b c d name} [regexp -all -inline {\nflabel (\S+) s? ?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ \d+ \d+ (\S+)} $text] {
+    foreach {- layer a b c d name} [regexp -all -inline {\nflabel (\S+) s? ?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ \S+ \d+ \d+ \d+ \d+ (\S+)\nport } $text] {
         dict set l $name [list [dict get {locali li1 metal1 met1 metal2 met2 nwell nwell pwell pwell} $layer] \
             [expr {$a*$g}] [expr {$b*$g}] [expr {$c*$g}] [expr {$d*$g}]]
     }

@@ -19,7 +19,7 @@ catch {
 check committed_liberty_exists {[llength $committed] > 0} "no $libdir/*.lib in git HEAD"
 set sample ""
 foreach f $committed {
-    set head [exec git -C $root show HEAD:$f]\n
+    set head [committed [file join $root $f]]
     if {$sample eq ""} { set sample $head }
     set path [file join $root $f]
     if {![check regenerated_exists_[file rootname [file tail $f]] {[file exists $path]} "$path missing: run make char"]} continue

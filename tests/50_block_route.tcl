@@ -1,6 +1,7 @@
 # 50_block_route: the block as routed by `make block` (build/block/): every net of
 # the generated netlist routed, the bias nets reaching every cell, zero violations
-# from the detailed router, no cell added by the flow besides taps and fills.
+# from the detailed router, no cell added by the flow besides taps and fills;
+# routed with spec block seed, and a second run gives the identical DEF.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set out [file join $::wuscl_root build block]
@@ -64,3 +65,33 @@ foreach {- m} [regexp -all -inline -line {^\s*(\w+)\s+\w+\s*\(} $rv] {
     lappend extra $m
 }
 check route_no_added_cells {[llength $extra] == 0} "cells the flow added: [lsort -unique $extra]"
+
+# --- one seed, and the same seed gives the same layout -------------------------------------------
+# pnr.tcl records the seed it routed with; bin/block.tcl ran it twice in fresh
+# processes (build/block/repeat/): the DEFs must be identical, byte for byte.
+check route_seed_is_spec {[wuscl::block::get $r seed] == [wuscl::spec block seed]} \
+    "routed with seed [wuscl::block::get $r seed], spec block seed [wuscl::spec block seed]"
+set rdir [file join $out repeat]
+if {[catch {wuscl::block::result [file join $rdir route.txt]} r2]} {
+    check route_repeat_results_exist 0 $r2
+    set r2 {}
+}
+check route_repeat_seed_is_spec {[wuscl::block::get $r2 seed] == [wuscl::spec block seed]}
+set def1 [file join $out $top.def]
+set def2 [file join $rdir $top.def]
+set d [wuscl::block::safe wuscl::block::def_diff $def1 $def2]
+check route_repeat_def_identical {$d eq ""} "$d"
+# the comparison itself: one coordinate moved by one DEF unit is a difference,
+# the same text is not
+if {[regexp -indices {\n    - \S+ \S+ \+ PLACED \( (\d+)} $def -> pos]} {
+    lassign $pos s e
+    set x [string range $def $s $e]
+    set f [file join [wuscl::rundir block tests] def_moved.def]
+    wuscl::write_atomic $f [string replace $def $s $e [expr {$x + 1}]]
+    check route_repeat_moved_differs {[wuscl::block::safe wuscl::block::def_diff $def1 $f] ne ""}
+    set f [file join [wuscl::rundir block tests] def_same.def]
+    wuscl::write_atomic $f $def
+    check route_repeat_same_equal {[wuscl::block::safe wuscl::block::def_diff $def1 $f] eq ""}
+} else {
+    check route_repeat_selftest 0 "no PLACED component in $def1"
+}

@@ -2,7 +2,8 @@
 # (`make block` rewrites them in place), the SDC states exactly the spec's sdc,
 # derate and limits values, and STA used them together with the spec's corner-RC
 # pairs.  Each value nudged just past equality must fail; equal values written
-# differently must pass.
+# differently must pass.  The limits are the char grid's edges: spec block limits
+# follows spec char slews/loads, and every table of the Liberty STA read ends there.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set out [file join $::wuscl_root build block]
@@ -92,3 +93,55 @@ foreach side {late early} {
             {$expect ? $n > 0 : $n == 0} "$bad"
     }
 }
+
+# --- the limits are the edges of the characterized tables ---------------------------------------
+# spec block limits: max_transition = the largest char slew, max_capacitance = the
+# largest char load, in the Liberty's units (past the table edges STA would extrapolate)
+set lim [wuscl::spec block limits]
+set want_tr [expr {[tcl::mathfunc::max {*}[wuscl::spec char slews]] / [wuscl::spec lib time_unit]}]
+set want_cap [expr {[tcl::mathfunc::max {*}[wuscl::spec char loads]] / [wuscl::spec lib cap_unit]}]
+check limits_transition_is_char_edge {[dict get $lim max_transition] == $want_tr} \
+    "spec block limits max_transition [dict get $lim max_transition], largest char slew $want_tr"
+check limits_capacitance_is_char_edge {[dict get $lim max_capacitance] == $want_cap} \
+    "spec block limits max_capacitance [dict get $lim max_capacitance], largest char load $want_cap"
+# ... and the Liberty STA read at each corner has exactly these edges on every table
+foreach corner [dict keys [wuscl::spec block rc]] {
+    set lib [lindex [wuscl::block::get $used lib_$corner] 0]
+    check sta_${corner}_liberty_read {$lib ne "missing" && [file exists $lib]} "sta_setup.txt names no Liberty for $corner"
+    if {$lib eq "missing"} continue
+    set bad [wuscl::block::safe wuscl::block::edge_check $lib]
+    check sta_${corner}_liberty_edges_equal_limits {[llength $bad] == 0} [lrange $bad 0 3]
+}
+# self-tests on a copy of the tt Liberty: one table's last slew / load index one unit
+# of the last printed digit (spec char digits) past the limit fails; the same number
+# written another way passes; another time unit fails
+set lib [lindex [wuscl::block::get $used lib_tt] 0]
+set ltext [wuscl::block::text $lib]
+set digits [wuscl::spec char digits]
+proc unit_past {v digits} {
+    # one unit in the last of `digits` significant digits above v
+    set e [expr {int(floor(log10(abs($v)))) - $digits + 1}]
+    return [format %.*g [expr {$digits + 1}] [expr {$v + 10.0 ** $e}]]
+}
+foreach {k key} {1 max_transition 2 max_capacitance} {
+    set v [dict get $lim $key]
+    # the first table's index_k inside a cell (after the templates)
+    set at [string first "values" $ltext]
+    set from [string last "index_$k" $ltext $at]
+    if {$from < 0 || ![regexp -start $from -indices {index_\d\s*\(\s*"([^"]*)"} $ltext -> span]} {
+        check liberty_edge_${key}_selftest 0 "no index_$k in $lib"
+        continue
+    }
+    lassign $span s e
+    set vals [split [string map {" " ""} [string range $ltext $s $e]] ,]
+    foreach {name last expect} [list past [unit_past $v $digits] 1 same [format %.6e $v] 0] {
+        set nv [join [lreplace $vals end end $last] ", "]
+        set f [wfile edge_${key}_$name.lib [string replace $ltext $s $e $nv]]
+        set bad [wuscl::block::safe wuscl::block::edge_check $f]
+        check "liberty_edge_${key}_${name}_[expr {$expect ? {fails} : {passes}}]" \
+            {$expect ? [llength $bad] == 1 && [string match "*spec block limits $key*" $bad] : [llength $bad] == 0} \
+            "last index $last: '$bad'"
+    }
+}
+set f [wfile edge_time_unit.lib [regsub {time_unit\s*:\s*"1ns"} $ltext {time_unit : "1ps"}]]
+check liberty_edge_other_time_unit_fails {[llength [wuscl::block::safe wuscl::block::edge_check $f]] > 0}

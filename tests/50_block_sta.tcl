@@ -1,6 +1,8 @@
 # 50_block_sta: timing of the routed block (`make block`, build/block/): every
 # expected path (IN_P -> OUTk_P, IN_N -> OUTk_N) timed at every corner of spec
 # block rc, max and min, with finite arrival and slack; the full reports name them.
+# Gates per corner: worst setup slack >= 0 and no pin past spec block limits
+# (max_transition, max_capacitance, max_fanout), each with its reader's self-test.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set out [file join $::wuscl_root build block]
@@ -48,5 +50,82 @@ if {[dict exists [wuscl::spec block rc] ss] && [dict exists [wuscl::spec block r
             check "sta_ss_slower_${from}_${to}" \
                 {[lindex [dict get $rows "ss $from $to max"] 0] > [lindex [dict get $rows "tt $from $to max"] 0]}
         }
+    }
+}
+
+# --- timing gates, per corner (sta_checks_<corner>.rpt) ---------------------------------------
+# worst setup slack >= 0; no pin past max_transition / max_capacitance / max_fanout.
+# A failure here is a design figure for the lead (tests/unmet.tsv), never a limit to move.
+set tdir [wuscl::rundir block tests]
+set digits [wuscl::spec block sta_digits]
+set step [expr {10.0 ** -$digits}]   ;# one unit of the report's last digit
+# the gate's failures as {key subject ...}, or one "error" entry
+proc gate_of {file} {
+    if {[catch {wuscl::block::gate_failures $file} r]} { return [list error - $r] }
+    return $r
+}
+proc failed {file key {subject *}} {
+    foreach {k s why} [gate_of $file] {
+        if {$k eq $key && [string match $subject $s]} { return 1 }
+    }
+    return 0
+}
+foreach corner [dict keys [wuscl::spec block rc]] {
+    set rpt [file join $out sta_checks_$corner.rpt]
+    set ok [expr {![catch {wuscl::block::slurp $rpt} text]}]
+    check sta_${corner}_checks_exist $ok "missing $rpt (run make block)"
+    if {!$ok} { set text "" }
+    set fails [gate_of $rpt]
+    foreach key {setup max_slew max_capacitance max_fanout} {
+        set why {}
+        foreach {k subj w} $fails { if {$k in [list $key error]} { lappend why "$subj $w" } }
+        check sta_${corner}_gate_$key {[llength $why] == 0} [join $why {; }]
+    }
+    # the reader agrees with STA's own slack sign on every row of the real report
+    set d [expr {[catch {wuscl::block::checks $rpt} x] ? {} : $x}]
+    foreach key {max_slew max_capacitance max_fanout} {
+        set disagree {}
+        foreach e [wuscl::block::get $d $key] {
+            if {$e eq "missing"} break
+            if {([dict get $e value] > [dict get $e limit]) != ([dict get $e sta_slack] < 0)} { lappend disagree $e }
+        }
+        check sta_${corner}_${key}_reader_matches_sta {[dict exists $d $key] && [llength $disagree] == 0} $disagree
+    }
+
+    # self-tests of the reader on copies of this report: the setup slack at
+    # -1, 0 and +1 unit of the last printed digit; a limit row's figure at its
+    # limit (within) and one unit past it (a violation of that pin)
+    set re_slack {(?n)^(\s*)\S+(\s+slack \()(?:MET|VIOLATED)(\)\s*)$}
+    foreach {name value word expect} [list slack_past [format %.*f $digits -$step] VIOLATED 1 \
+                                           slack_zero [format %.*f $digits 0] MET 0 \
+                                           slack_inside [format %.*f $digits $step] MET 0] {
+        set t2 [regsub -all $re_slack $text "\\1$value\\2$word\\3"]
+        set f [file join $tdir checks_${corner}_$name.rpt]
+        wuscl::write_atomic $f $t2
+        check "sta_${corner}_gate_setup_${name}_[expr {$expect ? {fails} : {passes}}]" \
+            {$t2 ne $text && [failed $f setup] == $expect} "slack $value: [gate_of $f]"
+    }
+    set f [file join $tdir checks_${corner}_noslack.rpt]
+    wuscl::write_atomic $f [regsub -all $re_slack $text {}]
+    check sta_${corner}_gate_setup_missing_fails {[failed $f setup]}
+    foreach {key label unit} {max_slew {max slew} real max_capacitance {max capacitance} real max_fanout {max fanout} int} {
+        # the first row of the check's table
+        set re "(?n)(^$label\\s*\\n\\s*\\nPin\[^\\n\]*\\n-+\\n)(\\S+)(\\s+)(\\S+)(\\s+)\\S+(\\s+)\\S+ \\((?:MET|VIOLATED)\\)"
+        if {![regexp $re $text -> - pin - limit]} {
+            check sta_${corner}_gate_${key}_selftest 0 "no $label table in $rpt"
+            continue
+        }
+        set past [expr {$unit eq "int" ? $limit + 1 : [format %.*f $digits [expr {$limit + $step}]]}]
+        foreach {name value slack word expect} [list past $past -$step VIOLATED 1 at $limit 0 MET 0] {
+            set t2 [regsub $re $text "\\1\\2\\3\\4\\5$value\\6$slack ($word)"]
+            set f [file join $tdir checks_${corner}_${key}_$name.rpt]
+            wuscl::write_atomic $f $t2
+            check "sta_${corner}_gate_${key}_${name}_limit_[expr {$expect ? {fails} : {passes}}]" \
+                {$t2 ne $text && [failed $f $key $pin] == $expect} "$pin at $value, limit $limit: [gate_of $f]"
+        }
+        # the table gone: the gate fails, it does not pass by default
+        set f [file join $tdir checks_${corner}_${key}_missing.rpt]
+        wuscl::write_atomic $f [regsub -all "(?n)^$label\\s*$" $text {}]
+        check sta_${corner}_gate_${key}_missing_fails {[failed $f $key -]}
     }
 }

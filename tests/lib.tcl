@@ -57,6 +57,6 @@ proc slurp {path} {
 # text of a committed file (as of HEAD)
 proc committed {path} {
     set rel [string range [file normalize $path] [string length $::wuscl_root]+1 end]
-    if {[catch {exec git -C $::wuscl_root show HEAD:$rel} t]} { return "" }
+    if {[catch {exec -keepnewline git -C $::wuscl_root show HEAD:$rel} t]} { return "" }
     return $t
 }

@@ -101,6 +101,167 @@ proc wuscl::sim::levels {x vdd swing} {
     return [expr {$x ? [list $hi $lo] : [list $lo $hi]}]
 }
 
+# One instance of the cell in NETLIST, connected by port name whatever order
+# the extractor wrote: port P goes to node MAP(P), else to its own name in lower case.
+proc wuscl::sim::instance {inst name netlist {map {}}} {
+    set known [wuscl::ports $name]
+    set nodes {}
+    foreach p [subckt_ports $netlist $name] {
+        if {$p in $known} {
+            lappend nodes [expr {[dict exists $map $p] ? [dict get $map $p] : [string tolower $p]}]
+        } elseif {[string match -nocase *sub* $p]} {
+            lappend nodes 0      ;# the extractor's substrate node
+        } else { error "wuscl: $netlist: port '$p' of $name is no cell port ($known)" }
+    }
+    foreach p $known {
+        if {$p ni [subckt_ports $netlist $name]} { error "wuscl: $netlist: $name has no port $p" }
+    }
+    return "$inst [join $nodes { }] $name\n"
+}
+
+# --- bias: a replica of the cell ----------------------------------------------------------
+# VBN and VBP are set as a replica bias of the cell sets them: a copy of the
+# whole cell (xrep), every input at logic 1 (X_P at VDD, X_N at VDD-swing), VBP
+# so its low output sits at VDD-swing and VBN so its tail carries itail.  The
+# low level of the cell is then exact; its high level sags by what the off-side
+# transistor still carries, and that is what the swing checks measure.
+#
+# The two conditions couple: VBP sets the low output, which is the on-side
+# pair's drain, and near the headroom limit (ss, several nA) the tail's drain
+# follows it, so a VBN solved at one VBP is off at the next.  Solved one after
+# the other on xrep they converge by a factor 0.3-0.8 per round.  So they are
+# solved on a second copy (xpin) whose low output is pinned at VDD-swing by a
+# source: there the tail current depends on VBN alone, and VBP is where the
+# pin carries no current -- where xpin's load supplies exactly what its pair
+# draws, so an unpinned copy has the same solution.  xrep, unpinned, then
+# states what was reached (BIAS line), and bias_errors judges it.
+
+# The rail of the cell's first output that is low with every input at 1.
+proc wuscl::sim::replica_low {name} {
+    set d [wuscl::celldef $name]
+    lassign [wuscl::logic_verilog $name] o e
+    set e [string map {~ !} $e]
+    foreach s [dict get $d inputs] { regsub -all "\\min_${s}\\M" $e 1 e }
+    return [expr "($e) ? {${o}_N} : {${o}_P}"]
+}
+# Netlist lines of both copies: their input sources (shared), each its own
+# VGND source (whose current is its tail current), outputs unloaded, xpin's low
+# output on vpin_low; bias and supplies shared with the rest of the bench.
+proc wuscl::sim::replica_text {name netlist vdd swing} {
+    set d [wuscl::celldef $name]
+    set low [replica_low $name]
+    set t ""
+    set inmap {}
+    foreach s [dict get $d inputs] {
+        lassign [levels 1 $vdd $swing] vp vn
+        foreach rail {P N} v [list $vp $vn] {
+            set n rep_[string tolower ${s}_$rail]
+            dict set inmap ${s}_$rail $n
+            append t "v$n $n 0 $v\n"
+        }
+    }
+    foreach copy {rep pin} {
+        set map $inmap
+        foreach o [dict get $d outputs] {
+            foreach rail {P N} { dict set map ${o}_$rail ${copy}_[string tolower ${o}_$rail] }
+        }
+        dict set map VGND ${copy}_vgnd
+        append t "v${copy}_vgnd ${copy}_vgnd 0 0\n"
+        append t [instance x$copy $name $netlist $map]
+    }
+    append t "vpin_low pin_[string tolower $low] 0 [expr {$vdd - $swing}]\n"
+    return $t
+}
+# Control lines of the solve at one operating point (TAG names it in the
+# output).  Expects vsup_vbn/vsup_vbp and the copies of replica_text; sets
+# their inputs and the pin for SWING, then `iterations` rounds of: VBN so
+# xpin's tail carries itail, VBP so the pin carries no current.  Each by .dc
+# sweep and meas WHEN, from -reach to VDD+reach at `coarse`, then +-window
+# around that at `fine` (meas interpolates linearly).  Reaching past the
+# rails makes a bias outside them a measured value, not a failed solve.  (A
+# second round moves VBN by what the off-side drain, set by VBP, does to the
+# tail current: microvolts.)  Prints "SOLVE tag k vbn=.." / "SOLVE tag k
+# vbp=.." per round, then, at an op, "BIAS tag vbn=.. vbp=.. itail=.. low=.."
+# (xrep's tail current and low output); a value not found prints empty.
+proc wuscl::sim::bias_control {name itail swing vdd tag} {
+    set d [wuscl::celldef $name]
+    set bs [wuscl::spec sim bias_solve]
+    set vlow [expr {$vdd - $swing}]
+    set low [string tolower [replica_low $name]]
+    set reach [dict get $bs reach]
+    set lo0 [expr {-$reach}]; set hi0 [expr {$vdd + $reach}]
+    set t "* bias $tag: itail $itail A, swing $swing V\n"
+    foreach s [dict get $d inputs] {
+        lassign [levels 1 $vdd $swing] vp vn
+        append t "alter vrep_[string tolower ${s}_P] dc = $vp\nalter vrep_[string tolower ${s}_N] dc = $vn\n"
+    }
+    append t "alter vpin_low dc = $vlow\n"
+    append t "alter vsup_vbp dc = [dict get $bs start_vbp]\n"
+    for {set k 1} {$k <= [dict get $bs iterations]} {incr k} {
+        foreach {q src meas} [list vbn vsup_vbn "i(vpin_vgnd)=$itail" vbp vsup_vbp "i(vpin_low)=0"] {
+            append t "dc $src $lo0 $hi0 [dict get $bs coarse]\n"
+            append t "meas dc ${q}_c when $meas\n"
+            append t "let ${q}_lo = ${q}_c - [dict get $bs window]\nlet ${q}_hi = ${q}_c + [dict get $bs window]\n"
+            append t "dc $src \$&${q}_lo \$&${q}_hi [dict get $bs fine]\n"
+            append t "meas dc ${q}_f when $meas\n"
+            append t "alter $src dc = ${q}_f\n"
+            append t "echo SOLVE $tag $k $q=\$&${q}_f\n"
+        }
+    }
+    append t "op\n"
+    append t "let b_vbn = v(vbn)\nlet b_vbp = v(vbp)\nlet b_itail = i(vrep_vgnd)\nlet b_low = v(rep_$low)\n"
+    append t "echo BIAS $tag vbn=\$&b_vbn vbp=\$&b_vbp itail=\$&b_itail low=\$&b_low\n"
+    return $t
+}
+# The BIAS line of TAG in ngspice output TEXT as a dict vbn vbp itail low, plus
+# iterations: the SOLVE values {vbn vbp} per iteration.  A missing value is "".
+proc wuscl::sim::bias_parse {text tag} {
+    set r [dict create iterations {}]
+    set found 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[lindex $line 0] eq "SOLVE" && [lindex $line 1] eq $tag} {
+            regexp {^(\w+)=(\S*)$} [lindex $line 3] -> q v
+            dict set r iterations [lindex $line 2] $q $v
+        } elseif {[lindex $line 0] eq "BIAS" && [lindex $line 1] eq $tag} {
+            set found 1
+            foreach q {vbn vbp itail low} {
+                set v {}
+                regexp "\\m$q=(\\S*)" $line -> v
+                dict set r $q $v
+            }
+        }
+    }
+    if {!$found} { error "ngspice output has no BIAS line for $tag" }
+    return $r
+}
+# What is wrong with a solved bias B (bias_parse): a value not found, a solve
+# that did not settle on its targets (replica tail within itail_rel of itail,
+# low output within low_abs of VDD-swing: `sim bias_residual`).  Inside the rails
+# is judged apart (inside_rails).  Empty = solved.
+proc wuscl::sim::bias_errors {b itail swing vdd} {
+    set errs {}
+    foreach q {vbn vbp itail low} {
+        if {![string is double -strict [dict get $b $q]]} { lappend errs "no $q from the solve" }
+    }
+    set last [lindex [dict values [dict get $b iterations]] end]
+    foreach q {vbn vbp} {
+        if {![dict exists $last $q] || ![string is double -strict [dict get $last $q]]} {
+            lappend errs "[string toupper $q]: no crossing in [expr {-[wuscl::spec sim bias_solve reach]}]..[expr {$vdd + [wuscl::spec sim bias_solve reach]}] V"
+        }
+    }
+    if {$errs ne {}} { return $errs }
+    set res [wuscl::spec sim bias_residual]
+    if {abs([dict get $b itail] - $itail) > [dict get $res itail_rel] * $itail} {
+        lappend errs "replica tail [dict get $b itail] A, not itail $itail A +- [dict get $res itail_rel]"
+    }
+    set vlow [expr {$vdd - $swing}]
+    if {abs([dict get $b low] - $vlow) > [dict get $res low_abs]} {
+        lappend errs "replica low output [dict get $b low] V, not VDD-swing $vlow V +- [dict get $res low_abs] V"
+    }
+    return $errs
+}
+
 # The ngspice deck of one corner: bias solve, operating point, transient, one
 # sample per vector.  Prints lines the parser reads: BIAS VBN VBP, OP ..., SAMPLE ...
 proc wuscl::sim::deck {name corner netlist vecs op} {
@@ -117,7 +278,6 @@ proc wuscl::sim::deck {name corner netlist vecs op} {
     set nvec [llength $vecs]
     set tstop [expr {$nvec * $step}]
     set tmax [expr {$step / [wuscl::spec sim tran_points]}]
-    set bs [wuscl::spec sim bias_solve]
     set outs [dict get $d outputs]
     set ins [dict get $d inputs]
 
@@ -150,41 +310,11 @@ proc wuscl::sim::deck {name corner netlist vecs op} {
     foreach o $outs {
         foreach rail {P N} { append t "cload_[string tolower ${o}_$rail] [string tolower ${o}_$rail] 0 $load\n" }
     }
-    # the cell, connected by port name whatever order the extractor wrote
-    set known [wuscl::ports $name]
-    set nodes {}
-    foreach p [subckt_ports $netlist $name] {
-        if {$p in $known} { lappend nodes [string tolower $p] } elseif {[string match -nocase *sub* $p]} {
-            lappend nodes 0      ;# the extractor's substrate node
-        } else { error "wuscl: $netlist: port '$p' of $name is no cell port ($known)" }
-    }
-    foreach p $known {
-        if {[string tolower $p] ni $nodes} { error "wuscl: $netlist: $name has no port $p" }
-    }
-    append t "xdut [join $nodes { }] $name\n"
-
-    # bias solve, the way a bias cell would set it: VBP so a replica of the load
-    # (source at VDD, drain held at VDD-swing) carries itail, then VBN so the
-    # cell's own tail carries itail with that VBP, both by .dc sweep and meas:
-    # first over the rails at `coarse`, then +-window at `fine`.  The cell's
-    # achieved swing is then a measurement, not a setting.
-    set vlow [expr {$vdd - $swing}]
-    set sz [wuscl::spec size [dict get $d drive] load]
-    append t [format "vsup_rep rep_d 0 %s\nxrep_load rep_d vbp vpwr vpb %s w=%s l=%s\n" \
-        $vlow [dict get [wuscl::spec kit devices] load] [dict get $sz w] [dict get $sz l]]
-    set co [dict get $bs coarse]; set fi [dict get $bs fine]; set w [dict get $bs window]
+    append t [instance xdut $name $netlist]
+    # the bias, as a replica bias of the cell sets it (see bias_control)
+    append t [replica_text $name $netlist $vdd $swing]
     append t ".control\n"
-    append t "set vbn = none\nset vbp = none\n"     ;# so a failed meas still prints its BIAS line
-    foreach {q src meas} [list vbp vsup_vbp "i(vsup_rep)=$itail" vbn vsup_vbn "i(vsup_vgnd)=$itail"] {
-        append t "dc $src 0 $vdd $co\n"
-        append t "meas dc ${q}_1 when $meas\n"
-        append t "let lo = ${q}_1 - $w\nlet hi = ${q}_1 + $w\nset lo = \"\$&lo\"\nset hi = \"\$&hi\"\n"
-        append t "dc $src \$lo \$hi $fi\n"
-        append t "meas dc ${q}_2 when $meas\n"
-        append t "set $q = \"\$&${q}_2\"\n"
-        append t "alter $src dc = \$$q\n"
-    }
-    append t "echo BIAS \$vbn \$vbp\n"
+    append t [bias_control $name $itail $swing $vdd op]
     append t "op\n"
     append t "let op_itail = i(vsup_vgnd)\n"
     set oprint {}
@@ -224,16 +354,7 @@ proc wuscl::sim::parse_output {name text} {
     foreach line [split $text \n] {
         set line [string trim $line]
         switch -glob -- $line {
-            "BIAS*" {
-                lassign $line - vbn vbp
-                if {![string is double -strict $vbp]} {
-                    error "bias solve: no VBP in 0..VDD lets the replica load carry itail at a drop of swing (VBP outside the rails)"
-                }
-                if {![string is double -strict $vbn]} {
-                    error "bias solve: no VBN in 0..VDD gives the tail current itail (VBN outside the rails)"
-                }
-                dict set r vbn $vbn; dict set r vbp $vbp
-            }
+            "SOLVE *" - "BIAS *" {}
             "OP *" {
                 set rest [lrange $line 1 end]
                 foreach {k v} $rest {
@@ -251,7 +372,14 @@ proc wuscl::sim::parse_output {name text} {
             "DONE" { dict set r done 1 }
         }
     }
-    foreach k {vbn vbp op done} {
+    # the bias (judged by the tests: bias_errors, inside_rails)
+    set b [bias_parse $text op]
+    dict set r bias $b
+    foreach q {vbn vbp} {
+        if {![string is double -strict [dict get $b $q]]} { error "bias solve: no [string toupper $q]: [join [bias_errors $b 1 1 1] {; }]" }
+        dict set r $q [dict get $b $q]
+    }
+    foreach k {op done} {
         if {![dict exists $r $k]} { error "ngspice output has no $k" }
     }
     return $r

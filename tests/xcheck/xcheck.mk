@@ -11,10 +11,13 @@ TCLSH ?= tclsh
 .PHONY: xcheck xcheck-hd xcheck-report
 
 xcheck:
+	$(kit)
 	$(TCLSH) tests/xcheck/run.tcl xcheck
 
 xcheck-hd:
+	$(kit)
 	$(TCLSH) tests/xcheck/run.tcl hd
 
 xcheck-report: xcheck xcheck-hd
+	$(kit)
 	$(TCLSH) tests/xcheck/run.tcl report

@@ -49,27 +49,27 @@ library ("wuscl__tt_025C_0v50") {
     define ("wuscl_vbp", "cell", "float");
     define ("wuscl_itail_measured", "cell", "float");
     define ("wuscl_swing_measured", "cell", "float");
-    lu_table_template ("wuscl_delay_3x3") {
+    lu_table_template ("wuscl_delay_5x3") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("20, 80, 320");
+        index_1 ("20, 80, 320, 1280, 5120");
         index_2 ("0.0005, 0.002, 0.008");
     }
-    power_lut_template ("wuscl_energy_3x3") {
+    power_lut_template ("wuscl_energy_5x3") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("20, 80, 320");
+        index_1 ("20, 80, 320, 1280, 5120");
         index_2 ("0.0005, 0.002, 0.008");
     }
     cell ("scl_buf_1") {
         /* from build/cells/scl_buf_1/scl_buf_1.pex.spice, one ngspice session; ideal replica bias at this corner:
-           VBN 0.406669 V (tail carries itail), VBP 0.171056 V (replica load drops the swing at itail).
+           VBN 0.408635 V (tail carries itail), VBP 0.171056 V (replica load drops the swing at itail).
            At rest: tail 2e-09 A, swing 0.194003 V (stated: 2e-09 A, 0.2 V).
            Internal energy: supply charge minus the static current, times VDD, split evenly between Y_P and Y_N.
            Tables assume the same load on both outputs (the pair always drives two equal nets). */
         wuscl_itail : 2e-09;
         wuscl_swing : 0.2;
-        wuscl_vbn : 0.406669;
+        wuscl_vbn : 0.408635;
         wuscl_vbp : 0.171056;
         wuscl_itail_measured : 2e-09;
         wuscl_swing_measured : 0.194003;
@@ -105,29 +105,29 @@ library ("wuscl__tt_025C_0v50") {
         }
         pin ("A_P") {
             direction : input;
-            /* 0.000508907 pF with A low, 0.000489165 pF with A high */
-            capacitance : 0.000508907;
+            /* 0.000508899 pF with A low, 0.000487864 pF with A high */
+            capacitance : 0.000508899;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A_N") {
             direction : input;
-            /* 0.000488664 pF with A low, 0.000515681 pF with A high */
-            capacitance : 0.000515681;
+            /* 0.000488012 pF with A low, 0.000516056 pF with A high */
+            capacitance : 0.000516056;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("VBN") {
             direction : input;
             /* bias input: no timing arcs */
-            capacitance : 0.00377034;
+            capacitance : 0.00362964;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("VBP") {
             direction : input;
             /* bias input: no timing arcs */
-            capacitance : 0.00234992;
+            capacitance : 0.00234966;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -140,83 +140,103 @@ library ("wuscl__tt_025C_0v50") {
                 related_pin : "A_P";
                 timing_sense : positive_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_rise ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.873, 234.045, 688.236", \
-                            "91.7099, 205.085, 665.471", \
-                            "105.185, 203.394, 635.427");
+                    values ("117.839, 233.977, 688.114", \
+                            "91.7956, 205.398, 665.602", \
+                            "105.503, 203.858, 636.303", \
+                            "75.3727, 210.608, 674.568", \
+                            "58.5887, 110.212, 586.816");
                 }
-                rise_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                rise_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.374, 223.279, 661.98", \
-                            "125.592, 225.851, 661.927", \
-                            "225.188, 291.238, 670.428");
+                    values ("113.28, 223.175, 661.865", \
+                            "125.533, 225.774, 661.817", \
+                            "224.808, 290.614, 670.268", \
+                            "606.996, 629.461, 872.932", \
+                            "2100.05, 1997.04, 2102.77");
                 }
-                cell_fall ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_fall ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.345, 228.625, 682.288", \
-                            "89.2662, 200.655, 659.639", \
-                            "101.835, 200.674, 630.929");
+                    values ("113.478, 228.766, 682.394", \
+                            "89.444, 201.133, 659.984", \
+                            "102.25, 201.223, 631.954", \
+                            "73.5357, 207.347, 671.382", \
+                            "58.4691, 109.881, 583.785");
                 }
-                fall_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                fall_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("706.932, 1423.23, 4225.59", \
-                            "607.886, 1385.83, 4225.7", \
-                            "524.576, 1292.23, 4211.51");
+                    values ("707.963, 1423.88, 4226.78", \
+                            "610.903, 1387.81, 4226.89", \
+                            "531.058, 1296.25, 4213.72", \
+                            "781.48, 1441.61, 4182.96", \
+                            "2448.06, 2882.35, 5084.31");
                 }
             }
             timing () {
                 related_pin : "A_N";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_rise ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.873, 234.045, 688.236", \
-                            "91.7099, 205.085, 665.471", \
-                            "105.185, 203.394, 635.427");
+                    values ("117.839, 233.977, 688.114", \
+                            "91.7956, 205.398, 665.602", \
+                            "105.503, 203.858, 636.303", \
+                            "75.3727, 210.608, 674.568", \
+                            "58.5887, 110.212, 586.816");
                 }
-                rise_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                rise_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.374, 223.279, 661.98", \
-                            "125.592, 225.851, 661.927", \
-                            "225.188, 291.238, 670.428");
+                    values ("113.28, 223.175, 661.865", \
+                            "125.533, 225.774, 661.817", \
+                            "224.808, 290.614, 670.268", \
+                            "606.996, 629.461, 872.932", \
+                            "2100.05, 1997.04, 2102.77");
                 }
-                cell_fall ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_fall ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.345, 228.625, 682.288", \
-                            "89.2662, 200.655, 659.639", \
-                            "101.835, 200.674, 630.929");
+                    values ("113.478, 228.766, 682.394", \
+                            "89.444, 201.133, 659.984", \
+                            "102.25, 201.223, 631.954", \
+                            "73.5357, 207.347, 671.382", \
+                            "58.4691, 109.881, 583.785");
                 }
-                fall_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                fall_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("706.932, 1423.23, 4225.59", \
-                            "607.886, 1385.83, 4225.7", \
-                            "524.576, 1292.23, 4211.51");
+                    values ("707.963, 1423.88, 4226.78", \
+                            "610.903, 1387.81, 4226.89", \
+                            "531.058, 1296.25, 4213.72", \
+                            "781.48, 1441.61, 4182.96", \
+                            "2448.06, 2882.35, 5084.31");
                 }
             }
             internal_power () {
                 related_pin : "A_P";
-                rise_power ("wuscl_energy_3x3") {
-                    index_1 ("20, 80, 320");
+                rise_power ("wuscl_energy_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("4.3854e-07, 2.18298e-06, 9.04785e-06", \
-                            "-1.74625e-06, 2.70645e-08, 6.9423e-06", \
-                            "-1.23695e-05, -1.09537e-05, -4.27772e-06");
+                    values ("4.64146e-07, 2.18839e-06, 8.98161e-06", \
+                            "-1.70568e-06, 4.89556e-08, 6.89053e-06", \
+                            "-1.21811e-05, -1.0775e-05, -4.16443e-06", \
+                            "-5.11635e-05, -5.06117e-05, -4.58298e-05", \
+                            "-0.000203693, -0.000203743, -0.000202757");
                 }
-                fall_power ("wuscl_energy_3x3") {
-                    index_1 ("20, 80, 320");
+                fall_power ("wuscl_energy_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("2.34277e-06, 4.069e-06, 1.085e-05", \
-                            "1.46085e-07, 1.9194e-06, 8.76526e-06", \
-                            "-1.06347e-05, -9.16716e-06, -2.48593e-06");
+                    values ("2.28644e-06, 3.99365e-06, 1.07022e-05", \
+                            "1.07332e-07, 1.86071e-06, 8.63179e-06", \
+                            "-1.05136e-05, -9.06098e-06, -2.45135e-06", \
+                            "-4.95236e-05, -4.90049e-05, -4.42244e-05", \
+                            "-0.000202038, -0.0002021, -0.000201194");
                 }
             }
         }
@@ -229,83 +249,103 @@ library ("wuscl__tt_025C_0v50") {
                 related_pin : "A_N";
                 timing_sense : positive_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_rise ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.345, 228.625, 682.288", \
-                            "89.2662, 200.655, 659.639", \
-                            "101.835, 200.674, 630.929");
+                    values ("113.478, 228.766, 682.394", \
+                            "89.444, 201.133, 659.984", \
+                            "102.25, 201.223, 631.954", \
+                            "73.5357, 207.347, 671.382", \
+                            "58.4691, 109.881, 583.785");
                 }
-                rise_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                rise_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("109.862, 219.468, 657.986", \
-                            "124.456, 224.105, 657.983", \
-                            "225.997, 292.738, 668.892");
+                    values ("109.859, 219.466, 657.985", \
+                            "124.436, 224.055, 657.982", \
+                            "225.654, 292.061, 668.733", \
+                            "612.509, 633.574, 874.385", \
+                            "2108.7, 2004.18, 2106.99");
                 }
-                cell_fall ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_fall ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.873, 234.045, 688.236", \
-                            "91.7099, 205.085, 665.471", \
-                            "105.185, 203.394, 635.427");
+                    values ("117.839, 233.977, 688.114", \
+                            "91.7956, 205.398, 665.602", \
+                            "105.503, 203.858, 636.303", \
+                            "75.3727, 210.608, 674.568", \
+                            "58.5887, 110.212, 586.816");
                 }
-                fall_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                fall_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("743.819, 1456.26, 4254.58", \
-                            "641.794, 1417.82, 4255.08", \
-                            "532.494, 1310.97, 4239.33");
+                    values ("742.71, 1455.02, 4254.11", \
+                            "642.567, 1417.88, 4254.58", \
+                            "538.014, 1313.67, 4239.95", \
+                            "776.328, 1436.19, 4193.48", \
+                            "2444.02, 2876.67, 5079.52");
                 }
             }
             timing () {
                 related_pin : "A_P";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_rise ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.345, 228.625, 682.288", \
-                            "89.2662, 200.655, 659.639", \
-                            "101.835, 200.674, 630.929");
+                    values ("113.478, 228.766, 682.394", \
+                            "89.444, 201.133, 659.984", \
+                            "102.25, 201.223, 631.954", \
+                            "73.5357, 207.347, 671.382", \
+                            "58.4691, 109.881, 583.785");
                 }
-                rise_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                rise_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("109.862, 219.468, 657.986", \
-                            "124.456, 224.105, 657.983", \
-                            "225.997, 292.738, 668.892");
+                    values ("109.859, 219.466, 657.985", \
+                            "124.436, 224.055, 657.982", \
+                            "225.654, 292.061, 668.733", \
+                            "612.509, 633.574, 874.385", \
+                            "2108.7, 2004.18, 2106.99");
                 }
-                cell_fall ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                cell_fall ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.873, 234.045, 688.236", \
-                            "91.7099, 205.085, 665.471", \
-                            "105.185, 203.394, 635.427");
+                    values ("117.839, 233.977, 688.114", \
+                            "91.7956, 205.398, 665.602", \
+                            "105.503, 203.858, 636.303", \
+                            "75.3727, 210.608, 674.568", \
+                            "58.5887, 110.212, 586.816");
                 }
-                fall_transition ("wuscl_delay_3x3") {
-                    index_1 ("20, 80, 320");
+                fall_transition ("wuscl_delay_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("743.819, 1456.26, 4254.58", \
-                            "641.794, 1417.82, 4255.08", \
-                            "532.494, 1310.97, 4239.33");
+                    values ("742.71, 1455.02, 4254.11", \
+                            "642.567, 1417.88, 4254.58", \
+                            "538.014, 1313.67, 4239.95", \
+                            "776.328, 1436.19, 4193.48", \
+                            "2444.02, 2876.67, 5079.52");
                 }
             }
             internal_power () {
                 related_pin : "A_N";
-                rise_power ("wuscl_energy_3x3") {
-                    index_1 ("20, 80, 320");
+                rise_power ("wuscl_energy_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("2.34277e-06, 4.069e-06, 1.085e-05", \
-                            "1.46085e-07, 1.9194e-06, 8.76526e-06", \
-                            "-1.06347e-05, -9.16716e-06, -2.48593e-06");
+                    values ("2.28644e-06, 3.99365e-06, 1.07022e-05", \
+                            "1.07332e-07, 1.86071e-06, 8.63179e-06", \
+                            "-1.05136e-05, -9.06098e-06, -2.45135e-06", \
+                            "-4.95236e-05, -4.90049e-05, -4.42244e-05", \
+                            "-0.000202038, -0.0002021, -0.000201194");
                 }
-                fall_power ("wuscl_energy_3x3") {
-                    index_1 ("20, 80, 320");
+                fall_power ("wuscl_energy_5x3") {
+                    index_1 ("20, 80, 320, 1280, 5120");
                     index_2 ("0.0005, 0.002, 0.008");
-                    values ("4.3854e-07, 2.18298e-06, 9.04785e-06", \
-                            "-1.74625e-06, 2.70645e-08, 6.9423e-06", \
-                            "-1.23695e-05, -1.09537e-05, -4.27772e-06");
+                    values ("4.64146e-07, 2.18839e-06, 8.98161e-06", \
+                            "-1.70568e-06, 4.89556e-08, 6.89053e-06", \
+                            "-1.21811e-05, -1.0775e-05, -4.16443e-06", \
+                            "-5.11635e-05, -5.06117e-05, -4.58298e-05", \
+                            "-0.000203693, -0.000203743, -0.000202757");
                 }
             }
         }
