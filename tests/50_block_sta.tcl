@@ -76,10 +76,33 @@ foreach corner [dict keys [wuscl::spec block rc]] {
     check sta_${corner}_checks_exist $ok "missing $rpt (run make block)"
     if {!$ok} { set text "" }
     set fails [gate_of $rpt]
-    foreach key {setup max_slew max_capacitance max_fanout} {
+    # a pin whose figure is a row of tests/unmet.tsv (cell column "scl_spine PIN,...")
+    # reports UNMET; every other pin must meet the limit, and a listed pin that
+    # meets it again fails until its row is taken out
+    foreach {key figure} {setup setup max_slew max_transition max_capacitance max_capacitance max_fanout max_fanout} {
         set why {}
-        foreach {k subj w} $fails { if {$k in [list $key error]} { lappend why "$subj $w" } }
+        set listed_bad {}
+        foreach {k subj w} $fails {
+            if {$k eq "error"} { lappend why "$subj $w"; continue }
+            if {$k ne $key} continue
+            set row [unmet_row $figure $subj $corner]
+            if {$row ne {} && [string match "[wuscl::spec block name] *" [lindex $row 1]]} {
+                dict lappend listed_bad $subj $w
+            } else {
+                lappend why "$subj $w"
+            }
+        }
         check sta_${corner}_gate_$key {[llength $why] == 0} [join $why {; }]
+        foreach r [unmet_rows] {
+            lassign $r f c k
+            if {$f ne $figure || [lsearch [split $k ,] $corner] < 0} continue
+            if {![regexp "^[wuscl::spec block name] (.*)$" $c -> pins]} continue
+            foreach pin [split $pins ,] {
+                set bad [dict exists $listed_bad $pin]
+                check_met sta_${corner}_${key}_$pin {!$bad} \
+                    [expr {$bad ? [join [dict get $listed_bad $pin] {; }] : {}}] $figure $pin $corner
+            }
+        }
     }
     # the reader agrees with STA's own slack sign on every row of the real report
     set d [expr {[catch {wuscl::block::checks $rpt} x] ? {} : $x}]

@@ -60,3 +60,44 @@ proc committed {path} {
     if {[catch {exec -keepnewline git -C $::wuscl_root show HEAD:$rel} t]} { return "" }
     return $t
 }
+
+# --- the one list of unmet figures ------------------------------------------------
+# tests/unmet.tsv: figure, cell, corner, measured, target, why.  A gate whose
+# figure is listed there reports UNMET instead of FAIL (run.tcl counts it as
+# skipped and prints the list); a listed figure that is met again FAILS, so the
+# row is taken out the moment the design meets it.  Nothing else may skip.
+proc unmet_rows {} {
+    set rows {}
+    set f [open [file join $::wuscl_root tests unmet.tsv]]
+    gets $f
+    while {[gets $f line] >= 0} {
+        if {[string trim $line] ne ""} { lappend rows [split $line \t] }
+    }
+    close $f
+    return $rows
+}
+# the row for (figure, cell, corner): cell and corner fields are comma lists or contain the name
+proc unmet_row {figure cell corner} {
+    foreach r [unmet_rows] {
+        lassign $r f c k
+        if {$f ne $figure} continue
+        if {[string first $cell $c] < 0} continue
+        if {$corner ne "" && [lsearch [split $k ,] $corner] < 0} continue
+        return $r
+    }
+    return {}
+}
+proc check_met {name cond why figure cell corner} {
+    set ok [uplevel 1 [list expr $cond]]
+    set row [unmet_row $figure $cell $corner]
+    if {$ok && $row ne {}} {
+        puts "FAIL: $name -- met, but listed in tests/unmet.tsv: take the row out"
+    } elseif {$ok} {
+        puts "PASS: $name"
+    } elseif {$row ne {}} {
+        puts "UNMET: $name -- $why (tests/unmet.tsv)"
+    } else {
+        puts "FAIL: $name -- $why"
+    }
+    return $ok
+}

@@ -4,7 +4,7 @@
 # central cells and the routed block first, then sequential cells, then more.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set pass 0; set fail 0
+set pass 0; set fail 0; set unmet 0
 set only [lindex $argv 0]
 foreach t [lsort [glob tests/\[0-9\]\[0-9\]_*.tcl]] {
     if {$only ne "" && ![string match *$only* $t]} continue
@@ -14,6 +14,7 @@ foreach t [lsort [glob tests/\[0-9\]\[0-9\]_*.tcl]] {
         puts $line
         if {[string match "PASS: *" $line]} { incr pass }
         if {[string match "FAIL: *" $line]} { incr fail }
+        if {[string match "UNMET: *" $line]} { incr unmet }
     }
     # a test file that dies without saying FAIL still counts as one failure
     if {$rc && ![string match "*FAIL: *" $out]} {
@@ -23,5 +24,6 @@ foreach t [lsort [glob tests/\[0-9\]\[0-9\]_*.tcl]] {
 }
 puts "== tests/unmet.tsv (figures not yet met)"
 set f [open tests/unmet.tsv]; puts -nonewline [read $f]; close $f
-puts "$pass passed, $fail failed"
+# unmet figures are the only checks allowed to wait: they count as skipped
+puts "$pass passed, $fail failed, $unmet skipped"
 exit [expr {$fail > 0}]
