@@ -21,7 +21,7 @@ ALL_CORNERS = $(shell echo 'package require wuscl; puts [wuscl::spec corners all
 # $(kit): stop with "nokit" when PDK_ROOT holds no sky130A (before any tool is started)
 kit = @test -f $(MAGICRC) || { echo "make $@: nokit: no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
-STEPS = cells char xcheck-report views block drc lvs xor
+STEPS = cells sim char xcheck-report views block drc lvs xor
 
 .PHONY: all setup test $(STEPS) allcorners clean
 
@@ -33,6 +33,10 @@ setup:
 cells:
 	$(kit)
 	$(MAGIC) bin/cells.tcl </dev/null
+
+sim:
+	$(kit)
+	$(TCLSH) bin/simcheck.tcl
 
 views:
 	$(kit)

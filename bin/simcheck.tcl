@@ -1,13 +1,18 @@
 #!/usr/bin/env tclsh
 # bin/simcheck.tcl ?NAME ...? -- `make sim`: simulation after extraction (after make cells).
-# Runs one ngspice session per CI corner on build/cells/NAME/NAME.pex.spice with
-# tests/cases/NAME.stim; writes the raw results to build/sim/NAME/results.tcl and
-# the stated table reports/NAME_operating_point.md.  It judges nothing itself:
-# tests/20_sim_extracted.tcl does, and runs the Verilog model in Icarus beside it.
+# Per CI corner, on build/cells/NAME/NAME.pex.spice, two ngspice sessions:
+#   - the logic bench with tests/cases/NAME.stim at the layout's operating point:
+#     raw results in build/sim/NAME/results.tcl;
+#   - the operating range (tests/sim/oprange.tcl): bias and settled swing at the
+#     ends of `spec op` and one grid step past each: build/sim/NAME/oprange.tcl.
+# Both are stated in reports/NAME_operating_point.md.
+# It judges nothing itself: tests/20_sim_extracted.tcl (with the Verilog model
+# in Icarus beside it) and tests/21_op_range.tcl do.
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. tcl]
 package require wuscl
 source [file join $here .. tests sim simlib.tcl]
+source [file join $here .. tests sim oprange.tcl]
 
 proc usage {} { puts stderr "usage: tclsh bin/simcheck.tcl ?NAME ...?  (default: every cell)"; exit 2 }
 if {[lsearch -glob $argv -*] >= 0} usage
@@ -20,7 +25,8 @@ foreach name $names {
     set stim [wuscl::sim::casefile $name]
     # no stale results survive a failed run
     set rfile [file join [wuscl::sim::resultdir $name] results.tcl]
-    file delete -force $rfile
+    set ofile [wuscl::sim::range_file $name]
+    file delete -force $rfile $ofile
     set missing [lmap f [list $netlist $stim] { if {[file exists $f]} continue; set f }]
     if {$missing ne {}} { puts stderr "simcheck: $name: missing [join $missing {, }]"; set rc 1; continue }
     set op [wuscl::built_op $name]
@@ -45,9 +51,29 @@ foreach name $names {
     wuscl::write_atomic $rfile [dict create \
         name $name op $op spice $results netlist [file normalize $netlist] \
         sha1 [dict create netlist [wuscl::sim::sha1 $netlist] stim [wuscl::sim::sha1 $stim]]]
+
+    # the operating range: same netlist, one session per corner
+    set points [wuscl::sim::range_points]
+    set ranges {}
+    foreach corner [wuscl::spec corners ci] {
+        set t0 [clock milliseconds]
+        if {[catch {wuscl::sim::run_range $name $corner $netlist $points} r]} {
+            puts stderr "simcheck: $name $corner range: $r"
+            dict set ranges $corner [dict create error $r]
+            set rc 1
+            continue
+        }
+        dict set ranges $corner $r
+        puts [format "simcheck: %s %s: operating range, %d points (%.1f s)" $name $corner [llength $points] \
+            [expr {([clock milliseconds]-$t0)/1000.0}]]
+    }
+    set R [dict create \
+        name $name netlist [file normalize $netlist] sha1 [wuscl::sim::sha1 $netlist] \
+        spec [dict create op [wuscl::spec op] sim [wuscl::spec sim]] points $points corners $ranges]
+    wuscl::write_atomic $ofile $R
     if {$failed} { set rc 1; continue }
     set rep [wuscl::sim::report_file $name]
-    wuscl::write_atomic $rep [wuscl::sim::report_text $name $results $op $netlist]
+    wuscl::write_atomic $rep "[wuscl::sim::report_text $name $results $op $netlist][wuscl::sim::range_report_text $name $R]"
     puts "simcheck: wrote $rep"
 }
 exit $rc

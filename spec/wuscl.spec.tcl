@@ -68,10 +68,42 @@ spec size 1 pair {w 0.42 l 0.15 nf 1}
 spec size 1 load {w 0.60 l 0.15 nf 1}
 
 # --- operating point ------------------------------------------------------------
-# -itail/-swing default and allowed range.  The range is where the drive-1 sizes
-# keep VBN and VBP inside the rails at tt and ss (see tests/test_bias_range.tcl).
-spec op itail        {default 2e-9 min 0.5e-9 max 4e-9}
-spec op swing        {default 0.20 min 0.10 max 0.25}
+# -itail/-swing default and allowed range (wuscl::options refuses values outside
+# it).  The range is where the drive-1 cell, extracted, is biased inside the
+# rails and reaches its stated swing (sim swing_tol) at tt and ss, with margin
+# (see tests/21_op_range.tcl, which checks every end and one grid step past it,
+# and reports/scl_buf_1_operating_point.md; replica bias as in sim bias_solve):
+#   swing min 0.09 V: the high output sags as the off-side transistor carries
+#     more of itail: -4.35 % at 5 pA tt (-4.16 % at 2 nA, -3.8 % at ss); at
+#     0.08 V -6.05 % tt, -5.38 % ss: misses the swing.
+#   itail max 3 nA: VBN nears VDD at ss as the tail runs out of headroom: 479.1
+#     mV at swing 0.30 V (471.4 at 0.20); at 4 nA 520.5 mV: outside the rails.
+#   itail min 1 nA: limited by the tables, not the bias.  Transitions scale as
+#     C*swing/itail and the Liberty axes (char slews/loads) are absolute, sized
+#     at the default 2 nA; below 1 nA a cell's own falling transitions at the
+#     larger loads run past the last slew, so STA would extrapolate.  The bias
+#     itself holds down to 5 pA (VBP 494.3 mV at tt, swing 0.30 V; at 4 pA
+#     503.4 mV: outside the rails).
+#   swing max 0.30 V: a design rule, not the DC gate: the on transistor of the
+#     pair sits between the tail node (~0.12 V at 2 nA) and the low output
+#     VDD-swing; at 0.30 V that leaves it ~3 kT/q, the edge of saturation, past
+#     which the stage's gain falls.  At DC the cell still reaches 0.36 V.
+# These are the CI corners only: at fs 2 nA needs VBN above VDD from swing
+# 0.25 V (503.5 mV), and at ss_cold no VBN gives the tail 0.5 nA.
+spec op itail        {default 2e-9 min 1e-9 max 3e-9}
+spec op swing        {default 0.20 min 0.09 max 0.30}
+# The grid the ends sit on (one step past an end is the next grid value):
+# swing in multiples of `swing`; itail a mantissa of `itail` x 10^k.
+spec op grid         {swing 0.01 itail {1 2 3 4 5 6 7 8 9}}
+# The range's points pass the gate narrowed by this much, so no end of the
+# range sits on the gate: swing_tol tighter by swing_rel (a tenth of it), the
+# biases `rail` V (1 % of VDD) inside the rails.
+spec op margin       {swing_rel 0.005 rail 0.005}
+# Ends whose next grid step still passes the gate, only not by the margin.
+spec op margin_limited {}
+# Ends set by a reason other than the DC gate (given above); one step past them
+# the cell still passes, so tests/21 only shows wuscl::options refuses it.
+spec op chosen_limits {{itail min} {swing max}}
 
 # --- corners --------------------------------------------------------------------
 # name -> {models section, temperature C, supply V}
@@ -227,27 +259,44 @@ spec verilog precision 1e-12       ;# `timescale precision; the unit is `lib tim
 spec sim step_charge   2e-14
 spec sim sample        0.95
 spec sim tran_points   500         ;# max transient step = step / tran_points
-# Bias solve (.dc/.meas), as a bias cell would set it: VBP so a replica of the
-# load (drain held at VDD-swing) carries itail, then VBN so the cell's tail
-# carries itail.  Each: one sweep over the rails at `coarse`, one +-window
-# around that at `fine` (meas interpolates linearly between points).
+# Bias solve (.dc/.meas, tests/sim/simlib.tcl), as a replica bias of the cell
+# would set it: a copy of the whole cell, its input at logic 1 (A_P = VDD, A_N =
+# VDD-swing), VBP so its low output sits at VDD-swing, VBN so its tail carries
+# itail.  The two couple (near the headroom limit, ss at nA, solving one after
+# the other converges by only 0.3-0.8 per round), so they are solved on a
+# second copy whose low output is pinned at VDD-swing: VBN for the tail current,
+# VBP where the pin carries no current; `iterations` rounds (the second corrects
+# VBN for the off-side drain: 1.4e-4 of itail at swing 0.08 V before,
+# <= 2e-6 after).  Each solve: in the first round one .dc sweep from -reach to
+# VDD+reach at `coarse` (reaching past the rails makes a bias outside them a
+# measured value), then +-window around the last value at `fine` (meas
+# interpolates linearly).  start_vbp: VBP for the first VBN solve.
 spec sim bias_solve    {iterations 2 coarse 10e-3 fine 0.2e-3 window 2e-3 reach 0.1 start_vbp 0.0}
-spec sim bias_residual {itail_rel 1e-3 low_abs 0.1e-3}
-# Achieved |Y_P-Y_N| and tail current at every sample vs the stated swing and
-# itail.  With the replica bias the cell's swing falls short of the stated one
-# because the pair does not steer all of itail: at a 0.2 V input differential the
-# off-side lvt transistor still carries 0.9 % of itail (17 pA of 2 nA, tt), and the
-# saturated pfet load turns that small current deficit into a 6 mV smaller drop --
-# 194.0 mV tt, 193.8 mV ss (3.0-3.1 %) on the extracted cell, the same on the schematic.  5 % leaves room for that and for settling
-# (< 0.01 mV) and still catches a wrong bias, a missing load, a slow output or an
-# operating point whose swing is too small to steer the pair (at swing 0.10 V the
-# cell reaches only 65 mV).
+# The gate on the solve, checked on the unpinned copy at an op: its tail within
+# itail_rel of itail, its low output within low_abs of VDD-swing.  Two rounds
+# reach <= 2e-6 and <= 1 uV (ngspice prints 6 digits); one round misses
+# itail_rel at small swings (1.4e-4).
+spec sim bias_residual {itail_rel 1e-4 low_abs 20e-6}
+# Achieved |Y_P-Y_N| and tail current vs the stated swing and itail: at every
+# sample of the logic bench, and at every point of the operating range
+# (tests/21_op_range.tcl, DC in both input states).  With the replica bias the
+# low output is exact; the high one sags because the off-side transistor still
+# carries part of itail (exp(-swing/(n Vt))) through a load whose gate VBP sets
+# for the on side.  The sag grows fast as the swing shrinks (extracted cell,
+# tt, 5 pA..3 nA): -0.16..-0.31 % at 0.20 V (0.3-0.6 mV), -4.16..-4.35 % at
+# 0.09 V, -5.91..-6.05 % at 0.08 V.  5 % leaves room for settling (< 0.01
+# mV) and catches a wrong bias, a missing load, a slow output or a swing too
+# small to steer the pair: it sets `op swing min`.
 spec sim swing_tol     {rel 0.05}
 # This solve and the characterization's (tcl/char.tcl, stated in the Liberty as
 # wuscl_vbn/wuscl_vbp) are independent solves of the same conditions on the same
 # netlist: they agree to ~1 uV; 1 mV is meas/bisection resolution with margin and
 # catches a Liberty made from another netlist or operating point.
 spec sim bias_xcheck   1e-3
+# Self-tests of the sim gates (tests/20, tests/21): "just past" / "just inside"
+# a limit is the limit moved by rel of itself (relative tolerances) or by abs
+# (volts: the rails, the low-output residual).
+spec sim gate_step     {rel 1e-3 abs 1e-6}
 
 # --- characterization engine (wuscl::char, tcl/char.tcl) ----------------------------
 # Liberty units beyond lib time_unit/cap_unit; internal energy is in cap_unit*voltage_unit^2.
@@ -256,12 +305,17 @@ spec lib current_unit 1e-6
 spec lib power_unit   1e-9        ;# leakage_power_unit: a cell at rest draws ~VDD*itail = 1 nW
 spec lib resistance_unit 1e3
 spec char bias_iterations 40      ;# bisection steps per bias voltage: VDD/2^40, far below any figure
-# Replica bias (a copy of the cell, A at 1): VBN bisected for the tail, then VBP
-# for the low output, `bias_rounds` times (each moves the other a little); then
-# the replica must sit within bias_residual of both targets: 1e-4 of itail and
-# 10 uV of VDD-swing move no Liberty figure by more than 1e-4 (char tol rel 0.01).
-spec char bias_rounds 4
+# Replica bias (a copy of the cell, A at 1), its low output held at VDD-swing
+# through 1 ohm: VBN bisected for the tail, then VBP until the holding source
+# carries nothing, `bias_rounds` times (the second round moves VBN by what the
+# sagging high output changes: ~1e-7 of itail).  Then the replica is let go
+# (the hold raised to bias_release ohm: 0.1 fA per 0.1 mV off) and must sit within
+# bias_residual of both targets: 1e-4 of itail and 10 uV of VDD-swing move no
+# Liberty figure by more than 1e-4 (char tol rel 0.01).
+spec char bias_rounds 2
+spec char bias_release 1e15
 spec char bias_residual {itail_rel 1e-4 low_abs 10e-6}
+spec char ngspice_jobs 2          ;# ngspice sessions (one per corner) at once: the two-core limit
 spec char cin_step   0.05         ;# bias pins' capacitance: charge for a step of this fraction of the swing
 spec char se50 {delay 0.50 slew_lower 0.20 slew_upper 0.80}  ;# tests/41: conventional thresholds, fractions of VDD
 spec char digits     6            ;# significant digits of every Liberty figure

@@ -84,16 +84,16 @@ proc wuscl::char_netlist {name} {
     return $f
 }
 
-# What wuscl::char returns: corner -> {vbn vbp itail swing itl_vdd low_vbp0}
-# (V, V, A, V, A, V): the bias, tail current and differential swing at rest,
-# and the rail margins: the replica's tail at VBN=VDD (VBP 0) and its low
-# output at VBP=0 (VBN solved).  A corner whose bias left the rails has
-# {error MESSAGE itl_vdd .. low_vbp0 ..} instead.
+# What wuscl::char returns: corner -> {vbn vbp itail swing itl_vdd isup_vbp0}
+# (V, V, A, V, A, A): the bias, tail current and differential swing at rest,
+# and the rail margins: the replica's tail at VBN=VDD and its loads' current
+# at VBP=0 (its low output held at VDD-swing).  A corner with no Liberty has
+# {error MESSAGE itl_vdd .. isup_vbp0 ..} instead.
 proc wuscl::char_summary {corners res} {
     set out {}
     foreach c $corners {
         set r [dict get $res $c]
-        set m [dict create itl_vdd [dict get $r itlv] low_vbp0 [dict get $r low0]]
+        set m [dict create itl_vdd [dict get $r itlv] isup_vbp0 [dict get $r isup0]]
         if {[llength [dict get $r errors]]} {
             dict set out $c [dict merge [dict create error [join [dict get $r errors] {; }]] $m]
             continue
@@ -182,12 +182,18 @@ proc wuscl::char_deck {name corner netlist op} {
     append t "Cln $yn 0 [lindex [spec char loads] 0]\n"
     # AC probe for the output's own capacitance (dc 0: no effect on op or tran)
     append t "Iacp 0 $yp dc 0 ac 1\n"
-    # the replica: A at 1, outputs unloaded (DC only)
+    # the replica: A at 1 (Y_N low), outputs unloaded (DC only).  Its low
+    # output can be held at VDD-swing through Rrephold (1 ohm; the solve lets
+    # go by raising it to spec char bias_release): held, its tail current
+    # depends on VBN alone, and VBP is right where the holding source carries
+    # nothing, i.e. where the free replica's low output sits at VDD-swing.
     append t "XREP [join $rnodes { }] $name\n"
     append t "Vrepvdd rep_vdd 0 dc $vdd\n"
     append t "Vrepgnd rep_vgnd 0 dc 0\n"
     append t "Vrepap rep_$ap 0 dc $vdd\n"
     append t "Vrepan rep_$an 0 dc $lo\n"
+    append t "Vrephold rep_hold 0 dc $lo\n"
+    append t "Rrephold rep_$yn rep_hold 1\n"
     append t ".end\n"
     return $t
 }
@@ -254,38 +260,41 @@ proc wuscl::char_control {name corners op {mode full}} {
         set lo [char_num [expr {$vdd - $swing}]]
         append s "\n* ===== corner $corner =====\nsource deck_$corner.cir\nsetplot new\nset bp = \$curplot\n"
         append s "echo \"WUSCL corner $k $corner\"\n"
-        # --- the rails: VBN bracket at VBP=0 (the load at its strongest)
-        append s "* bias brackets: the replica's tail at VBN=0 and VDD, its low output at VBP=0 and VDD\n"
-        append s "alter vvbp dc = 0\n"
+        # --- the bias, on the replica with its low output held at VDD-swing.
+        # The rails: its tail at VBN=0 and VDD (VBP 0), its loads' current at
+        # VBP=0 and VDD (VBN solved, or at the rail it would pass, so the VBP
+        # figures are taken and reported either way).
+        append s "* bias brackets: the replica's tail at VBN=0 and VDD, its loads' current at VBP=0 and VDD\n"
+        append s "alter rrephold = 1\nalter vvbp dc = 0\n"
         append s "alter vvbn dc = 0\n" [apply $opq [list ${r}_itl0 vrepgnd#branch]]
         append s "alter vvbn dc = $vdd\n" [apply $opq [list ${r}_itlv vrepgnd#branch]]
         append s "let ${r}_bvbn = (${r}_itl0 >= $itail) + (${r}_itlv <= $itail)\n"
-        # outside the rails VBN stays at the rail it would pass, so the VBP
-        # bracket below is still taken (it is a figure of the report)
         append s "let ${r}_vbn = $vdd*(${r}_itlv <= $itail)\n"
         append s "if ${r}_bvbn > 0\n  echo \"WUSCL corner $k VBN outside the rails\"\nelse\n"
         append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
         append s "let ${r}_vbn = (blo+bhi)/2\nend\nalter vvbn dc = ${r}_vbn\n"
-        append s "alter vvbp dc = 0\n" [apply $opq [list ${r}_low0 $replow]]
-        append s "alter vvbp dc = $vdd\n" [apply $opq [list ${r}_lowv $replow]]
-        append s "print ${r}_itl0 ${r}_itlv ${r}_low0 ${r}_lowv\n"
-        append s "let ${r}_bgate = ${r}_bvbn + (${r}_low0 <= $lo) + (${r}_lowv >= $lo)\n"
+        append s "alter vvbp dc = 0\n" [apply $opq [list ${r}_isup0 -vrepvdd#branch]]
+        append s "alter vvbp dc = $vdd\n" [apply $opq [list ${r}_isupv -vrepvdd#branch]]
+        append s "print ${r}_itl0 ${r}_itlv ${r}_isup0 ${r}_isupv\n"
+        append s "let ${r}_bgate = ${r}_bvbn + (${r}_isup0 <= $itail) + (${r}_isupv >= $itail)\n"
         append s "if ${r}_bgate > 0\n  echo \"WUSCL corner $k bias outside the rails\"\nelse\n"
-        # --- the solve: VBP (low output at VDD-swing), then rounds of VBN, VBP
+        # --- the solve: rounds of VBN (tail = itail), VBP (holding source
+        # carries nothing: its branch current crosses 0; more VBP, less load
+        # current, so the source must push current in: the pfet direction).
         set rounds [spec char bias_rounds]
         for {set q 1} {$q <= $rounds} {incr q} {
             if {$q > 1} {
                 append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
                 append s "let ${r}_vbn = (blo+bhi)/2\nalter vvbn dc = ${r}_vbn\n"
             }
-            # more VBP, weaker load, lower low output: the pfet direction
-            append s [char_bisect vvbp $replow $lo $vdd $N lo]
+            append s [char_bisect vvbp vrephold#branch 0 $vdd $N lo]
             append s "let ${r}_vbp = (blo+bhi)/2\nalter vvbp dc = ${r}_vbp\n"
             append s "let ${r}_round${q}_vbn = ${r}_vbn\nlet ${r}_round${q}_vbp = ${r}_vbp\n"
             append s "print ${r}_round${q}_vbn ${r}_round${q}_vbp\n"
         }
         append s "print ${r}_vbn ${r}_vbp\n"
-        # what the replica settled on (the residual gate)
+        # the replica let go: where it settles (the residual gate)
+        append s "alter rrephold = [spec char bias_release]\n"
         append s [apply $opq [list ${r}_rep_itail vrepgnd#branch ${r}_rep_low $replow]]
         append s "print ${r}_rep_itail ${r}_rep_low\n"
         # --- rest, both states: tail current, supply current, outputs
@@ -471,8 +480,12 @@ proc wuscl::char_tran_meas {p yp yn l20 l80} {
 
 # --- the session -----------------------------------------------------------------
 
-# Write the decks and the control script into DIR, run one ngspice, parse.
-# Returns corner -> result dict.  mode: full | bias (bias solve and rest only).
+# Write the decks and control scripts into DIR, run one ngspice session per
+# corner (at most spec char ngspice_jobs at once), parse.  Returns corner ->
+# result dict.  mode: full | bias (bias solve and rest only).
+# One session per corner, not one for all: each corner loads its own model
+# section anyway, and a second `source` of the kit's models in the same
+# session takes ~12 s instead of ~3.5 s.
 proc wuscl::char_run {name corners netlist op dir {mode full}} {
     kit
     char_check_netlist $name $netlist
@@ -480,26 +493,60 @@ proc wuscl::char_run {name corners netlist op dir {mode full}} {
     if {$ng eq ""} { error "wuscl: char $name: ngspice not found on PATH" }
     foreach c $corners { spec corner $c }
     file mkdir $dir
+    # ngspice's own thread count for device evaluation (it does not follow
+    # OMP_NUM_THREADS): one thread per session
     write_atomic [file join $dir .spiceinit] \
         "set ngbehavior=hsa\nset num_threads=[spec char ngspice_threads]\n"
     foreach c $corners {
         write_atomic [file join $dir deck_$c.cir] [char_deck $name $c [file normalize $netlist] $op]
+        write_atomic [file join $dir control_$c.sp] [char_control $name [list $c] $op $mode]
     }
-    write_atomic [file join $dir control.sp] [char_control $name $corners $op $mode]
-    set log [file join $dir ngspice.log]
-    set here [pwd]
-    cd $dir
     set ::env(OMP_NUM_THREADS) [spec char ngspice_threads]
-    set rc [catch {exec {*}$ng -b control.sp >& ngspice.log} msg]
-    cd $here
-    set f [open $log]; set text [read $f]; close $f
-    if {$rc && ![string match "*WUSCL done*" $text]} {
-        error "wuscl: char $name: ngspice failed ($msg), see $log"
+    set runs [char_ngspice $dir $ng $corners]
+    set res {}
+    foreach c $corners {
+        lassign [dict get $runs $c] rc msg text
+        set log [file join $dir ngspice_$c.log]
+        if {$rc && ![string match "*WUSCL done*" $text]} {
+            error "wuscl: char $name: corner $c: ngspice failed ($msg), see $log"
+        }
+        dict set res $c [dict get [char_parse $name [list $c] $op $text $log $mode] $c]
     }
-    set res [char_parse $name $corners $op $text $log $mode]
     # keep the figures for tests/41 and for reading back without ngspice
     write_atomic [file join $dir results.tcl] $res\n
     return $res
+}
+
+# Run `ngspice -b control_TAG.sp` in DIR for each tag, at most spec char
+# ngspice_jobs at once, first in first out (the sessions take about as long
+# as each other).  The log goes to ngspice_TAG.log.  Returns tag -> {rc
+# message text}, text = what ngspice printed (log and terminal).
+proc wuscl::char_ngspice {dir ng tags} {
+    set max [spec char ngspice_jobs]
+    set queue $tags
+    set running {}
+    set out {}
+    set here [pwd]
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $max && [llength $queue]} {
+            set tag [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            file delete [file join $dir ngspice_$tag.log]
+            cd $dir
+            set rc [catch {open |[list {*}$ng -b -o ngspice_$tag.log control_$tag.sp 2>@1] r} fh]
+            cd $here
+            if {$rc} { error "wuscl: char: cannot start ngspice: $fh" }
+            lappend running $tag $fh
+        }
+        set running [lassign $running tag fh]
+        set term [read $fh]
+        set rc [catch {close $fh} msg]
+        set log [file join $dir ngspice_$tag.log]
+        set text ""
+        if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
+        dict set out $tag [list $rc $msg "$term\n$text"]
+    }
+    return $out
 }
 
 # Parse the session's print lines; check completeness; build per-corner
@@ -538,7 +585,7 @@ proc wuscl::char_parse {name corners op text log mode} {
             if {![dict exists $val ${r}_$q]} { return -code error "missing $q" }
             return [dict get $val ${r}_$q]
         }} $val $r]
-        set need [list itl0 itlv low0 lowv]
+        set need [list itl0 itlv isup0 isupv]
         set c {}
         foreach q $need {
             if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
@@ -611,27 +658,28 @@ proc wuscl::char_input_caps {c swing} {
     return $out
 }
 
-# The bias gate on the replica's bracket figures (c: itl0 itlv = its tail
-# current at VBN=0 and VBN=VDD, VBP 0; low0 lowv = its low output at VBP=0 and
-# VBP=VDD, VBN solved or at the rail it would pass).  VBN lies inside the
-# rails when the tail carries less than itail at 0 and more at VDD; VBP when
-# the low output sits above VDD-swing at 0 (the load at its strongest) and
-# below it at VDD.  Returns the violations (empty: both inside the rails).
+# The bias gate on the replica's bracket figures, its low output held at
+# VDD-swing (c: itl0 itlv = its tail current at VBN=0 and VBN=VDD, VBP 0;
+# isup0 isupv = its loads' current at VBP=0 and VBP=VDD, VBN solved or at the
+# rail it would pass).  VBN lies inside the rails when the tail carries less
+# than itail at 0 and more at VDD; VBP when the loads carry more than itail at
+# 0 (at their strongest) and less at VDD.  Returns the violations (empty: both
+# inside the rails).
 proc wuscl::char_bias_check {corner vdd itail swing c} {
     set e {}
-    set vlow [expr {$vdd - $swing}]
+    set held "low output held at VDD-swing [char_fmt [expr {$vdd - $swing}]] V"
     set vbnat [expr {[dict get $c itlv] <= $itail ? "VDD" : ([dict get $c itl0] >= $itail ? "0 V" : "its solution")}]
     if {[dict get $c itlv] <= $itail} {
-        lappend e "corner $corner: VBN would be above VDD=$vdd V (the replica's tail carries [char_fmt [dict get $c itlv]] A < itail $itail A at VBN=VDD, VBP=0)"
+        lappend e "corner $corner: VBN would be above VDD=$vdd V (the replica's tail carries [char_fmt [dict get $c itlv]] A < itail $itail A at VBN=VDD, $held)"
     }
     if {[dict get $c itl0] >= $itail} {
-        lappend e "corner $corner: VBN would be below 0 V (the replica's tail carries [char_fmt [dict get $c itl0]] A > itail $itail A at VBN=0)"
+        lappend e "corner $corner: VBN would be below 0 V (the replica's tail carries [char_fmt [dict get $c itl0]] A > itail $itail A at VBN=0, $held)"
     }
-    if {[dict get $c low0] <= $vlow} {
-        lappend e "corner $corner: VBP would be below 0 V (the replica's low output sits at [char_fmt [dict get $c low0]] V <= VDD-swing [char_fmt $vlow] V at VBP=0, VBN at $vbnat)"
+    if {[dict get $c isup0] <= $itail} {
+        lappend e "corner $corner: VBP would be below 0 V (the replica's loads carry [char_fmt [dict get $c isup0]] A < itail $itail A at VBP=0, $held, VBN at $vbnat)"
     }
-    if {[dict get $c lowv] >= $vlow} {
-        lappend e "corner $corner: VBP would be above VDD (the replica's low output sits at [char_fmt [dict get $c lowv]] V >= VDD-swing [char_fmt $vlow] V at VBP=VDD, VBN at $vbnat)"
+    if {[dict get $c isupv] >= $itail} {
+        lappend e "corner $corner: VBP would be above VDD (the replica's loads carry [char_fmt [dict get $c isupv]] A > itail $itail A at VBP=VDD, $held, VBN at $vbnat)"
     }
     return $e
 }

@@ -489,7 +489,8 @@ proc wuscl::datasheet_text {name} {
     set head "| figure | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
 
     append t "\n## Bias per corner (Liberty)\n\n"
-    append t "VBP is set so a replica of the load drops the swing at itail, VBN so the tail\n"
+    append t "Set as a replica bias of the cell would set them: a copy of the cell with its\n"
+    append t "input at logic 1, VBP so its low output sits at VDD - swing, VBN so its tail\n"
     append t "carries itail; tail current and swing are then measured in the cell at rest.\n"
     append t "The logic bench after extraction states its own solve in reports/${name}_operating_point.md.\n\n"
     append t $head

@@ -3,15 +3,20 @@
 # parasitics at each CI corner with tests/cases/NAME.stim; this test runs the
 # Verilog view in Icarus with the same list (a second or so).  Here: the ngspice
 # results are of the current netlist, stimulus and operating point; the stimulus
-# covers every input value and both transitions; VBN and VBP lie inside the rails
+# covers every input value and both transitions; the replica bias solve reached
+# its targets (`sim bias_residual`); VBN and VBP lie inside the rails
 # and equal the characterization's independent solve (Liberty wuscl_vbn/vbp)
 # within `sim bias_xcheck`; the achieved swing and tail current are the stated
 # ones within `sim swing_tol` at every sample; ngspice (by the sign of Y_P-Y_N)
 # and Icarus give the expected logic value at every vector; the committed report
-# reports/NAME_operating_point.md is the one these results give.
+# reports/NAME_operating_point.md is the one these results (and the operating
+# range's, build/sim/NAME/oprange.tcl) give.
 # Each gate also runs just past its limit (must fail) and just inside (must pass).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root tests sim simlib.tcl]
+source [file join $::wuscl_root tests sim oprange.tcl]
+set gs [wuscl::spec sim gate_step]
+set gr [dict get $gs rel]; set ga [dict get $gs abs]
 
 proc head_text {path} {
     set rel [string range [file normalize $path] [string length $::wuscl_root]+1 end]
@@ -60,6 +65,8 @@ foreach name [wuscl::cellnames] {
             [expr {[tcl::mathfunc::max {*}[lmap s [dict get $r samples] {dict get $s itail}]]*1e9}] \
             [expr {[tcl::mathfunc::min {*}$sw]*1e3}] [expr {[tcl::mathfunc::max {*}$sw]*1e3}] \
             [expr {[dict get $op itail]*1e9}] [expr {[dict get $op swing]*1e3}]]
+        set be [wuscl::sim::bias_errors [dict get $r bias] [dict get $op itail] [dict get $op swing] $vdd]
+        check ${name}_${corner}_bias_solved {$be eq {}} [join $be "; "]
         foreach b {vbn vbp} {
             check ${name}_${corner}_${b}_inside_rails {[wuscl::sim::inside_rails [dict get $r $b] $vdd]} \
                 "[string toupper $b] = [dict get $r $b] V is not inside 0..$vdd V"
@@ -80,14 +87,30 @@ foreach name [wuscl::cellnames] {
 
     # the rails gate, just past and just inside each rail
     set vdd [dict get [wuscl::spec corner [lindex [wuscl::spec corners ci] 0]] vdd]
-    foreach {tag v ok} [list below_gnd -1e-6 0 above_gnd 1e-6 1 below_vdd [expr {$vdd-1e-6}] 1 above_vdd [expr {$vdd+1e-6}] 0] {
+    foreach {tag v ok} [list below_gnd -$ga 0 above_gnd $ga 1 below_vdd [expr {$vdd-$ga}] 1 above_vdd [expr {$vdd+$ga}] 0] {
         check ${name}_rails_gate_$tag {[wuscl::sim::inside_rails $v $vdd] == $ok} "inside_rails $v $vdd should be $ok"
     }
     # the bias cross-check gate, just past and just inside its tolerance
     set bx [wuscl::spec sim bias_xcheck]
-    foreach {tag k ok} {past 1.001 0 inside 0.999 1} {
+    foreach {tag k ok} [list past [expr {1+$gr}] 0 inside [expr {1-$gr}] 1] {
         check ${name}_bias_xcheck_gate_$tag {[wuscl::sim::bias_agrees [expr {0.4 + $k*$bx}] 0.4] == $ok} "offset $k x $bx V"
     }
+    # the solve's residual gate: on the stated values it passes; the replica's
+    # tail or low output just past / just inside each end of its tolerance;
+    # a value the solve did not find (empty) fails
+    set it [dict get $op itail]; set sw [dict get $op swing]
+    set vlow [expr {$vdd - $sw}]
+    set res [wuscl::spec sim bias_residual]
+    set exact [dict create vbn 0.4 vbp 0.1 itail $it low $vlow iterations {1 {vbn 0.4 vbp 0.1}}]
+    check ${name}_bias_gate_exact {[wuscl::sim::bias_errors $exact $it $sw $vdd] eq {}} "the targets themselves fail"
+    foreach {tag f ok} [list past_high [expr {1+$gr}] 0 inside_high [expr {1-$gr}] 1 past_low [expr {-1-$gr}] 0 inside_low [expr {-1+$gr}] 1] {
+        set b [dict replace $exact itail [expr {$it * (1 + $f * [dict get $res itail_rel])}]]
+        check ${name}_bias_gate_itail_$tag {([wuscl::sim::bias_errors $b $it $sw $vdd] eq {}) == $ok} "replica tail [dict get $b itail] A"
+        set b [dict replace $exact low [expr {$vlow + $f * [dict get $res low_abs]}]]
+        check ${name}_bias_gate_low_$tag {([wuscl::sim::bias_errors $b $it $sw $vdd] eq {}) == $ok} "replica low [dict get $b low] V"
+    }
+    check ${name}_bias_gate_not_found {[wuscl::sim::bias_errors [dict replace $exact iterations {1 {vbn {} vbp 0.1}}] $it $sw $vdd] ne {}} \
+        "a VBN the sweep did not find passed"
     # the swing / tail gate: one sample moved just past (fails) and just inside (passes)
     # each end of the tolerance band; the other samples are set to the stated values
     set rel [wuscl::spec sim swing_tol rel]
@@ -98,7 +121,7 @@ foreach name [wuscl::cellnames] {
         lappend ideal $s
     }
     check ${name}_op_gate_ideal {[wuscl::sim::op_errors $name [dict create samples $ideal] $op] eq {}} "stated values fail"
-    foreach {tag f ok} {past_high 1.001 0 inside_high 0.999 1 past_low -1.001 0 inside_low -0.999 1} {
+    foreach {tag f ok} [list past_high [expr {1+$gr}] 0 inside_high [expr {1-$gr}] 1 past_low [expr {-1-$gr}] 0 inside_low [expr {-1+$gr}] 1] {
         set k [expr {1 + $f*$rel}]
         foreach q [list [lindex $outs 0] itail] {
             set s [lindex $ideal 1]
@@ -133,7 +156,7 @@ foreach name [wuscl::cellnames] {
     }
     check ${name}_logic_gate_ideal {[wuscl::sim::logic_errors $name $vecs $ideal_spice $ideal_icarus] eq {}} "ideal results fail"
     set sgn [expr {[dict get [lindex $vecs 1] out $o] ? 1 : -1}]
-    foreach {tag v ok} [list sign_flipped [expr {-1e-9 * $sgn}] 0 sign_kept [expr {1e-9 * $sgn}] 1] {
+    foreach {tag v ok} [list sign_flipped [expr {-$ga * $sgn}] 0 sign_kept [expr {$ga * $sgn}] 1] {
         set s [lindex $ideal 1]
         dict set s $o $v
         set sp [dict create ideal [dict create samples [lreplace $ideal 1 1 $s]]]
@@ -142,8 +165,9 @@ foreach name [wuscl::cellnames] {
 
     # the committed report is the one these results give
     set rep [wuscl::sim::report_file $name]
-    if {[dict size $spice] == [llength [wuscl::spec corners ci]]} {
-        set text [wuscl::sim::report_text $name $spice $op [dict get $R netlist]]
+    set ofile [wuscl::sim::range_file $name]
+    if {[dict size $spice] == [llength [wuscl::spec corners ci]] && [file exists $ofile]} {
+        set text "[wuscl::sim::report_text $name $spice $op [dict get $R netlist]][wuscl::sim::range_report_text $name [wuscl::sim::readfile $ofile]]"
     } else {
         set text "(not every corner simulated)"
     }

@@ -4,8 +4,8 @@
 #
 # One stimulus list, tests/cases/NAME.stim, drives both benches:
 #   - ngspice on the extracted netlist, one session per corner: bias solve
-#     (.dc/.meas: VBP so a replica load drops the swing at itail, VBN so the
-#     cell's tail carries itail), then a transient with the inputs at differential levels
+#     (.dc/.meas on a replica of the cell, see bias_control), then a transient
+#     with the inputs at differential levels
 #     (1: X_P=VDD X_N=VDD-swing, 0: the reverse), outputs sampled once per vector
 #     and decoded by the sign of Y_P-Y_N;
 #   - Icarus on the Verilog view, with the same vectors and step.
@@ -176,13 +176,15 @@ proc wuscl::sim::replica_text {name netlist vdd swing} {
 # output).  Expects vsup_vbn/vsup_vbp and the copies of replica_text; sets
 # their inputs and the pin for SWING, then `iterations` rounds of: VBN so
 # xpin's tail carries itail, VBP so the pin carries no current.  Each by .dc
-# sweep and meas WHEN, from -reach to VDD+reach at `coarse`, then +-window
-# around that at `fine` (meas interpolates linearly).  Reaching past the
-# rails makes a bias outside them a measured value, not a failed solve.  (A
-# second round moves VBN by what the off-side drain, set by VBP, does to the
-# tail current: microvolts.)  Prints "SOLVE tag k vbn=.." / "SOLVE tag k
-# vbp=.." per round, then, at an op, "BIAS tag vbn=.. vbp=.. itail=.. low=.."
-# (xrep's tail current and low output); a value not found prints empty.
+# sweep and meas WHEN: in the first round from -reach to VDD+reach at
+# `coarse`, then (every round) +-window around the last value at `fine` (meas
+# interpolates linearly).  Reaching past the rails makes a bias outside them a
+# measured value, not a failed solve.  The second round corrects VBN for the
+# off-side drain, which VBP sets and which the first VBN solve saw at
+# start_vbp: up to 1.4e-4 of itail at a 0.08 V swing, <= 2e-6 after it.
+# Prints "SOLVE tag k vbn=.." / "SOLVE tag k vbp=.." per round, then, at an
+# op, "BIAS tag vbn=.. vbp=.. itail=.. low=.." (xrep's tail current and low
+# output); a value not found prints empty.
 proc wuscl::sim::bias_control {name itail swing vdd tag} {
     set d [wuscl::celldef $name]
     set bs [wuscl::spec sim bias_solve]
@@ -199,8 +201,12 @@ proc wuscl::sim::bias_control {name itail swing vdd tag} {
     append t "alter vsup_vbp dc = [dict get $bs start_vbp]\n"
     for {set k 1} {$k <= [dict get $bs iterations]} {incr k} {
         foreach {q src meas} [list vbn vsup_vbn "i(vpin_vgnd)=$itail" vbp vsup_vbp "i(vpin_low)=0"] {
-            append t "dc $src $lo0 $hi0 [dict get $bs coarse]\n"
-            append t "meas dc ${q}_c when $meas\n"
+            if {$k == 1} {
+                append t "dc $src $lo0 $hi0 [dict get $bs coarse]\n"
+                append t "meas dc ${q}_c when $meas\n"
+            } else {
+                append t "let ${q}_c = v($q)\[0\]\n"   ;# the last value (constant over this plot)
+            }
             append t "let ${q}_lo = ${q}_c - [dict get $bs window]\nlet ${q}_hi = ${q}_c + [dict get $bs window]\n"
             append t "dc $src \$&${q}_lo \$&${q}_hi [dict get $bs fine]\n"
             append t "meas dc ${q}_f when $meas\n"
@@ -385,21 +391,26 @@ proc wuscl::sim::parse_output {name text} {
     return $r
 }
 
-# Run one corner: deck + .spiceinit in build/sim/NAME/CORNER/, one ngspice session.
-proc wuscl::sim::run_corner {name corner netlist vecs op} {
-    set dir [wuscl::rundir sim $name $corner]
-    wuscl::write_atomic [file join $dir .spiceinit] \
-        "set ngbehavior=hsa\nset num_threads=[wuscl::spec char ngspice_threads]\n"
-    set deckfile [file join $dir $name.spice]
-    wuscl::write_atomic $deckfile [deck $name $corner $netlist $vecs $op]
-    set ::env(OMP_NUM_THREADS) [wuscl::spec char ngspice_threads]
+# Run one ngspice deck in DIR (written there as FILE, beside its .spiceinit:
+# hsa compatibility, one thread); returns the output, also kept as FILE.log.
+proc wuscl::sim::ngspice {dir file text} {
+    set threads [wuscl::spec char ngspice_threads]
+    wuscl::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=$threads\n"
+    wuscl::write_atomic [file join $dir $file] $text
+    set ::env(OMP_NUM_THREADS) $threads
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $name.spice 2>@1} out]
+    catch {exec ngspice -b $file 2>@1} out
     cd $here
-    wuscl::write_atomic [file join $dir ngspice.log] $out
+    wuscl::write_atomic [file join $dir [file rootname $file].log] $out
+    return $out
+}
+# Run the logic bench of one corner: build/sim/NAME/CORNER/NAME.spice, one session.
+proc wuscl::sim::run_corner {name corner netlist vecs op} {
+    set dir [wuscl::rundir sim $name $corner]
+    set out [ngspice $dir $name.spice [deck $name $corner $netlist $vecs $op]]
     if {[catch {parse_output $name $out} r]} {
-        error "wuscl: ngspice $corner ($dir/ngspice.log): $r"
+        error "wuscl: ngspice $corner ($dir/$name.log): $r"
     }
     dict set r corner $corner
     return $r
@@ -521,8 +532,8 @@ proc wuscl::sim::op_errors {name result op} {
 proc wuscl::sim::bias_agrees {a b} {
     expr {[string is double -strict $b] && abs($a - $b) <= [wuscl::spec sim bias_xcheck]}
 }
-# 0 < v < vdd
-proc wuscl::sim::inside_rails {v vdd} { expr {$v > 0 && $v < $vdd} }
+# m < v < vdd - m (m: a margin inside the rails, 0 by default)
+proc wuscl::sim::inside_rails {v vdd {m 0}} { expr {$v > $m && $v < $vdd - $m} }
 
 # --- report --------------------------------------------------------------------------------
 
@@ -538,10 +549,10 @@ proc wuscl::sim::report_text {name results op netlist} {
     set t "# $name operating point after extraction\n\n"
     append t "Written by bin/simcheck.tcl (make sim; do not edit): ngspice on\n"
     append t "[string map [list $::wuscl::root/ {}] [file normalize $netlist]], one session per corner.  Bias by\n"
-    append t ".dc/.meas as a bias cell would set it: VBP so a replica of the load drops the swing\n"
-    append t "at itail, VBN so the cell's tail carries itail.  Tail current and swing\n"
-    append t "|${o}_P - ${o}_N| are then measured in the cell, once per stimulus vector\n"
-    append t "(tests/cases/$name.stim) at the end of its step.\n\n"
+    append t ".dc/.meas as a replica bias of the cell would set it: a copy of the cell with\n"
+    append t "its input at logic 1, VBP so its low output sits at VDD - swing, VBN so its tail\n"
+    append t "carries itail.  Tail current and swing |${o}_P - ${o}_N| are then measured in the\n"
+    append t "cell, once per stimulus vector (tests/cases/$name.stim) at the end of its step.\n\n"
     append t "Stated: itail [format %.4g [expr {[dict get $op itail]*1e9}]] nA, swing [format %.4g [expr {[dict get $op swing]*1e3}]] mV.\n\n"
     append t "| corner | VBN (mV) | VBP (mV) | tail current (nA) | swing min (mV) | swing max (mV) | VDD (mV) |\n"
     append t "|---|---|---|---|---|---|---|\n"

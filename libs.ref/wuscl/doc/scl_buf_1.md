@@ -48,13 +48,14 @@ reverse.  An input with equal rails has no logic value.
 
 ## Bias per corner (Liberty)
 
-VBP is set so a replica of the load drops the swing at itail, VBN so the tail
+Set as a replica bias of the cell would set them: a copy of the cell with its
+input at logic 1, VBP so its low output sits at VDD - swing, VBN so its tail
 carries itail; tail current and swing are then measured in the cell at rest.
 The logic bench after extraction states its own solve in reports/scl_buf_1_operating_point.md.
 
 | figure | tt | ss |
 |---|---|---|
-| VBN (mV) | 406.7 | 441.4 |
+| VBN (mV) | 408.6 | 444.1 |
 | VBP (mV) | 171.1 | 100.3 |
 | tail current at rest (nA) | 2 | 2 |
 | swing at rest (mV) | 194 | 193.8 |
@@ -66,22 +67,22 @@ At input slew 80 ns (20-80 % of the swing) and load 2 fF per output rail.
 | figure | tt | ss |
 |---|---|---|
 | area (um^2) | 11.2608 | 11.2608 |
-| input capacitance A_P (fF) | 0.5089 | 1.009 |
-| input capacitance A_N (fF) | 0.5157 | 1.011 |
+| input capacitance A_P (fF) | 0.5089 | 1.003 |
+| input capacitance A_N (fF) | 0.5161 | 1.006 |
 | cell leakage power (pW) | 1000 | 1000 |
-| cell_rise A_P->Y_P (ns) | 205.1 | 211 |
-| cell_fall A_P->Y_P (ns) | 200.7 | 206.9 |
-| rise_transition A_P->Y_P (ns) | 225.9 | 224.8 |
-| fall_transition A_P->Y_P (ns) | 1386 | 1347 |
-| cell_rise A_N->Y_P (ns) | 205.1 | 211 |
-| cell_fall A_N->Y_P (ns) | 200.7 | 206.9 |
-| rise_transition A_N->Y_P (ns) | 225.9 | 224.8 |
-| fall_transition A_N->Y_P (ns) | 1386 | 1347 |
-| cell_rise A_P->Y_N (ns) | 200.7 | 206.9 |
-| cell_fall A_P->Y_N (ns) | 205.1 | 211 |
+| cell_rise A_P->Y_P (ns) | 205.4 | 211.1 |
+| cell_fall A_P->Y_P (ns) | 201.1 | 207.2 |
+| rise_transition A_P->Y_P (ns) | 225.8 | 224.7 |
+| fall_transition A_P->Y_P (ns) | 1388 | 1352 |
+| cell_rise A_N->Y_P (ns) | 205.4 | 211.1 |
+| cell_fall A_N->Y_P (ns) | 201.1 | 207.2 |
+| rise_transition A_N->Y_P (ns) | 225.8 | 224.7 |
+| fall_transition A_N->Y_P (ns) | 1388 | 1352 |
+| cell_rise A_P->Y_N (ns) | 201.1 | 207.2 |
+| cell_fall A_P->Y_N (ns) | 205.4 | 211.1 |
 | rise_transition A_P->Y_N (ns) | 224.1 | 222.3 |
-| fall_transition A_P->Y_N (ns) | 1418 | 1363 |
-| cell_rise A_N->Y_N (ns) | 200.7 | 206.9 |
-| cell_fall A_N->Y_N (ns) | 205.1 | 211 |
+| fall_transition A_P->Y_N (ns) | 1418 | 1367 |
+| cell_rise A_N->Y_N (ns) | 201.1 | 207.2 |
+| cell_fall A_N->Y_N (ns) | 205.4 | 211.1 |
 | rise_transition A_N->Y_N (ns) | 224.1 | 222.3 |
-| fall_transition A_N->Y_N (ns) | 1418 | 1363 |
+| fall_transition A_N->Y_N (ns) | 1418 | 1367 |
