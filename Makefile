@@ -15,8 +15,6 @@ export OMP_WAIT_POLICY := passive
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   = magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH   = tclsh
-# every corner the spec names (spec corners all)
-ALL_CORNERS = $(shell echo 'package require wuscl; puts [wuscl::spec corners all]' | $(TCLSH))
 
 # $(kit): stop with "nokit" when PDK_ROOT holds no sky130A (before any tool is started)
 kit = @test -f $(MAGICRC) || { echo "make $@: nokit: no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
@@ -48,7 +46,7 @@ char:
 
 allcorners:
 	$(kit)
-	$(TCLSH) bin/char.tcl -corners "$(ALL_CORNERS)"
+	$(TCLSH) bin/char.tcl -corners all
 
 block:
 	$(kit)

@@ -1,4 +1,4 @@
-# char.tcl -- characterization: one ngspice session per cell run, one Liberty per corner.
+# char.tcl -- characterization: per corner two ngspice sessions, one Liberty per corner.
 #
 #     wuscl::char NAME ?-corners {tt ss}? ?-partial 1?
 #
@@ -9,15 +9,15 @@
 # crossing (A_P=A_N) to the output crossing (Y_P=Y_N), transitions 20-80 % of
 # the stated swing on each output node.
 #
-# Bias, per corner inside the same session, as a replica bias of the cell sets
-# it: a copy of the whole cell (its own supply and ground sources, so it never
-# counts as the cell's power) with A at 1 (A_P=VDD, A_N=VDD-swing); VBN by
-# bisection so the copy's tail carries itail, then VBP by bisection so its low
-# output sits exactly at VDD-swing, repeated `char bias_rounds` times (each
-# moves the other a little).  The characterized cell shares VBN/VBP; its high
-# output sags below VDD by what the off-side transistor still carries, so its
-# differential swing at rest is slightly below the stated one (stated in the
-# Liberty as wuscl_swing_measured).
+# Bias, per corner in its own session, as a replica bias of the cell sets it:
+# a copy of the whole cell with A at 1 (A_P=VDD, A_N=VDD-swing), VBN so its
+# tail carries itail and VBP so its low output sits exactly at VDD-swing, both
+# by bisection (solved with the low output held at VDD-swing, where VBP is
+# right when the holding source carries nothing; `char bias_rounds` rounds;
+# then checked on the copy let go).  The cell is then characterized alone at
+# that VBN/VBP in a second session.  Its high output sags below VDD by what
+# the off-side transistor still carries, so its differential swing at rest is
+# slightly below the stated one (stated in the Liberty as wuscl_swing_measured).
 #
 # Input pin capacitance: the charge the input source delivers over a full
 # logic edge (DC state to DC state, Miller charge included) divided by the
@@ -25,7 +25,7 @@
 # is the larger).  Bias pins: the charge of a small step at rest.
 #
 # Nothing is written unless it is complete: by default (make char) every
-# Liberty file is written only after the whole session succeeded at every
+# Liberty file is written only after every session succeeded at every
 # corner, so any failure (no kit, no netlist, ngspice error, a bias outside the
 # rails) leaves the committed files as they were.  With -partial 1 (make
 # allcorners) each corner whose bias fits the rails gets its Liberty, written
@@ -84,16 +84,19 @@ proc wuscl::char_netlist {name} {
     return $f
 }
 
-# What wuscl::char returns: corner -> {vbn vbp itail swing itl_vdd isup_vbp0}
-# (V, V, A, V, A, A): the bias, tail current and differential swing at rest,
-# and the rail margins: the replica's tail at VBN=VDD and its loads' current
-# at VBP=0 (its low output held at VDD-swing).  A corner with no Liberty has
-# {error MESSAGE itl_vdd .. isup_vbp0 ..} instead.
+# What wuscl::char returns: corner -> {vbn vbp itail swing itl_0 itl_vdd
+# isup_vbp0 isup_vdd} (V, V, A, V, A, A, A, A): the bias, tail current and
+# differential swing at rest, and the rail figures of the replica (its low
+# output held at VDD-swing): its tail at VBN=0 and VDD, its loads' current at
+# VBP=0 and VDD; the bias lies inside the rails while the VDD / 0 figures
+# exceed itail and the 0 / VDD ones stay below it.  A corner with no Liberty
+# has {error MESSAGE itl_0 .. itl_vdd .. isup_vbp0 .. isup_vdd ..} instead.
 proc wuscl::char_summary {corners res} {
     set out {}
     foreach c $corners {
         set r [dict get $res $c]
-        set m [dict create itl_vdd [dict get $r itlv] isup_vbp0 [dict get $r isup0]]
+        set m [dict create itl_0 [dict get $r itl0] itl_vdd [dict get $r itlv] \
+            isup_vbp0 [dict get $r isup0] isup_vdd [dict get $r isupv]]
         if {[llength [dict get $r errors]]} {
             dict set out $c [dict merge [dict create error [join [dict get $r errors] {; }]] $m]
             continue
@@ -135,45 +138,77 @@ proc wuscl::char_check_netlist {name netlist} {
     }
 }
 
-# One deck per corner: models, temperature, the cell, ideal sources, the
-# replica.  Node names are the lower-case port names.  VPWR and VPB share the
-# supply source (their sum is the cell's supply current); VGND goes through its
-# own 0 V source, which measures the tail current.  The replica (rep_*) has its
-# own supply and ground sources, so it never counts as cell power and its
-# ground source measures its tail; its bias gates hang on the DC bias sources
-# (vbn0, vbp0), not behind the step sources, so the bias pins' capacitance is
-# the cell's alone.
-proc wuscl::char_deck {name corner netlist op} {
+# The lines every deck starts with: models, the netlist, temperature, gmin.
+proc wuscl::char_deck_head {name corner netlist what} {
     set c [spec corner $corner]
-    set vdd [dict get $c vdd]
-    set swing [dict get $op swing]
-    set pins [char_pins $name]
-    set nodes {}
-    set rnodes {}
-    foreach p [ports $name] {
-        switch -- $p {
-            VPWR - VPB { lappend nodes vdd; lappend rnodes rep_vdd }
-            VGND       { lappend nodes vgnd; lappend rnodes rep_vgnd }
-            VNB        { lappend nodes 0; lappend rnodes 0 }
-            VBN - VBP  { lappend nodes [string tolower $p]; lappend rnodes [string tolower $p]0 }
-            default    { lappend nodes [string tolower $p]; lappend rnodes rep_[string tolower $p] }
-        }
-    }
-    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
-    set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
-    set lo [char_num [expr {$vdd - $swing}]]
-    set t "* wuscl char $name, corner $corner (written by wuscl::char_deck)\n"
+    set t "* wuscl char $name, corner $corner: $what (written by wuscl::char_deck)\n"
     append t ".lib [kitfile models] [dict get $c section]\n"
     append t ".include $netlist\n"
     append t ".temp [dict get $c temp]\n"
     append t ".option gmin=[spec char gmin]\n"
-    append t "XDUT [join $nodes { }] $name\n"
+    return $t
+}
+
+# The instance line of NAME with its ports mapped: VPWR and VPB share one
+# supply node, VNB is ground, every other port maps through `map` (port ->
+# node) or becomes PREFIX + the lower-case port name.
+proc wuscl::char_instance {inst name prefix map} {
+    set nodes {}
+    foreach p [ports $name] {
+        if {[dict exists $map $p]} { lappend nodes [dict get $map $p]; continue }
+        switch -- $p {
+            VNB     { lappend nodes 0 }
+            default { lappend nodes $prefix[string tolower $p] }
+        }
+    }
+    return "$inst [join $nodes { }] $name\n"
+}
+
+# Deck of the bias solve: the replica, a copy of the whole cell with A at 1
+# (A_P=VDD, A_N=VDD-swing: Y_N low), outputs unloaded, its own supply and
+# ground sources (the ground source measures its tail, the supply source its
+# loads).  Its low output can be held at VDD-swing through Rrephold (1 ohm;
+# the solve lets go by raising it to spec char bias_release): held, the tail
+# current depends on VBN alone, and VBP is right where the holding source
+# carries nothing, i.e. where the free replica's low output sits at VDD-swing.
+proc wuscl::char_bias_deck {name corner netlist op} {
+    set vdd [dict get [spec corner $corner] vdd]
+    set pins [char_pins $name]
+    set lo [char_num [expr {$vdd - [dict get $op swing]}]]
+    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
+    set yn [string tolower [dict get $pins yn]]
+    set t [char_deck_head $name $corner $netlist "bias solve on a replica of the cell"]
+    append t [char_instance XREP $name rep_ {VPWR rep_vdd VPB rep_vdd VBN vbn VBP vbp}]
+    append t "Vrepvdd rep_vdd 0 dc $vdd\n"
+    append t "Vrepgnd rep_vgnd 0 dc 0\n"
+    append t "Vvbn vbn 0 dc 0\n"
+    append t "Vvbp vbp 0 dc 0\n"
+    append t "Vrepap rep_$ap 0 dc $vdd\n"
+    append t "Vrepan rep_$an 0 dc $lo\n"
+    append t "Vrephold rep_hold 0 dc $lo\n"
+    append t "Rrephold rep_$yn rep_hold 1\n"
+    append t ".end\n"
+    return $t
+}
+
+# Deck of the characterization at the solved bias.  Node names are the
+# lower-case port names.  VPWR and VPB share the supply source (their sum is
+# the cell's supply current); VGND goes through its own 0 V source, which
+# measures the tail current.  Each bias pin is its DC source (the solved
+# value, written in full) in series with a step source (its capacitance).
+proc wuscl::char_cell_deck {name corner netlist op bias} {
+    set vdd [dict get [spec corner $corner] vdd]
+    set pins [char_pins $name]
+    set lo [char_num [expr {$vdd - [dict get $op swing]}]]
+    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
+    set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
+    set t [char_deck_head $name $corner $netlist "characterization at the solved bias"]
+    append t [char_instance XDUT $name "" {VPWR vdd VPB vdd}]
     append t "Vvdd vdd 0 dc $vdd\n"
     append t "Vvgnd vgnd 0 dc 0\n"
-    # bias: DC sources (solved by alter) in series with step sources (input capacitance)
-    append t "Vvbn vbn0 0 dc 0\n"
+    append t "Vvbn vbn0 0 dc [format %.17g [dict get $bias vbn]]\n"
     append t "Vstepbn vbn vbn0 pwl(0 0 1 0)\n"
-    append t "Vvbp vbp0 0 dc 0\n"
+    append t "Vvbp vbp0 0 dc [format %.17g [dict get $bias vbp]]\n"
     append t "Vstepbp vbp vbp0 pwl(0 0 1 0)\n"
     # inputs start in state 0 (A low): A_P at VDD-swing, A_N at VDD
     append t "Vap $ap 0 pwl(0 $lo 1 $lo)\n"
@@ -182,18 +217,6 @@ proc wuscl::char_deck {name corner netlist op} {
     append t "Cln $yn 0 [lindex [spec char loads] 0]\n"
     # AC probe for the output's own capacitance (dc 0: no effect on op or tran)
     append t "Iacp 0 $yp dc 0 ac 1\n"
-    # the replica: A at 1 (Y_N low), outputs unloaded (DC only).  Its low
-    # output can be held at VDD-swing through Rrephold (1 ohm; the solve lets
-    # go by raising it to spec char bias_release): held, its tail current
-    # depends on VBN alone, and VBP is right where the holding source carries
-    # nothing, i.e. where the free replica's low output sits at VDD-swing.
-    append t "XREP [join $rnodes { }] $name\n"
-    append t "Vrepvdd rep_vdd 0 dc $vdd\n"
-    append t "Vrepgnd rep_vgnd 0 dc 0\n"
-    append t "Vrepap rep_$ap 0 dc $vdd\n"
-    append t "Vrepan rep_$an 0 dc $lo\n"
-    append t "Vrephold rep_hold 0 dc $lo\n"
-    append t "Rrephold rep_$yn rep_hold 1\n"
     append t ".end\n"
     return $t
 }
@@ -220,118 +243,123 @@ proc wuscl::char_timing {} {
     return [dict create frac [expr {[dict get $th slew_upper] - [dict get $th slew_lower]}]]
 }
 
-# The control script: every corner in one session.  Values come back as
-# `print` lines "rK_item = value" (K = corner index); Tcl parses them.
-# Vectors that must survive analyses live in one plot per corner ($bp); each
-# analysis plot is read as {$op}.vector and destroyed.  A corner whose bias
-# would leave the rails prints its bracket figures and skips the rest; the
-# session goes on with the next corner.
-proc wuscl::char_control {name corners op {mode full}} {
+# Control lines of one op whose named quantities are `let` into $bp:
+# lets = {name expr ...}; a leading - on expr negates it.
+proc wuscl::char_opq {lets} {
+    set x "op\nset op = \$curplot\nsetplot \$bp\n"
+    foreach {v e} $lets {
+        set sg ""
+        # ngspice wants the sign outside the plot prefix
+        if {[string index $e 0] eq "-"} { set sg -; set e [string range $e 1 end] }
+        append x "let $v = $sg\{\$op\}.$e\n"
+    }
+    append x "destroy \$op\n"
+    return $x
+}
+
+# Control script of the bias session (one corner).  Values come back as
+# `print` lines "r0_item = value"; Tcl parses them.  Vectors that must
+# survive analyses live in one plot ($bp); each analysis plot is read as
+# {$op}.vector and destroyed.  The brackets are always taken (they are the
+# rail figures of the report); the solve runs only when both biases lie
+# inside the rails.
+proc wuscl::char_bias_control {name corner op} {
     set pins [char_pins $name]
-    set ap [string tolower [dict get $pins ap]]; set an [string tolower [dict get $pins an]]
+    set replow v(rep_[string tolower [dict get $pins yn]])
+    set itail [dict get $op itail]
+    set vdd [dict get [spec corner $corner] vdd]
+    set N [spec char bias_iterations]
+    set r r0
+    set s "* wuscl char $name: bias solve at corner $corner\n"
+    append s "Rdummy dummy 0 1\n.control\nset numdgt = 15\n"
+    append s "source deck_bias_$corner.cir\nsetplot new\nset bp = \$curplot\n"
+    # the rails: the replica's tail at VBN=0 and VDD (VBP 0), its loads'
+    # current at VBP=0 and VDD (VBN solved, or at the rail it would pass),
+    # its low output held at VDD-swing
+    append s "alter rrephold = 1\nalter vvbp dc = 0\n"
+    append s "alter vvbn dc = 0\n" [char_opq [list ${r}_itl0 vrepgnd#branch]]
+    append s "alter vvbn dc = $vdd\n" [char_opq [list ${r}_itlv vrepgnd#branch]]
+    append s "let ${r}_bvbn = (${r}_itl0 >= $itail) + (${r}_itlv <= $itail)\n"
+    append s "let ${r}_vbn = $vdd*(${r}_itlv <= $itail)\n"
+    append s "if ${r}_bvbn > 0\n  echo \"WUSCL VBN outside the rails\"\nelse\n"
+    append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
+    append s "let ${r}_vbn = (blo+bhi)/2\nend\nalter vvbn dc = ${r}_vbn\n"
+    append s "alter vvbp dc = 0\n" [char_opq [list ${r}_isup0 -vrepvdd#branch]]
+    append s "alter vvbp dc = $vdd\n" [char_opq [list ${r}_isupv -vrepvdd#branch]]
+    append s "print ${r}_itl0 ${r}_itlv ${r}_isup0 ${r}_isupv\n"
+    append s "let ${r}_bgate = ${r}_bvbn + (${r}_isup0 <= $itail) + (${r}_isupv >= $itail)\n"
+    append s "if ${r}_bgate > 0\n  echo \"WUSCL bias outside the rails\"\nelse\n"
+    # the solve: rounds of VBN (tail = itail), VBP (the holding source
+    # carries nothing: more VBP, less load current, so below the solution
+    # the surplus flows into the source: the pfet direction)
+    set rounds [spec char bias_rounds]
+    for {set q 1} {$q <= $rounds} {incr q} {
+        if {$q > 1} {
+            append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
+            append s "let ${r}_vbn = (blo+bhi)/2\nalter vvbn dc = ${r}_vbn\n"
+        }
+        append s [char_bisect vvbp vrephold#branch 0 $vdd $N lo]
+        append s "let ${r}_vbp = (blo+bhi)/2\nalter vvbp dc = ${r}_vbp\n"
+        append s "let ${r}_round${q}_vbn = ${r}_vbn\nlet ${r}_round${q}_vbp = ${r}_vbp\n"
+        append s "print ${r}_round${q}_vbn ${r}_round${q}_vbp\n"
+    }
+    append s "print ${r}_vbn ${r}_vbp\n"
+    # the replica let go: where it settles (the residual gate)
+    append s "alter rrephold = [spec char bias_release]\n"
+    append s [char_opq [list ${r}_rep_itail vrepgnd#branch ${r}_rep_low $replow]]
+    append s "print ${r}_rep_itail ${r}_rep_low\n"
+    append s "end\necho \"WUSCL done\"\n.endc\n.end\n"
+    return $s
+}
+
+# Control script of the characterization session (one corner, the bias
+# already in its deck): rest in both states, the output's own C and G, the
+# bias pins' capacitance, the NLDM grid (which also gives the input pins'
+# full-edge charge).
+proc wuscl::char_cell_control {name corner op} {
+    set pins [char_pins $name]
     set yp [string tolower [dict get $pins yp]]; set yn [string tolower [dict get $pins yn]]
-    # the replica has A at 1: Y_P high, Y_N low
-    set replow v(rep_$yn)
     set itail [dict get $op itail]
     set swing [dict get $op swing]
-    set tm [char_timing]
-    set frac [dict get $tm frac]
-    set N [spec char bias_iterations]
+    set frac [dict get [char_timing] frac]
     set settle [spec char settle]
-
-    set s "* wuscl char $name: one session for corners $corners\n"
+    set vdd [dict get [spec corner $corner] vdd]
+    set lo [char_num [expr {$vdd - $swing}]]
+    set r r0
+    set s "* wuscl char $name: characterization at corner $corner\n"
     append s "Rdummy dummy 0 1\n.control\nset numdgt = 15\n"
-    # one op; `let` the named quantities from it into $bp
-    set opq {{lets} {
-        set x "op\nset op = \$curplot\nsetplot \$bp\n"
-        # a leading - negates (ngspice wants it outside the plot prefix)
-        foreach {v e} $lets {
-            set sg ""
-            if {[string index $e 0] eq "-"} { set sg -; set e [string range $e 1 end] }
-            append x "let $v = $sg\{\$op\}.$e\n"
+    append s "source deck_$corner.cir\nsetplot new\nset bp = \$curplot\n"
+    # --- rest, both states: tail current, supply current, outputs
+    foreach st {0 1} {
+        if {$st} { set vp $vdd; set vn $lo } else { set vp $lo; set vn $vdd }
+        append s "alter @vap\[pwl\] = \[ 0 $vp 1 $vp \]\nalter @van\[pwl\] = \[ 0 $vn 1 $vn \]\n"
+        append s [char_opq [list ${r}_s${st}_itail vvgnd#branch ${r}_s${st}_isup -vvdd#branch \
+            ${r}_s${st}_vyp v($yp) ${r}_s${st}_vyn v($yn)]]
+        append s "print ${r}_s${st}_itail ${r}_s${st}_isup ${r}_s${st}_vyp ${r}_s${st}_vyn\n"
+    }
+    # --- the output's own C and its conductance in the low state (state 0,
+    # no load): the settle time constant.  Where the loads run saturated the
+    # low level is set by two high output resistances, and C/G is several
+    # times swing*C/I; settle uses the longer of the two.
+    set fp [spec char probe_freq]
+    set rs [char_num [expr {double($swing)/$itail}]]
+    append s "alter @vap\[pwl\] = \[ 0 $lo 1 $lo \]\nalter @van\[pwl\] = \[ 0 $vdd 1 $vdd \]\n"
+    append s "alter clp = 0\nalter cln = 0\nac lin 1 $fp $fp\nset op = \$curplot\nsetplot \$bp\n"
+    append s "let ${r}_cself = imag(1/\{\$op\}.v($yp))/(2*pi*$fp)\n"
+    append s "let ${r}_gout = real(1/\{\$op\}.v($yp))\ndestroy \$op\n"
+    append s "let ${r}_rset = 1/${r}_gout\nif ${r}_rset < $rs\n  let ${r}_rset = $rs\nend\n"
+    append s "print ${r}_cself ${r}_gout ${r}_rset\n"
+    # --- bias pins' capacitance: charge for a small step at rest
+    append s [char_cin_script $r $swing $itail $settle]
+    # --- the NLDM grid
+    set i -1
+    foreach slew [spec char slews] {
+        incr i
+        set j -1
+        foreach load [spec char loads] {
+            incr j
+            append s [char_point_script $r ${i}x$j $corner $op $pins $slew $load $frac $settle]
         }
-        append x "destroy \$op\n"
-    }}
-    set k -1
-    foreach corner $corners {
-        incr k
-        set r r$k
-        set vdd [dict get [spec corner $corner] vdd]
-        set lo [char_num [expr {$vdd - $swing}]]
-        append s "\n* ===== corner $corner =====\nsource deck_$corner.cir\nsetplot new\nset bp = \$curplot\n"
-        append s "echo \"WUSCL corner $k $corner\"\n"
-        # --- the bias, on the replica with its low output held at VDD-swing.
-        # The rails: its tail at VBN=0 and VDD (VBP 0), its loads' current at
-        # VBP=0 and VDD (VBN solved, or at the rail it would pass, so the VBP
-        # figures are taken and reported either way).
-        append s "* bias brackets: the replica's tail at VBN=0 and VDD, its loads' current at VBP=0 and VDD\n"
-        append s "alter rrephold = 1\nalter vvbp dc = 0\n"
-        append s "alter vvbn dc = 0\n" [apply $opq [list ${r}_itl0 vrepgnd#branch]]
-        append s "alter vvbn dc = $vdd\n" [apply $opq [list ${r}_itlv vrepgnd#branch]]
-        append s "let ${r}_bvbn = (${r}_itl0 >= $itail) + (${r}_itlv <= $itail)\n"
-        append s "let ${r}_vbn = $vdd*(${r}_itlv <= $itail)\n"
-        append s "if ${r}_bvbn > 0\n  echo \"WUSCL corner $k VBN outside the rails\"\nelse\n"
-        append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
-        append s "let ${r}_vbn = (blo+bhi)/2\nend\nalter vvbn dc = ${r}_vbn\n"
-        append s "alter vvbp dc = 0\n" [apply $opq [list ${r}_isup0 -vrepvdd#branch]]
-        append s "alter vvbp dc = $vdd\n" [apply $opq [list ${r}_isupv -vrepvdd#branch]]
-        append s "print ${r}_itl0 ${r}_itlv ${r}_isup0 ${r}_isupv\n"
-        append s "let ${r}_bgate = ${r}_bvbn + (${r}_isup0 <= $itail) + (${r}_isupv >= $itail)\n"
-        append s "if ${r}_bgate > 0\n  echo \"WUSCL corner $k bias outside the rails\"\nelse\n"
-        # --- the solve: rounds of VBN (tail = itail), VBP (holding source
-        # carries nothing: its branch current crosses 0; more VBP, less load
-        # current, so the source must push current in: the pfet direction).
-        set rounds [spec char bias_rounds]
-        for {set q 1} {$q <= $rounds} {incr q} {
-            if {$q > 1} {
-                append s [char_bisect vvbn vrepgnd#branch $itail $vdd $N hi]
-                append s "let ${r}_vbn = (blo+bhi)/2\nalter vvbn dc = ${r}_vbn\n"
-            }
-            append s [char_bisect vvbp vrephold#branch 0 $vdd $N lo]
-            append s "let ${r}_vbp = (blo+bhi)/2\nalter vvbp dc = ${r}_vbp\n"
-            append s "let ${r}_round${q}_vbn = ${r}_vbn\nlet ${r}_round${q}_vbp = ${r}_vbp\n"
-            append s "print ${r}_round${q}_vbn ${r}_round${q}_vbp\n"
-        }
-        append s "print ${r}_vbn ${r}_vbp\n"
-        # the replica let go: where it settles (the residual gate)
-        append s "alter rrephold = [spec char bias_release]\n"
-        append s [apply $opq [list ${r}_rep_itail vrepgnd#branch ${r}_rep_low $replow]]
-        append s "print ${r}_rep_itail ${r}_rep_low\n"
-        # --- rest, both states: tail current, supply current, outputs
-        foreach st {0 1} {
-            if {$st} { set vp $vdd; set vn $lo } else { set vp $lo; set vn $vdd }
-            append s "alter @vap\[pwl\] = \[ 0 $vp 1 $vp \]\nalter @van\[pwl\] = \[ 0 $vn 1 $vn \]\n"
-            append s [apply $opq [list ${r}_s${st}_itail vvgnd#branch ${r}_s${st}_isup -vvdd#branch \
-                ${r}_s${st}_vyp v($yp) ${r}_s${st}_vyn v($yn)]]
-            append s "print ${r}_s${st}_itail ${r}_s${st}_isup ${r}_s${st}_vyp ${r}_s${st}_vyn\n"
-        }
-        if {$mode ne "bias"} {
-            # --- the output's own C and its conductance in the low state (state 0,
-            # no load): the settle time constant.  Where the loads run saturated the
-            # low level is set by two high output resistances, and C/G is several
-            # times swing*C/I; settle uses the longer of the two.
-            set fp [spec char probe_freq]
-            set rs [char_num [expr {double($swing)/$itail}]]
-            append s "alter @vap\[pwl\] = \[ 0 $lo 1 $lo \]\nalter @van\[pwl\] = \[ 0 $vdd 1 $vdd \]\n"
-            append s "alter clp = 0\nalter cln = 0\nac lin 1 $fp $fp\nset op = \$curplot\nsetplot \$bp\n"
-            append s "let ${r}_cself = imag(1/\{\$op\}.v($yp))/(2*pi*$fp)\n"
-            append s "let ${r}_gout = real(1/\{\$op\}.v($yp))\ndestroy \$op\n"
-            append s "let ${r}_rset = 1/${r}_gout\nif ${r}_rset < $rs\n  let ${r}_rset = $rs\nend\n"
-            append s "print ${r}_cself ${r}_gout ${r}_rset\n"
-            # --- bias pins' capacitance: charge for a small step at rest
-            append s [char_cin_script $r $swing $itail $settle]
-            # --- the NLDM grid (also the input pins' full-edge charge)
-            set i -1
-            foreach slew [spec char slews] {
-                incr i
-                set j -1
-                foreach load [spec char loads] {
-                    incr j
-                    append s [char_point_script $r ${i}x$j $corner $op $pins $slew $load $frac $settle]
-                }
-            }
-        }
-        append s "echo \"WUSCL corner $k complete\"\nend\n"
     }
     append s "\necho \"WUSCL done\"\n.endc\n.end\n"
     return $s
@@ -480,37 +508,48 @@ proc wuscl::char_tran_meas {p yp yn l20 l80} {
 
 # --- the session -----------------------------------------------------------------
 
-# Write the decks and control scripts into DIR, run one ngspice session per
-# corner (at most spec char ngspice_jobs at once), parse.  Returns corner ->
-# result dict.  mode: full | bias (bias solve and rest only).
-# One session per corner, not one for all: each corner loads its own model
-# section anyway, and a second `source` of the kit's models in the same
-# session takes ~12 s instead of ~3.5 s.
-proc wuscl::char_run {name corners netlist op dir {mode full}} {
+# Write the decks and control scripts into DIR, run the sessions, parse.
+# Per corner two ngspice sessions, at most spec char ngspice_jobs at once:
+# the bias solve on the replica, then (when the bias fits the rails) the
+# characterization of the cell alone at that bias, so the transients carry no
+# replica.  One session per corner, not one for all: each corner loads its
+# own model section anyway, and a second `source` of the kit's models in the
+# same session takes ~12 s instead of ~3.5 s.
+# Returns corner -> result dict; a corner with `errors` has no more than its
+# bias figures.  stages {bias}: the bias sessions only (tests of the gate).
+proc wuscl::char_run {name corners netlist op dir {stages {bias cell}}} {
     kit
     char_check_netlist $name $netlist
     set ng [auto_execok ngspice]
     if {$ng eq ""} { error "wuscl: char $name: ngspice not found on PATH" }
     foreach c $corners { spec corner $c }
     file mkdir $dir
+    set net [file normalize $netlist]
     # ngspice's own thread count for device evaluation (it does not follow
     # OMP_NUM_THREADS): one thread per session
     write_atomic [file join $dir .spiceinit] \
         "set ngbehavior=hsa\nset num_threads=[spec char ngspice_threads]\n"
-    foreach c $corners {
-        write_atomic [file join $dir deck_$c.cir] [char_deck $name $c [file normalize $netlist] $op]
-        write_atomic [file join $dir control_$c.sp] [char_control $name [list $c] $op $mode]
-    }
     set ::env(OMP_NUM_THREADS) [spec char ngspice_threads]
-    set runs [char_ngspice $dir $ng $corners]
-    set res {}
     foreach c $corners {
-        lassign [dict get $runs $c] rc msg text
-        set log [file join $dir ngspice_$c.log]
-        if {$rc && ![string match "*WUSCL done*" $text]} {
-            error "wuscl: char $name: corner $c: ngspice failed ($msg), see $log"
-        }
-        dict set res $c [dict get [char_parse $name [list $c] $op $text $log $mode] $c]
+        write_atomic [file join $dir deck_bias_$c.cir] [char_bias_deck $name $c $net $op]
+        write_atomic [file join $dir control_bias_$c.sp] [char_bias_control $name $c $op]
+    }
+    set res {}
+    set good {}
+    dict for {c run} [char_ngspice $dir $ng [lmap c $corners {string cat bias_ $c}]] {
+        set c [string range $c 5 end]
+        set r [char_parse_bias $name $c $op $run [file join $dir ngspice_bias_$c.log]]
+        dict set res $c $r
+        if {![llength [dict get $r errors]]} { lappend good $c }
+    }
+    if {"cell" ni $stages} { set good {} }
+    foreach c $good {
+        write_atomic [file join $dir deck_$c.cir] [char_cell_deck $name $c $net $op [dict get $res $c]]
+        write_atomic [file join $dir control_$c.sp] [char_cell_control $name $c $op]
+    }
+    dict for {c run} [char_ngspice $dir $ng $good] {
+        set r [char_parse_cell $name $c $op $run [file join $dir ngspice_$c.log]]
+        dict set res $c [dict merge [dict get $res $c] $r]
     }
     # keep the figures for tests/41 and for reading back without ngspice
     write_atomic [file join $dir results.tcl] $res\n
@@ -518,9 +557,9 @@ proc wuscl::char_run {name corners netlist op dir {mode full}} {
 }
 
 # Run `ngspice -b control_TAG.sp` in DIR for each tag, at most spec char
-# ngspice_jobs at once, first in first out (the sessions take about as long
-# as each other).  The log goes to ngspice_TAG.log.  Returns tag -> {rc
-# message text}, text = what ngspice printed (log and terminal).
+# ngspice_jobs at once, first in first out (the sessions of one kind take
+# about as long as each other).  The log goes to ngspice_TAG.log.  Returns
+# tag -> {rc message text}, text = what ngspice printed (log and terminal).
 proc wuscl::char_ngspice {dir ng tags} {
     set max [spec char ngspice_jobs]
     set queue $tags
@@ -528,7 +567,7 @@ proc wuscl::char_ngspice {dir ng tags} {
     set out {}
     set here [pwd]
     while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $max && [llength $queue]} {
+        while {[llength $running] / 2 < $max && [llength $queue]} {
             set tag [lindex $queue 0]
             set queue [lrange $queue 1 end]
             file delete [file join $dir ngspice_$tag.log]
@@ -549,16 +588,12 @@ proc wuscl::char_ngspice {dir ng tags} {
     return $out
 }
 
-# Parse the session's print lines; check completeness; build per-corner
-# results.  Every corner's dict has `errors`: empty, or why it has no Liberty
-# (its bias would leave the rails, or the replica did not settle on its
-# targets); such a corner holds the bracket figures only.
-proc wuscl::char_parse {name corners op text log mode} {
-    set val {}
-    foreach line [split $text \n] {
-        if {[regexp {^(?:\S+\.)?(r[0-9]+_\S+) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
-            dict set val $k $v
-        }
+# The print lines "r0_name = value" of a session's text as a dict; an error
+# for a session that failed, reported an error or did not finish.
+proc wuscl::char_values {name corner run log} {
+    lassign $run rc msg text
+    if {$rc && ![string match "*WUSCL done*" $text]} {
+        error "wuscl: char $name: corner $corner: ngspice failed ($msg), see $log"
     }
     # errors other than the optional single-ended measurements mean a broken run
     set bad {}
@@ -569,80 +604,76 @@ proc wuscl::char_parse {name corners op text log mode} {
         }
     }
     if {[llength $bad]} {
-        error "wuscl: char $name: ngspice reported: [join [lrange $bad 0 4] {; }] (see $log)"
+        error "wuscl: char $name: corner $corner: ngspice reported: [join [lrange $bad 0 4] {; }] (see $log)"
     }
-    if {![string match "*WUSCL done*" $text]} { error "wuscl: char $name: ngspice session did not finish (see $log)" }
-    set swing [dict get $op swing]
-    set itail [dict get $op itail]
-    set rounds [spec char bias_rounds]
-    set res {}
-    set k -1
-    foreach corner $corners {
-        incr k
-        set r r$k
-        set vdd [dict get [spec corner $corner] vdd]
-        set get [list apply {{val r q} {
-            if {![dict exists $val ${r}_$q]} { return -code error "missing $q" }
-            return [dict get $val ${r}_$q]
-        }} $val $r]
-        set need [list itl0 itlv isup0 isupv]
-        set c {}
-        foreach q $need {
-            if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
-            dict set c $q $v
+    if {![string match "*WUSCL done*" $text]} { error "wuscl: char $name: corner $corner: ngspice session did not finish (see $log)" }
+    set val {}
+    foreach line [split $text \n] {
+        if {[regexp {^(?:\S+\.)?r0_(\S+) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
+            dict set val $k $v
         }
-        # the bias gate first: a corner it stopped has no more figures
-        set errs [char_bias_check $corner $vdd $itail $swing $c]
-        if {![llength $errs] && ![string match "*WUSCL corner $k complete*" $text]} {
-            error "wuscl: char $name: corner $corner did not complete (see $log)"
-        }
-        dict set c errors $errs
-        if {[llength $errs]} { dict set res $corner $c; continue }
-        lappend need vbn vbp rep_itail rep_low
-        foreach st {0 1} { foreach q {itail isup vyp vyn} { lappend need s${st}_$q } }
-        if {$mode eq "full"} { lappend need cself gout rset cin_vstepbn cin_vstepbp }
-        foreach q $need {
-            if {[catch {{*}$get $q} v]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
-            dict set c $q $v
-        }
-        for {set q 1} {$q <= $rounds} {incr q} {
-            foreach b {vbn vbp} {
-                if {[catch {{*}$get round${q}_$b} v]} { error "wuscl: char $name: corner $corner: no value for round${q}_$b (see $log)" }
-                dict lappend c rounds $v
+    }
+    return $val
+}
+# Value q of a session, or an error naming it.
+proc wuscl::char_value {name corner val q log} {
+    if {![dict exists $val $q]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
+    return [dict get $val $q]
+}
+
+# The bias session's figures.  `errors`: empty, or why the corner gets no
+# Liberty (its bias would leave the rails: then only the bracket figures; or
+# the replica did not settle on its targets).
+proc wuscl::char_parse_bias {name corner op run log} {
+    set val [char_values $name $corner $run $log]
+    set vdd [dict get [spec corner $corner] vdd]
+    set itail [dict get $op itail]; set swing [dict get $op swing]
+    set c {}
+    foreach q {itl0 itlv isup0 isupv} { dict set c $q [char_value $name $corner $val $q $log] }
+    set errs [char_bias_check $corner $vdd $itail $swing $c]
+    dict set c errors $errs
+    if {[llength $errs]} { return $c }
+    foreach q {vbn vbp rep_itail rep_low} { dict set c $q [char_value $name $corner $val $q $log] }
+    for {set q 1} {$q <= [spec char bias_rounds]} {incr q} {
+        foreach b {vbn vbp} { dict lappend c rounds [char_value $name $corner $val round${q}_$b $log] }
+    }
+    dict set c errors [char_bias_residual $corner $vdd $itail $swing $c]
+    return $c
+}
+
+# The characterization session's figures.
+proc wuscl::char_parse_cell {name corner op run log} {
+    set val [char_values $name $corner $run $log]
+    set c {}
+    set need {cself gout rset cin_vstepbn cin_vstepbp}
+    foreach st {0 1} { foreach q {itail isup vyp vyn} { lappend need s${st}_$q } }
+    foreach q $need { dict set c $q [char_value $name $corner $val $q $log] }
+    dict set c itail [expr {([dict get $c s0_itail] + [dict get $c s1_itail]) / 2.0}]
+    dict set c swing [expr {(abs([dict get $c s0_vyn] - [dict get $c s0_vyp]) + abs([dict get $c s1_vyp] - [dict get $c s1_vyn])) / 2.0}]
+    set ns [llength [spec char slews]]; set nl [llength [spec char loads]]
+    for {set i 0} {$i < $ns} {incr i} {
+        for {set j 0} {$j < $nl} {incr j} {
+            foreach q {dr df tpr tpf tnr tnf qr qf qin_vapr qin_vanr qin_vapf qin_vanf} {
+                dict set c grid $i,$j diff $q [char_value $name $corner $val g${i}x${j}_diff_$q $log]
             }
-        }
-        set errs [char_bias_residual $corner $vdd $itail $swing $c]
-        dict set c errors $errs
-        dict set c itail [expr {([dict get $c s0_itail] + [dict get $c s1_itail]) / 2.0}]
-        dict set c swing [expr {(abs([dict get $c s0_vyn] - [dict get $c s0_vyp]) + abs([dict get $c s1_vyp] - [dict get $c s1_vyn])) / 2.0}]
-        if {$mode eq "full"} {
-            set ns [llength [spec char slews]]; set nl [llength [spec char loads]]
-            for {set i 0} {$i < $ns} {incr i} {
-                for {set j 0} {$j < $nl} {incr j} {
-                    foreach q {dr df tpr tpf tnr tnf qr qf qin_vapr qin_vanr qin_vapf qin_vanf} {
-                        if {[catch {{*}$get g${i}x${j}_diff_$q} v]} {
-                            error "wuscl: char $name: corner $corner: grid $i,$j: no value for $q (see $log)"
-                        }
-                        dict set c grid $i,$j diff $q $v
-                    }
-                    foreach m {se50 semid} {
-                        foreach q {dpr dpf dnr dnf tpr tpf tnr tnf} {
-                            if {[catch {{*}$get g${i}x${j}_${m}_$q} v]} { set v none }
-                            dict set c grid $i,$j $m $q $v
-                        }
-                    }
+            foreach m {se50 semid} {
+                foreach q {dpr dpf dnr dnf tpr tpf tnr tnf} {
+                    # no crossing: no value (the figure as printed otherwise, like every other)
+                    set v none
+                    if {[dict exists $val g${i}x${j}_${m}_$q]} { set v [dict get $val g${i}x${j}_${m}_$q] }
+                    dict set c grid $i,$j $m $q $v
                 }
             }
-            dict set c cin [char_input_caps $c $swing]
         }
-        dict set res $corner $c
     }
-    return $res
+    dict set c cin [char_input_caps $c [dict get $op swing]]
+    return $c
 }
 
 # Input pin capacitance from the grid's full edges: charge delivered by the
 # pin's source over the edge in which the pin rises (falls), / swing, the
-# largest over the grid.  A_P rises in the rise event (r), A_N in the fall
+# largest over the grid (the charge between two DC states: the grid's points
+# agree within 0.1 %).  A_P rises in the rise event (r), A_N in the fall
 # event (f).  Returns {A_P {rise C fall C} A_N {...}} keyed by source (vap, van).
 proc wuscl::char_input_caps {c swing} {
     set out {}
@@ -837,7 +868,7 @@ proc wuscl::char_cell_group {name corner op r netlist} {
     lassign [char_template_names] dt et
     set rel [file join {*}[lrange [file split [file normalize $netlist]] [llength [file split $root]] end]]
     set t "    cell (\"$name\") \{\n"
-    append t "        /* from $rel, one ngspice session.  Bias at this corner as a replica bias of the cell sets it\n"
+    append t "        /* from $rel by ngspice.  Bias at this corner as a replica bias of the cell sets it\n"
     append t "           (a copy of the cell with A at 1): VBN [char_fmt [dict get $r vbn]] V so its tail carries itail, VBP [char_fmt [dict get $r vbp]] V so\n"
     append t "           its low output sits at VDD-swing.  At rest: tail [char_fmt [dict get $r itail]] A, differential swing |Y_P-Y_N|\n"
     append t "           [char_fmt [dict get $r swing]] V (stated: [char_fmt [dict get $op itail]] A, [char_fmt [dict get $op swing]] V; the high output sags by what the\n"

@@ -1,7 +1,10 @@
 # 40_char_regen: the committed Liberty files (git HEAD) against the ones `make char`
 # just regenerated in place, figure by figure within spec char tol; the
 # comparator itself on both sides of each of its limits; and the engine's gates:
-# a bias outside the rails and every failure path leave the Liberty untouched.
+# the bias rails and the bias residual on both sides of each limit, a bias
+# outside the rails (real sessions) and every failure path leave the Liberty
+# untouched, -partial writes the corners that succeed and names the others;
+# every ngspice session of make char ran on one thread.
 source [file join [file dirname [info script]] lib.tcl]
 set root $::wuscl_root
 set tol [wuscl::spec char tol]
@@ -94,22 +97,50 @@ if {$sample ne ""} {
     check cmp_real_delay_halved_fails 0 "no committed Liberty to test on"
 }
 
+# --- one thread per ngspice: the .spiceinit make char's sessions read -----------------
+set si [file join $root build char scl_buf_1 .spiceinit]
+if {[check spiceinit_exists {[file exists $si]} "$si missing: run make char"]} {
+    set fh [open $si]; set t [read $fh]; close $fh
+    check spiceinit_one_thread {[regexp -line {^set num_threads=1$} $t]} "$si: $t"
+}
+
 # --- the bias gate: each limit just past (fails) and just inside (passes) ----------
+# Bracket figures of the replica (its low output held at VDD-swing): tail at
+# VBN=0 / VDD, loads' current at VBP=0 / VDD.
 set itail 2e-9
-set ok {irep0 3e-9 irepv 1e-12 itl0 1e-14 itlv 3e-9}
-check bias_inside_passes {[llength [wuscl::char_bias_check tt 0.5 $itail $ok]] == 0} "a bracketed solve was refused"
+set swing 0.2
+set ok {itl0 1e-14 itlv 3e-9 isup0 3e-9 isupv 1e-12}
+check bias_inside_passes {[llength [wuscl::char_bias_check tt 0.5 $itail $swing $ok]] == 0} "a bracketed solve was refused"
 foreach {k past inside pat} {
-    irep0 0.99 1.01 "*VBP would be below 0 V*"
-    irepv 1.01 0.99 "*VBP would be above VDD*"
+    isup0 0.99 1.01 "*VBP would be below 0 V*"
+    isupv 1.01 0.99 "*VBP would be above VDD*"
     itlv  0.99 1.01 "*VBN would be above VDD*"
     itl0  1.01 0.99 "*VBN would be below 0 V*"
 } {
     set c [dict replace $ok $k [expr {$past*$itail}]]
-    set e [wuscl::char_bias_check tt 0.5 $itail $c]
+    set e [wuscl::char_bias_check tt 0.5 $itail $swing $c]
     check bias_${k}_just_past_fails {[llength $e] == 1 && [string match $pat [lindex $e 0]]} "got '$e'"
     set c [dict replace $ok $k [expr {$inside*$itail}]]
-    check bias_${k}_just_inside_passes {[llength [wuscl::char_bias_check tt 0.5 $itail $c]] == 0} \
-        "[wuscl::char_bias_check tt 0.5 $itail $c]"
+    check bias_${k}_just_inside_passes {[llength [wuscl::char_bias_check tt 0.5 $itail $swing $c]] == 0} \
+        "[wuscl::char_bias_check tt 0.5 $itail $swing $c]"
+}
+# the residual gate on the replica let go: tail within itail_rel, low output
+# within low_abs of VDD-swing, on both sides of each target
+set lim [wuscl::spec char bias_residual]
+set vlow [expr {0.5 - $swing}]
+set settled [dict create rep_itail $itail rep_low $vlow]
+check residual_exact_passes {[llength [wuscl::char_bias_residual tt 0.5 $itail $swing $settled]] == 0} "an exact solve was refused"
+foreach {k base step pat} [list \
+    rep_itail $itail [expr {[dict get $lim itail_rel]*$itail}] "*replica's tail carries*" \
+    rep_low   $vlow  [dict get $lim low_abs]                   "*replica's low output sits*"] {
+    foreach sg {1 -1} side {high low} {
+        set c [dict replace $settled $k [expr {$base + $sg*1.01*$step}]]
+        set e [wuscl::char_bias_residual tt 0.5 $itail $swing $c]
+        check residual_${k}_${side}_just_past_fails {[llength $e] == 1 && [string match $pat [lindex $e 0]]} "got '$e'"
+        set c [dict replace $settled $k [expr {$base + $sg*0.99*$step}]]
+        check residual_${k}_${side}_just_inside_passes {[llength [wuscl::char_bias_residual tt 0.5 $itail $swing $c]] == 0} \
+            "[wuscl::char_bias_residual tt 0.5 $itail $swing $c]"
+    }
 }
 
 # --- failures leave the Liberty untouched ---------------------------------------------
@@ -152,21 +183,67 @@ set broken [file join $scratch broken.spice]
 wuscl::write_atomic $broken ".subckt scl_buf_1 A_P A_N Y_P Y_N VBN VBP VGND VNB VPB VPWR\nXbad Y_P A_P VGND VNB no_such_model_xyz w=1 l=1\n.ends\n"
 check_error fail_ngspice_error {wuscl::char_cell scl_buf_1 tt $broken $op $slib [file join $scratch run]} "*ngspice*"
 check untouched_after_ngspice_error {[lib_unchanged]} "Liberty changed"
-# Real sessions whose bias lands outside the rails.  The replica load carries
-# irep0 at VBP=0 (from make char's own run; it does not depend on itail):
-# 1 % more itail puts VBP below 0 V.  1 % less fits the load, but the tail
-# cannot carry it at VBN=VDD: VBN lands above VDD.
+# Real sessions whose bias lands outside the rails (bias sessions only: a
+# corner whose bias fails gets no characterization session).  make char's own
+# run says what the replica's tail carries at VBN=VDD (itlv, low output held
+# at VDD-swing, so it does not depend on VBP or itail): 1 % more itail puts VBN
+# above VDD, 1 % less is solved.  A 1 mV swing leaves the loads at VBP=0 too
+# little drop to carry itail (VBP below 0); 1 pA is less than the loads leak at
+# VBP=VDD (VBP above VDD); 1 fA less than the tail leaks at VBN=0 (VBN below 0).
 set rf [file join $root build char scl_buf_1 results.tcl]
 if {[check char_results_exist {[file exists $rf]} "$rf missing: run make char"]} {
     set fh [open $rf]; set res [read $fh]; close $fh
-    set irep0 [dict get $res $corner irep0]
-    foreach {f pat} {1.01 "*VBP would be below 0 V*" 0.99 "*VBN would be above VDD*"} {
-        set big [dict create itail [expr {$f*$irep0}] swing 0.2]
-        check_error fail_bias_outside_rails_$f {
-            wuscl::char_cell scl_buf_1 $corner $good $big $slib [file join $scratch run]
+    set itlv [dict get $res $corner itlv]
+    foreach {tag op1 pat} [list \
+        vbn_above_vdd [dict create itail [expr {1.01*$itlv}] swing 0.2] "*VBN would be above VDD*" \
+        vbp_below_0   {itail 2e-9 swing 0.001}  "*VBP would be below 0 V*" \
+        vbp_above_vdd {itail 1e-12 swing 0.2}   "*VBP would be above VDD*" \
+        vbn_below_0   {itail 1e-15 swing 0.2}   "*VBN would be below 0 V*"] {
+        check_error fail_bias_$tag {
+            wuscl::char_cell scl_buf_1 $corner $good $op1 $slib [file join $scratch run]
         } $pat
-        check untouched_after_bias_outside_$f {[lib_unchanged]} "Liberty changed"
+        check untouched_after_bias_$tag {[lib_unchanged]} "Liberty changed"
     }
+    set r [wuscl::char_run scl_buf_1 $corner $good [dict create itail [expr {0.99*$itlv}] swing 0.2] \
+        [file join $scratch run] bias]
+    check bias_just_inside_vdd_solved {[llength [dict get $r $corner errors]] == 0 &&
+        [dict get $r $corner vbn] > 0 && [dict get $r $corner vbn] < 0.5} \
+        "itail 0.99 x [format %.4g $itlv] A: [dict get $r $corner]"
+}
+
+# --- -partial: the corners that succeed are written, the others named --------------
+# char_run stands in with make char's tt result and a corner whose bias left
+# the rails (figures made up, the message from the gate itself).
+if {[file exists $rf]} {
+    set bad [dict create itl0 1e-16 itlv 3e-10 isup0 2e-10 isupv 1e-15]
+    dict set bad errors [wuscl::char_bias_check ss_cold 0.5 2e-9 0.2 $bad]
+    set stub [dict create tt [dict get $res tt] ss_cold $bad]
+    rename wuscl::char_run char_run_real
+    proc wuscl::char_run {args} { return $::stub }
+    set op [wuscl::built_op scl_buf_1]
+    set plib [file join $scratch plib]
+    foreach partial {0 1} {
+        file delete -force $plib
+        file mkdir $plib
+        set rc [catch {wuscl::char_cell scl_buf_1 {tt ss_cold} $good $op $plib [file join $scratch run] $partial} msg o]
+        set files [lsort [lmap f [glob -nocomplain -directory $plib *] {file tail $f}]]
+        check partial${partial}_fails_naming_ss_cold {$rc == 1 && [string match "*ss_cold*VBN would be above VDD*" $msg]} "rc $rc: $msg"
+        if {$partial} {
+            set code [dict get $o -errorcode]
+            check partial1_errorcode_has_summary {[lrange $code 0 1] eq {WUSCL CHAR_PARTIAL} &&
+                [dict exists [lindex $code 2] ss_cold error] && [dict exists [lindex $code 2] tt vbn]} "errorcode $code"
+            check partial1_writes_tt_only {$files eq [list [wuscl::libname tt].lib]} "files: $files"
+            if {[llength $files] == 1} {
+                set f [open [file join $plib [lindex $files 0]]]; set t [read $f]; close $f
+                check partial1_tt_complete {$t eq [wuscl::char_lib_text scl_buf_1 tt $op [dict get $res tt] "" $good]} \
+                    "the tt Liberty differs from its full text"
+            }
+        } else {
+            check partial0_writes_nothing {$files eq {}} "files: $files"
+        }
+    }
+    rename wuscl::char_run {}
+    rename char_run_real wuscl::char_run
 }
 
 # --- one file per corner holds every cell: a run replaces only its own group ----------

@@ -216,15 +216,17 @@ caught gate_load_axis_reversed [altered $base arcs $key cell_rise [altered $tbl 
 # the slew axis reversed, on the table that moves with slew (rise_transition)
 set tbl [dict get $a rise_transition]
 caught gate_slew_axis_reversed [altered $base arcs $key rise_transition [altered $tbl values [lreverse [dict get $tbl values]]]] rise_transition_${an}_*
-# a transposed table (slew and load indices exchanged)
+# a transposed table (slew and load indices exchanged): the values written
+# load-major into the same slew x load shape, as a writer with its loops swapped would
 set tbl [dict get $a cell_rise]
 set v [dict get $tbl values]
-set tv {}
+set flat {}
 for {set j 0} {$j < [llength [lindex $v 0]]} {incr j} {
-    set col {}
-    foreach r $v { lappend col [lindex $r $j] }
-    lappend tv $col
+    foreach r $v { lappend flat [lindex $r $j] }
 }
+set n [llength [lindex $v 0]]
+set tv {}
+for {set k 0} {$k < [llength $flat]} {incr k $n} { lappend tv [lrange $flat $k [expr {$k + $n - 1}]] }
 caught gate_transposed_table [altered $base arcs $key cell_rise [altered $tbl values $tv]] cell_rise_${an}_*
 # the direction check alone: values within tolerance but moving against the simulation
 set vals [list 1 1 1.0 1.0  1 2 0.99 2.0]

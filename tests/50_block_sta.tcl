@@ -43,12 +43,17 @@ check sta_finite_number {[wuscl::block::finite -123.5]}
 foreach {name bad} {inf inf minus_inf -inf nan nan none none upper_inf INF overflow 1e400 empty {}} {
     check sta_finite_rejects_$name {![wuscl::block::finite $bad]}
 }
-# a slower corner is slower: ss arrivals exceed tt on every path
+# Each corner is timed with its own Liberty: tt and ss arrivals differ on every
+# path.  (Not "ss is slower": the replica bias holds the tail at itail at every
+# corner, so an STSCL delay, ~C*swing/itail, barely moves with process; the
+# ratio is printed.)
 if {[dict exists [wuscl::spec block rc] ss] && [dict exists [wuscl::spec block rc] tt]} {
     foreach {from to} [wuscl::block::paths] {
         if {[dict exists $rows "tt $from $to max"] && [dict exists $rows "ss $from $to max"]} {
-            check "sta_ss_slower_${from}_${to}" \
-                {[lindex [dict get $rows "ss $from $to max"] 0] > [lindex [dict get $rows "tt $from $to max"] 0]}
+            set a [lindex [dict get $rows "tt $from $to max"] 0]
+            set b [lindex [dict get $rows "ss $from $to max"] 0]
+            puts [format "INFO: %s -> %s arrival tt %.1f ns, ss %.1f ns (ss/tt %.3f)" $from $to $a $b [expr {$b / $a}]]
+            check "sta_corners_distinct_${from}_${to}" {$a != $b} "tt and ss arrivals are equal: one Liberty read twice?"
         }
     }
 }

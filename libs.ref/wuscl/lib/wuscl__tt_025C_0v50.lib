@@ -49,30 +49,32 @@ library ("wuscl__tt_025C_0v50") {
     define ("wuscl_vbp", "cell", "float");
     define ("wuscl_itail_measured", "cell", "float");
     define ("wuscl_swing_measured", "cell", "float");
-    lu_table_template ("wuscl_delay_5x3") {
+    lu_table_template ("wuscl_delay_6x4") {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
-        index_1 ("20, 80, 320, 1280, 5120");
-        index_2 ("0.0005, 0.002, 0.008");
+        index_1 ("20, 80, 320, 1280, 5120, 20480");
+        index_2 ("0.0005, 0.002, 0.008, 0.032");
     }
-    power_lut_template ("wuscl_energy_5x3") {
+    power_lut_template ("wuscl_energy_6x4") {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
-        index_1 ("20, 80, 320, 1280, 5120");
-        index_2 ("0.0005, 0.002, 0.008");
+        index_1 ("20, 80, 320, 1280, 5120, 20480");
+        index_2 ("0.0005, 0.002, 0.008, 0.032");
     }
     cell ("scl_buf_1") {
-        /* from build/cells/scl_buf_1/scl_buf_1.pex.spice, one ngspice session; ideal replica bias at this corner:
-           VBN 0.408635 V (tail carries itail), VBP 0.171056 V (replica load drops the swing at itail).
-           At rest: tail 2e-09 A, swing 0.194003 V (stated: 2e-09 A, 0.2 V).
+        /* from build/cells/scl_buf_1/scl_buf_1.pex.spice by ngspice.  Bias at this corner as a replica bias of the cell sets it
+           (a copy of the cell with A at 1): VBN 0.408646 V so its tail carries itail, VBP 0.171656 V so
+           its low output sits at VDD-swing.  At rest: tail 2e-09 A, differential swing |Y_P-Y_N|
+           0.199679 V (stated: 2e-09 A, 0.2 V; the high output sags by what the
+           off-side transistor still carries).  Input capacitance: charge over a full edge / swing.
            Internal energy: supply charge minus the static current, times VDD, split evenly between Y_P and Y_N.
            Tables assume the same load on both outputs (the pair always drives two equal nets). */
         wuscl_itail : 2e-09;
         wuscl_swing : 0.2;
-        wuscl_vbn : 0.408635;
-        wuscl_vbp : 0.171056;
+        wuscl_vbn : 0.408646;
+        wuscl_vbp : 0.171656;
         wuscl_itail_measured : 2e-09;
-        wuscl_swing_measured : 0.194003;
+        wuscl_swing_measured : 0.199679;
         area : 11.2608;
         cell_leakage_power : 1;
         leakage_power () {
@@ -105,29 +107,31 @@ library ("wuscl__tt_025C_0v50") {
         }
         pin ("A_P") {
             direction : input;
-            /* 0.000508899 pF with A low, 0.000487864 pF with A high */
-            capacitance : 0.000508899;
+            capacitance : 0.000667428;
+            rise_capacitance : 0.000667269;
+            fall_capacitance : 0.000667428;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("A_N") {
             direction : input;
-            /* 0.000488012 pF with A low, 0.000516056 pF with A high */
-            capacitance : 0.000516056;
+            capacitance : 0.000674435;
+            rise_capacitance : 0.000674099;
+            fall_capacitance : 0.000674435;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("VBN") {
             direction : input;
-            /* bias input: no timing arcs */
-            capacitance : 0.00362964;
+            /* bias input: no timing arcs; capacitance for a small step at rest */
+            capacitance : 0.00364583;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("VBP") {
             direction : input;
-            /* bias input: no timing arcs */
-            capacitance : 0.00234966;
+            /* bias input: no timing arcs; capacitance for a small step at rest */
+            capacitance : 0.00235177;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -140,103 +144,113 @@ library ("wuscl__tt_025C_0v50") {
                 related_pin : "A_P";
                 timing_sense : positive_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.839, 233.977, 688.114", \
-                            "91.7956, 205.398, 665.602", \
-                            "105.503, 203.858, 636.303", \
-                            "75.3727, 210.608, 674.568", \
-                            "58.5887, 110.212, 586.816");
+                cell_rise ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("121.563, 241.34, 709.827, 2573.69", \
+                            "94.8722, 212.842, 687.326, 2553.51", \
+                            "109.267, 209.953, 657.887, 2524.73", \
+                            "79.3048, 220.03, 695.106, 2491.54", \
+                            "59.4908, 112.656, 616.646, 2624.02", \
+                            "59.2747, 109.029, 311.476, 2182.34");
                 }
-                rise_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.28, 223.175, 661.865", \
-                            "125.533, 225.774, 661.817", \
-                            "224.808, 290.614, 670.268", \
-                            "606.996, 629.461, 872.932", \
-                            "2100.05, 1997.04, 2102.77");
+                rise_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("114.34, 225.193, 667.727, 2437.3", \
+                            "124.23, 226.224, 667.706, 2437.3", \
+                            "215.323, 281.387, 672.71, 2437.29", \
+                            "570.188, 593.396, 846.859, 2449.05", \
+                            "1979.64, 1882.29, 1992.89, 3095.68", \
+                            "8169.71, 7860.31, 7166.22, 7575.17");
                 }
-                cell_fall ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.478, 228.766, 682.394", \
-                            "89.444, 201.133, 659.984", \
-                            "102.25, 201.223, 631.954", \
-                            "73.5357, 207.347, 671.382", \
-                            "58.4691, 109.881, 583.785");
+                cell_fall ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("116.992, 235.923, 703.901, 2567.13", \
+                            "92.3532, 208.357, 681.499, 2546.79", \
+                            "105.957, 207.284, 653.32, 2518.15", \
+                            "77.275, 216.67, 691.853, 2486.43", \
+                            "59.3651, 112.279, 613.496, 2620.36", \
+                            "59.2442, 108.971, 311.28, 2179.24");
                 }
-                fall_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("707.963, 1423.88, 4226.78", \
-                            "610.903, 1387.81, 4226.89", \
-                            "531.058, 1296.25, 4213.72", \
-                            "781.48, 1441.61, 4182.96", \
-                            "2448.06, 2882.35, 5084.31");
+                fall_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("657.33, 1323.33, 3926.7, 14331.2", \
+                            "562.576, 1287.37, 3926.81, 14331.2", \
+                            "487.349, 1198.31, 3912.87, 14331.2", \
+                            "761.414, 1346.54, 3885.27, 14331.1", \
+                            "2362.95, 2785.34, 4791.41, 14569.7", \
+                            "8591.05, 9018.7, 10804.2, 18566.9");
                 }
             }
             timing () {
                 related_pin : "A_N";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.839, 233.977, 688.114", \
-                            "91.7956, 205.398, 665.602", \
-                            "105.503, 203.858, 636.303", \
-                            "75.3727, 210.608, 674.568", \
-                            "58.5887, 110.212, 586.816");
+                cell_rise ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("121.563, 241.34, 709.827, 2573.69", \
+                            "94.8722, 212.842, 687.326, 2553.51", \
+                            "109.267, 209.953, 657.887, 2524.73", \
+                            "79.3048, 220.03, 695.106, 2491.54", \
+                            "59.4908, 112.656, 616.646, 2624.02", \
+                            "59.2747, 109.029, 311.476, 2182.34");
                 }
-                rise_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.28, 223.175, 661.865", \
-                            "125.533, 225.774, 661.817", \
-                            "224.808, 290.614, 670.268", \
-                            "606.996, 629.461, 872.932", \
-                            "2100.05, 1997.04, 2102.77");
+                rise_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("114.34, 225.193, 667.727, 2437.3", \
+                            "124.23, 226.224, 667.706, 2437.3", \
+                            "215.323, 281.387, 672.71, 2437.29", \
+                            "570.188, 593.396, 846.859, 2449.05", \
+                            "1979.64, 1882.29, 1992.89, 3095.68", \
+                            "8169.71, 7860.31, 7166.22, 7575.17");
                 }
-                cell_fall ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.478, 228.766, 682.394", \
-                            "89.444, 201.133, 659.984", \
-                            "102.25, 201.223, 631.954", \
-                            "73.5357, 207.347, 671.382", \
-                            "58.4691, 109.881, 583.785");
+                cell_fall ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("116.992, 235.923, 703.901, 2567.13", \
+                            "92.3532, 208.357, 681.499, 2546.79", \
+                            "105.957, 207.284, 653.32, 2518.15", \
+                            "77.275, 216.67, 691.853, 2486.43", \
+                            "59.3651, 112.279, 613.496, 2620.36", \
+                            "59.2442, 108.971, 311.28, 2179.24");
                 }
-                fall_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("707.963, 1423.88, 4226.78", \
-                            "610.903, 1387.81, 4226.89", \
-                            "531.058, 1296.25, 4213.72", \
-                            "781.48, 1441.61, 4182.96", \
-                            "2448.06, 2882.35, 5084.31");
+                fall_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("657.33, 1323.33, 3926.7, 14331.2", \
+                            "562.576, 1287.37, 3926.81, 14331.2", \
+                            "487.349, 1198.31, 3912.87, 14331.2", \
+                            "761.414, 1346.54, 3885.27, 14331.1", \
+                            "2362.95, 2785.34, 4791.41, 14569.7", \
+                            "8591.05, 9018.7, 10804.2, 18566.9");
                 }
             }
             internal_power () {
                 related_pin : "A_P";
-                rise_power ("wuscl_energy_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("4.64146e-07, 2.18839e-06, 8.98161e-06", \
-                            "-1.70568e-06, 4.89556e-08, 6.89053e-06", \
-                            "-1.21811e-05, -1.0775e-05, -4.16443e-06", \
-                            "-5.11635e-05, -5.06117e-05, -4.58298e-05", \
-                            "-0.000203693, -0.000203743, -0.000202757");
+                rise_power ("wuscl_energy_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("5.26651e-07, 2.34622e-06, 9.52388e-06, 3.81076e-05", \
+                            "-1.65717e-06, 1.93445e-07, 7.41997e-06, 3.60297e-05", \
+                            "-1.21612e-05, -1.06682e-05, -3.67796e-06, 2.48765e-05", \
+                            "-5.11824e-05, -5.05848e-05, -4.54773e-05, -1.80371e-05", \
+                            "-0.000203742, -0.000203791, -0.000202688, -0.000183334", \
+                            "-0.000812693, -0.000812756, -0.000813351, -0.000810631");
                 }
-                fall_power ("wuscl_energy_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("2.28644e-06, 3.99365e-06, 1.07022e-05", \
-                            "1.07332e-07, 1.86071e-06, 8.63179e-06", \
-                            "-1.05136e-05, -9.06098e-06, -2.45135e-06", \
-                            "-4.95236e-05, -4.90049e-05, -4.42244e-05", \
-                            "-0.000202038, -0.0002021, -0.000201194");
+                fall_power ("wuscl_energy_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("2.4201e-06, 4.22299e-06, 1.13117e-05, 3.9543e-05", \
+                            "2.28005e-07, 2.07646e-06, 9.22893e-06, 3.74903e-05", \
+                            "-1.04246e-05, -8.8835e-06, -1.89718e-06, 2.63464e-05", \
+                            "-4.94776e-05, -4.89131e-05, -4.38045e-05, -1.65855e-05", \
+                            "-0.000202021, -0.000202083, -0.000201062, -0.000181935", \
+                            "-0.000810972, -0.000811035, -0.00081165, -0.000809148");
                 }
             }
         }
@@ -249,103 +263,113 @@ library ("wuscl__tt_025C_0v50") {
                 related_pin : "A_N";
                 timing_sense : positive_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.478, 228.766, 682.394", \
-                            "89.444, 201.133, 659.984", \
-                            "102.25, 201.223, 631.954", \
-                            "73.5357, 207.347, 671.382", \
-                            "58.4691, 109.881, 583.785");
+                cell_rise ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("116.992, 235.923, 703.901, 2567.13", \
+                            "92.3532, 208.357, 681.499, 2546.79", \
+                            "105.957, 207.284, 653.32, 2518.15", \
+                            "77.275, 216.67, 691.853, 2486.43", \
+                            "59.3651, 112.279, 613.496, 2620.36", \
+                            "59.2442, 108.971, 311.28, 2179.24");
                 }
-                rise_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("109.859, 219.466, 657.985", \
-                            "124.436, 224.055, 657.982", \
-                            "225.654, 292.061, 668.733", \
-                            "612.509, 633.574, 874.385", \
-                            "2108.7, 2004.18, 2106.99");
+                rise_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("110.822, 221.407, 663.811, 2433.38", \
+                            "123.146, 224.153, 663.809, 2433.38", \
+                            "216.31, 282.592, 670.725, 2433.37", \
+                            "575.274, 596.82, 847.795, 2446.78", \
+                            "1987, 1888.3, 1996.27, 3096.72", \
+                            "8175.31, 7866.09, 7171.68, 7578.88");
                 }
-                cell_fall ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.839, 233.977, 688.114", \
-                            "91.7956, 205.398, 665.602", \
-                            "105.503, 203.858, 636.303", \
-                            "75.3727, 210.608, 674.568", \
-                            "58.5887, 110.212, 586.816");
+                cell_fall ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("121.563, 241.34, 709.827, 2573.69", \
+                            "94.8722, 212.842, 687.326, 2553.51", \
+                            "109.267, 209.953, 657.887, 2524.73", \
+                            "79.3048, 220.03, 695.106, 2491.54", \
+                            "59.4908, 112.656, 616.646, 2624.02", \
+                            "59.2747, 109.029, 311.476, 2182.34");
                 }
-                fall_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("742.71, 1455.02, 4254.11", \
-                            "642.567, 1417.88, 4254.58", \
-                            "538.014, 1313.67, 4239.95", \
-                            "776.328, 1436.19, 4193.48", \
-                            "2444.02, 2876.67, 5079.52");
+                fall_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("691.775, 1354.4, 3954.08, 14357.5", \
+                            "593.902, 1317.28, 3954.54, 14357.5", \
+                            "494.597, 1215.82, 3939.06, 14357.4", \
+                            "756.59, 1340.7, 3895.95, 14356", \
+                            "2359.53, 2780.38, 4785.94, 14578.1", \
+                            "8587.01, 9014.65, 10798.9, 18562");
                 }
             }
             timing () {
                 related_pin : "A_P";
                 timing_sense : negative_unate;
                 timing_type : combinational;
-                cell_rise ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("113.478, 228.766, 682.394", \
-                            "89.444, 201.133, 659.984", \
-                            "102.25, 201.223, 631.954", \
-                            "73.5357, 207.347, 671.382", \
-                            "58.4691, 109.881, 583.785");
+                cell_rise ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("116.992, 235.923, 703.901, 2567.13", \
+                            "92.3532, 208.357, 681.499, 2546.79", \
+                            "105.957, 207.284, 653.32, 2518.15", \
+                            "77.275, 216.67, 691.853, 2486.43", \
+                            "59.3651, 112.279, 613.496, 2620.36", \
+                            "59.2442, 108.971, 311.28, 2179.24");
                 }
-                rise_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("109.859, 219.466, 657.985", \
-                            "124.436, 224.055, 657.982", \
-                            "225.654, 292.061, 668.733", \
-                            "612.509, 633.574, 874.385", \
-                            "2108.7, 2004.18, 2106.99");
+                rise_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("110.822, 221.407, 663.811, 2433.38", \
+                            "123.146, 224.153, 663.809, 2433.38", \
+                            "216.31, 282.592, 670.725, 2433.37", \
+                            "575.274, 596.82, 847.795, 2446.78", \
+                            "1987, 1888.3, 1996.27, 3096.72", \
+                            "8175.31, 7866.09, 7171.68, 7578.88");
                 }
-                cell_fall ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("117.839, 233.977, 688.114", \
-                            "91.7956, 205.398, 665.602", \
-                            "105.503, 203.858, 636.303", \
-                            "75.3727, 210.608, 674.568", \
-                            "58.5887, 110.212, 586.816");
+                cell_fall ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("121.563, 241.34, 709.827, 2573.69", \
+                            "94.8722, 212.842, 687.326, 2553.51", \
+                            "109.267, 209.953, 657.887, 2524.73", \
+                            "79.3048, 220.03, 695.106, 2491.54", \
+                            "59.4908, 112.656, 616.646, 2624.02", \
+                            "59.2747, 109.029, 311.476, 2182.34");
                 }
-                fall_transition ("wuscl_delay_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("742.71, 1455.02, 4254.11", \
-                            "642.567, 1417.88, 4254.58", \
-                            "538.014, 1313.67, 4239.95", \
-                            "776.328, 1436.19, 4193.48", \
-                            "2444.02, 2876.67, 5079.52");
+                fall_transition ("wuscl_delay_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("691.775, 1354.4, 3954.08, 14357.5", \
+                            "593.902, 1317.28, 3954.54, 14357.5", \
+                            "494.597, 1215.82, 3939.06, 14357.4", \
+                            "756.59, 1340.7, 3895.95, 14356", \
+                            "2359.53, 2780.38, 4785.94, 14578.1", \
+                            "8587.01, 9014.65, 10798.9, 18562");
                 }
             }
             internal_power () {
                 related_pin : "A_N";
-                rise_power ("wuscl_energy_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("2.28644e-06, 3.99365e-06, 1.07022e-05", \
-                            "1.07332e-07, 1.86071e-06, 8.63179e-06", \
-                            "-1.05136e-05, -9.06098e-06, -2.45135e-06", \
-                            "-4.95236e-05, -4.90049e-05, -4.42244e-05", \
-                            "-0.000202038, -0.0002021, -0.000201194");
+                rise_power ("wuscl_energy_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("2.4201e-06, 4.22299e-06, 1.13117e-05, 3.9543e-05", \
+                            "2.28005e-07, 2.07646e-06, 9.22893e-06, 3.74903e-05", \
+                            "-1.04246e-05, -8.8835e-06, -1.89718e-06, 2.63464e-05", \
+                            "-4.94776e-05, -4.89131e-05, -4.38045e-05, -1.65855e-05", \
+                            "-0.000202021, -0.000202083, -0.000201062, -0.000181935", \
+                            "-0.000810972, -0.000811035, -0.00081165, -0.000809148");
                 }
-                fall_power ("wuscl_energy_5x3") {
-                    index_1 ("20, 80, 320, 1280, 5120");
-                    index_2 ("0.0005, 0.002, 0.008");
-                    values ("4.64146e-07, 2.18839e-06, 8.98161e-06", \
-                            "-1.70568e-06, 4.89556e-08, 6.89053e-06", \
-                            "-1.21811e-05, -1.0775e-05, -4.16443e-06", \
-                            "-5.11635e-05, -5.06117e-05, -4.58298e-05", \
-                            "-0.000203693, -0.000203743, -0.000202757");
+                fall_power ("wuscl_energy_6x4") {
+                    index_1 ("20, 80, 320, 1280, 5120, 20480");
+                    index_2 ("0.0005, 0.002, 0.008, 0.032");
+                    values ("5.26651e-07, 2.34622e-06, 9.52388e-06, 3.81076e-05", \
+                            "-1.65717e-06, 1.93445e-07, 7.41997e-06, 3.60297e-05", \
+                            "-1.21612e-05, -1.06682e-05, -3.67796e-06, 2.48765e-05", \
+                            "-5.11824e-05, -5.05848e-05, -4.54773e-05, -1.80371e-05", \
+                            "-0.000203742, -0.000203791, -0.000202688, -0.000183334", \
+                            "-0.000812693, -0.000812756, -0.000813351, -0.000810631");
                 }
             }
         }

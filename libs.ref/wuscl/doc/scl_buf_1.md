@@ -55,10 +55,10 @@ The logic bench after extraction states its own solve in reports/scl_buf_1_opera
 
 | figure | tt | ss |
 |---|---|---|
-| VBN (mV) | 408.6 | 444.1 |
-| VBP (mV) | 171.1 | 100.3 |
+| VBN (mV) | 408.6 | 444.3 |
+| VBP (mV) | 171.7 | 100.8 |
 | tail current at rest (nA) | 2 | 2 |
-| swing at rest (mV) | 194 | 193.8 |
+| swing at rest (mV) | 199.7 | 199.7 |
 
 ## Key figures (Liberty)
 
@@ -67,22 +67,22 @@ At input slew 80 ns (20-80 % of the swing) and load 2 fF per output rail.
 | figure | tt | ss |
 |---|---|---|
 | area (um^2) | 11.2608 | 11.2608 |
-| input capacitance A_P (fF) | 0.5089 | 1.003 |
-| input capacitance A_N (fF) | 0.5161 | 1.006 |
+| input capacitance A_P (fF) | 0.6674 | 0.6558 |
+| input capacitance A_N (fF) | 0.6744 | 0.6627 |
 | cell leakage power (pW) | 1000 | 1000 |
-| cell_rise A_P->Y_P (ns) | 205.4 | 211.1 |
-| cell_fall A_P->Y_P (ns) | 201.1 | 207.2 |
-| rise_transition A_P->Y_P (ns) | 225.8 | 224.7 |
-| fall_transition A_P->Y_P (ns) | 1388 | 1352 |
-| cell_rise A_N->Y_P (ns) | 205.4 | 211.1 |
-| cell_fall A_N->Y_P (ns) | 201.1 | 207.2 |
-| rise_transition A_N->Y_P (ns) | 225.8 | 224.7 |
-| fall_transition A_N->Y_P (ns) | 1388 | 1352 |
-| cell_rise A_P->Y_N (ns) | 201.1 | 207.2 |
-| cell_fall A_P->Y_N (ns) | 205.4 | 211.1 |
-| rise_transition A_P->Y_N (ns) | 224.1 | 222.3 |
-| fall_transition A_P->Y_N (ns) | 1418 | 1367 |
-| cell_rise A_N->Y_N (ns) | 201.1 | 207.2 |
-| cell_fall A_N->Y_N (ns) | 205.4 | 211.1 |
-| rise_transition A_N->Y_N (ns) | 224.1 | 222.3 |
-| fall_transition A_N->Y_N (ns) | 1418 | 1367 |
+| cell_rise A_P->Y_P (ns) | 212.8 | 218.5 |
+| cell_fall A_P->Y_P (ns) | 208.4 | 214.5 |
+| rise_transition A_P->Y_P (ns) | 226.2 | 224.8 |
+| fall_transition A_P->Y_P (ns) | 1287 | 1246 |
+| cell_rise A_N->Y_P (ns) | 212.8 | 218.5 |
+| cell_fall A_N->Y_P (ns) | 208.4 | 214.5 |
+| rise_transition A_N->Y_P (ns) | 226.2 | 224.8 |
+| fall_transition A_N->Y_P (ns) | 1287 | 1246 |
+| cell_rise A_P->Y_N (ns) | 208.4 | 214.5 |
+| cell_fall A_P->Y_N (ns) | 212.8 | 218.5 |
+| rise_transition A_P->Y_N (ns) | 224.2 | 222.3 |
+| fall_transition A_P->Y_N (ns) | 1317 | 1261 |
+| cell_rise A_N->Y_N (ns) | 208.4 | 214.5 |
+| cell_fall A_N->Y_N (ns) | 212.8 | 218.5 |
+| rise_transition A_N->Y_N (ns) | 224.2 | 222.3 |
+| fall_transition A_N->Y_N (ns) | 1317 | 1261 |
