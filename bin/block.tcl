@@ -2,15 +2,14 @@
 # bin/block.tcl -- `make block`: the routed block scl_spine from the spec to sign-off.
 # Steps, in order (each writes into build/block/, logs as build/block/<step>.log):
 #   1 netlist   tclsh block/netlist.tcl     block/scl_spine.v + .sdc, regenerated in place (committed)
-#   2 standin   tclsh block/standin.tcl     dev stand-ins, only for cell views not yet committed
-#   3 pnr       openroad block/pnr.tcl      floorplan..route, fill, DEF/Verilog, SPEF per RC corner
-#   3b repeat   the same again into build/block/repeat/ (the DEFs must be identical)
-#   4 sta       sta block/sta.tcl           per-corner timing with its RC, derates and limits from the SDC,
+#   2 pnr       openroad block/pnr.tcl      floorplan..route, fill, DEF/Verilog, SPEF per RC corner
+#   2b repeat   the same again into build/block/repeat/ (the DEFs must be identical)
+#   3 sta       sta block/sta.tcl           per-corner timing with its RC, derates and limits from the SDC,
 #                                           and each corner's gate checks (slack, limits)
-#   5 magic     magic block/magic.tcl       merged GDS, drc(full), extraction, DRC and LVS cases
-#   6 klayout   tclsh block/klayout_drc.tcl kit deck on the merged GDS and the DRC cases
-#   7 lvs       tclsh block/lvs.tcl         netgen against the Verilog + CDL, block and cut case
-#   8 summary   views used (build/block/views.txt) and reports/scl_spine.md
+#   4 magic     magic block/magic.tcl       merged GDS, drc(full), extraction, DRC and LVS cases
+#   5 klayout   tclsh block/klayout_drc.tcl kit deck on the merged GDS and the DRC cases
+#   6 lvs       tclsh block/lvs.tcl         netgen against the Verilog + CDL, block and cut case
+#   7 summary   reports/scl_spine.md
 # Usage: tclsh bin/block.tcl ?first-step? ?last-step?
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -28,7 +27,6 @@ set repeat [file join $out repeat]
 set magicrc [wuscl::kitfile magicrc]
 set steps [list \
     netlist [list tclsh block/netlist.tcl] \
-    standin [list tclsh block/standin.tcl] \
     pnr     [list openroad -threads 2 -no_init -exit block/pnr.tcl] \
     repeat  [list env WUSCL_BLOCK_PNR_DIR=$repeat openroad -threads 2 -no_init -exit block/pnr.tcl] \
     sta     [list sta -no_init -exit block/sta.tcl] \
@@ -47,16 +45,6 @@ foreach n [list $first $last] {
 proc summary {} {
     global out root
     set top [wuscl::block::name]
-    # which cell views the flow used; stand-ins are development only
-    set v "# written by bin/block.tcl: the cell views the block was built with\n"
-    foreach {k view corner} {lef lef tt mag mag tt cdl cdl tt lib_tt lib tt lib_ss lib ss} {
-        if {[catch {wuscl::block::view $view $corner} p]} {
-            set p [wuscl::viewfile $view [wuscl::block::cell]]
-            if {$view eq "mag" && ![file exists $p]} { set p "standin (abstract from the LEF)" }
-        }
-        append v "$k [list $p] [expr {[wuscl::block::is_standin $p] || [string match standin* $p] ? {standin} : {committed}}]\n"
-    }
-    wuscl::write_atomic [file join $out views.txt] $v
     set r [wuscl::block::result [file join $out route.txt]]
     set m [wuscl::block::result [file join $out magic_drc.txt]]
     set k [wuscl::block::result [file join $out klayout_drc.txt]]
@@ -95,8 +83,6 @@ proc summary {} {
     }
     set d [wuscl::block::def_diff [file join $out $top.def] [file join $out repeat $top.def]]
     append s "\nRepeat run (same seed [wuscl::spec block seed]): DEF [expr {$d eq {} ? {identical} : "differs, $d"}].\n"
-    set stand [regexp -all -line {standin$} $v]
-    if {$stand} { append s "\nBuilt with $stand development stand-in view(s): see build/block/views.txt.\n" }
     wuscl::write_atomic [file join $root reports $top.md] $s
 }
 

@@ -7,7 +7,7 @@
 #   wuscl::block::sdc_text       SDC (committed as block/scl_spine.sdc)
 #   wuscl::block::sdc_check FILE mismatches between an SDC file and the spec
 #   wuscl::block::spice_text     LVS reference netlist from the Verilog + the cells' CDL
-#   wuscl::block::view VIEW      committed library view (or the dev stand-in, marked)
+#   wuscl::block::view VIEW      committed library view
 
 namespace eval wuscl::block {
     variable here [file normalize [file dirname [info script]]]
@@ -172,23 +172,15 @@ proc wuscl::block::sdc_check {file} {
 
 # --- views ---------------------------------------------------------------------------
 
-# The committed view of the cell, or the dev stand-in under build/block/dev/
-# while the real one is not there yet; stand-ins are listed in build/block/views.txt
-# and tests/50_block_views fails on them.
+# The committed library view of the cell (one Liberty per corner).
 proc wuscl::block::view {view {corner tt}} {
     if {$view eq "lib"} {
-        set real [file join [file dirname [wuscl::viewfile lib x]] [wuscl::libname $corner].lib]
-        set dev [file join [dir] dev [wuscl::libname $corner].lib]
+        set p [file join [file dirname [wuscl::viewfile lib x]] [wuscl::libname $corner].lib]
     } else {
-        set real [wuscl::viewfile $view [cell]]
-        set dev [file join [dir] dev [file tail $real]]
+        set p [wuscl::viewfile $view [cell]]
     }
-    if {[file exists $real]} { return $real }
-    if {[file exists $dev]} { return $dev }
-    error "wuscl: block: no $view view: neither $real nor the stand-in $dev"
-}
-proc wuscl::block::is_standin {path} {
-    return [string match */build/block/dev/* $path]
+    if {![file exists $p]} { error "wuscl: block: no $view view at $p (make cells char views)" }
+    return $p
 }
 
 # --- LVS reference netlist --------------------------------------------------------------
