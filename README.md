@@ -1,75 +1,110 @@
 # wuscl
 
 Subthreshold source-coupled logic (STSCL) standard cells for SkyWater SKY130
-(sky130A). The cells sit in sky130_fd_sc_hd rows (2.72 um high, on the 0.46 um
-unithd site, abutting the kit's taps and fills) and run from a 0.5 V supply.
-Each cell is a differential pair on a tail current source with pfet loads; two
-bias inputs, VBN (tail current) and VBP (load, which sets the output swing),
-are solved per corner for the operating point the cell was built with (tail
-current `-itail`, swing `-swing`). Every number is in `spec/wuscl.spec.tcl`.
+(sky130A), sitting in sky130_fd_sc_hd rows (2.72 um high, 0.46 um unithd site,
+abutting the kit's taps and fills) and running from a 0.5 V supply. Each cell
+is a differential pair on a long-L tail current source with pfet loads; two
+bias inputs, VBN (tail current) and VBP (loads, which set the swing), enter on
+their own met2 pins. Every number is in `spec/wuscl.spec.tcl`.
 
-## Set-up and the two commands
+First cell on the spine: `scl_buf_1`. See `reports/` for what it measures.
+
+## The two commands
 
 On a fresh machine of this project's kind (Magic, netgen, KLayout, ngspice,
-OpenROAD and the sky130A kit in `$PDK_ROOT`, default `/opt/pdk`):
+OpenROAD/OpenSTA, Icarus, Verilator and the sky130A kit in `$PDK_ROOT`,
+default `/opt/pdk`):
 
-    make all        # cells views char block: layouts, views, Liberty, routed block
-    bash .ci/run    # installs what is missing, runs every step, then every test
+    make setup all     # the main job: cells, Liberty, views, routed block
+    make setup test    # the same and every check, then every test
 
-`bash .ci/run` runs `make -k cells views char block drc lvs xor` with an empty
-HOME, then `tclsh tests/run.tcl`, which prints `tests/unmet.tsv` and ends with
-`N passed, N failed`. `make test` does the same without the set-up.
-Other targets: `make allcorners` (Liberty at every spec corner), `make clean`.
+`make setup` installs what is missing (Debian packages; `apt-get update`
+first). `make test` runs `cells sim char xcheck-report views block drc lvs xor`
+(one failing step does not stop the others) and then `tclsh tests/run.tcl`,
+which prints `tests/unmet.tsv` and ends with `N passed, N failed, N skipped`
+(skipped = figures listed in `tests/unmet.tsv`, the only checks allowed to
+wait). CI (`.ci/run`) is `make setup test` with an empty HOME.
+Other targets: `make allcorners` (Liberty at every spec corner; outside CI),
+`make clean`. With no kit under `PDK_ROOT` every step stops with `nokit`.
 
 ## Where the views of a cell are
+
+Laid out as the kit lays out `libs.ref`:
 
 | view | file |
 | --- | --- |
 | layout (Magic) | `libs.ref/wuscl/mag/NAME.mag` |
 | abstract | `libs.ref/wuscl/lef/NAME.lef` |
-| timing and power | `libs.ref/wuscl/lib/wuscl__CORNER.lib` (all cells, one file per corner) |
+| timing and power | `libs.ref/wuscl/lib/wuscl__tt_025C_0v50.lib` (one file per corner, all cells) |
 | schematic | `libs.ref/wuscl/cdl/NAME.cdl` |
 | behaviour with specify delays | `libs.ref/wuscl/verilog/NAME.v` |
 | datasheet | `libs.ref/wuscl/doc/NAME.md` |
 
-A cell's topology is `cells/NAME.tcl`; everything under `build/` is
-regenerated and never committed.
+A cell's topology and placement is `cells/NAME.tcl`; everything under `build/`
+is regenerated and never committed.
 
 ## Tcl, inside Magic
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
     % lappend auto_path /path/to/wuscl/tcl     ;# or TCLLIBPATH=/path/to/wuscl/tcl
     % package require wuscl
-    % wuscl::cell  scl_buf_1 -itail 2e-9 -swing 0.2   ;# layout, .mag
-    % wuscl::views scl_buf_1                          ;# CDL, LEF, Verilog, datasheet
-    % wuscl::char  scl_buf_1 -corners {tt ss}         ;# Liberty (also from tclsh)
+    % wuscl::cell  scl_buf_1 -itail 2e-9 -swing 0.2   ;# .mag from magic::gencell devices + Tcl wiring
+    % wuscl::views scl_buf_1                          ;# CDL, LEF, Verilog with specify, datasheet
+    % wuscl::char  scl_buf_1 -corners {tt ss}         ;# one ngspice session, Liberty per corner (also in tclsh)
 
-## Verification of a cell
+`-itail` and `-swing` must lie in `spec op` (1-3 nA, 0.09-0.30 V; the reasons
+are in the spec and `tests/21_op_range.tcl` shows them). Bad input, an unknown
+cell or a missing kit gets a clear error and leaves what was built untouched:
+every file is written whole, in one rename, after all of it exists.
 
-- `make drc` (`bin/drc.tcl`): each cell between two kit taps
-  (sky130_fd_sc_hd__tapvpwrvgnd_1) and in an abutment array (two rows of three
-  cells, taps at the row ends, the second row mirrored so both rows share
-  VPWR), built in Magic and written to GDS by Magic. Checked by Magic's
-  `drc(full)` and by the kit's KLayout deck `sky130A_mr.drc` with `feol`, `beol`
-  and `offgrid` on (without them it checks nothing). Probes: two shapes on
-  poly, li1 and met1 at exactly a spacing rule must pass, one grid step closer
-  must fail, in each deck. The kit cell sky130_fd_sc_hd__buf_1 goes through
-  the same wrappers as a control. Results: `build/verify/NAME/drc.tsv`.
-- `make lvs` (`bin/lvs.tcl`): Magic extraction without parasitics against
-  `libs.ref/wuscl/cdl/NAME.cdl` (written from `cells/NAME.tcl`, not from the
-  layout) in netgen with the kit's setup, judged by netgen's `Final result`
-  line alone. Damaged copies must fail: the tail gate's poly contact removed,
-  the tail node cut, the first input pair's labels swapped. Results:
-  `build/verify/NAME/lvs.tsv`.
-- `make xor` (`bin/kit_xor.tcl`, `bin/kit_xor.py`): no cell equals a
-  sky130_fd_sc_hd cell on diff, poly, li1 and met1 (same origin; bounding
-  boxes, then XOR in KLayout); a kit cell against itself is equal and one shape
-  moved by one grid step is not. Results: `build/verify/xor.tsv`.
+## How the code is laid out
+
+- `spec/wuscl.spec.tcl`: template, device sizes, operating range, corners,
+  characterization grid and thresholds, block SDC/derates/limits/RC pairs,
+  every tolerance.
+- `tcl/wuscl.tcl` (namespace, spec, kit check, options, paths), `tcl/layout.tcl`
+  (devices from the kit's generators, rows, straps, pins, extraction),
+  `tcl/views.tcl` (CDL, LEF), `tcl/verilog.tcl` (Verilog, datasheet),
+  `tcl/char.tcl` (bias, NLDM tables, Liberty), `tcl/verify.tcl` (DRC, LVS,
+  kit XOR).
+- `bin/`: one entry script per make step. `block/`: the routed block
+  `scl_spine` (generated netlist and SDC, OpenROAD, OpenSTA, Magic, KLayout,
+  netgen).
+- `tests/NN_*.tcl`, run in order: spec and bad input, the cell (DRC, LVS,
+  regeneration), simulation after extraction and the operating range, views,
+  characterization and its independent cross-check (`tests/xcheck/`, which
+  shares no code with `tcl/char.tcl`), the block, the comparison report, the
+  kit XOR. `tests/cases/` holds our stimulus lists.
+
+## Measuring as the cell works
+
+Outputs swing between VDD and VDD - swing, not rail to rail. Delay runs from
+the input differential crossing (A_P = A_N) to the output crossing (Y_P = Y_N);
+slews are 20-80 % of the stated swing; Liberty thresholds state those levels
+in percent of VDD (80 % for delay, 68/92 % for slew at 0.2 V), as OpenSTA
+reads them. The conventional single-ended 50 %-of-VDD recipe measures nothing
+at all here (0.25 V lies below the lowest output level), and single-ended at
+mid-swing gives delays 27-148 % off (`tests/41_char_se50.tcl`). VBN and VBP are
+set per corner as a replica bias of the cell sets them: VBP so the low output
+sits at VDD - swing, VBN so the tail carries itail.
+
+## Layout decisions
+
+- Template as the kit's: met1 rails 0.48 um at y = 0 and 2.72 um, nwell from
+  1.305 um, nsdm/psdm edge to edge at the kit's heights, areaid.standardc over
+  the cell (`MASKHINTS_STDCELL`), no taps inside (the row's tapvpwrvgnd_1 cells
+  tie the wells). Signal pins on li1; the LEF pin is the label's area
+  (`lef write -pinonly`), the rest is OBS.
+- VBN/VBP are short vertical met2 pins on met2 tracks, routed as nets by the
+  block's router. Horizontal met2 stripes along the row would cut every vertical
+  met2 track (a 540-cell prototype failed global routing that way); the reason
+  is in the spec's bias section.
 
 ## Tools
 
-Magic 8.3, netgen 1.5, KLayout 0.30, ngspice, OpenROAD and OpenSTA, as
-installed on this machine kind (`/usr/local`); `.ci/run` takes a tool from
-Debian only where it is missing. LVS uses Magic and netgen: the
-OpenROAD flow's `make lvs` fails with the kit as installed (its KLayout deck
-cannot read the cells' CDL). KLayout scripts run with `klayout -b -r`.
+Magic 8.3, netgen 1.5, KLayout 0.30, ngspice 45, OpenROAD and OpenSTA, Icarus
+and Verilator, as installed on this machine kind (`/usr/local`, `/opt`); every
+tool the mission names is served here. LVS uses Magic and netgen: the flow's
+`make lvs` fails with the kit as installed. The KLayout deck is run with
+`feol`, `beol` and `offgrid` on and a `top_cell`, without which it checks
+nothing.
