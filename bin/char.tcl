@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# bin/char.tcl -- characterize cells: per corner a bias session and a
-# characterization session (ngspice), one Liberty per corner.
+# bin/char.tcl -- characterize cells: one ngspice process per cell for all
+# its corners (per corner a bias step, then the characterization), one
+# Liberty per corner.
 #
 #     tclsh bin/char.tcl ?CELL...? ?-corners LIST?
 #

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # bin/setup.sh -- `make setup`: install what the project uses on a fresh machine.
-# Debian packages for the plain tools; the EDA tools of this machine kind live in
+# Debian packages for the plain tools (and jemalloc, which ngspice loads faster with: spec char ngspice_preload); the EDA tools of this machine kind live in
 # /usr/local and /opt (newer than Debian's), so Debian's package is taken only
 # for one that is missing.
 set -u
@@ -8,8 +8,8 @@ say() { echo "setup: $*"; }
 export DEBIAN_FRONTEND=noninteractive
 if command -v apt-get >/dev/null; then
     apt-get update -qq >/dev/null 2>&1 || say "apt-get update failed"
-    apt-get install -y -qq --no-install-recommends tcl tcllib make git >/dev/null 2>&1 \
-        || say "apt-get install tcl tcllib make git failed"
+    apt-get install -y -qq --no-install-recommends tcl tcllib make git libjemalloc2 >/dev/null 2>&1 \
+        || say "apt-get install tcl tcllib make git libjemalloc2 failed"
 fi
 declare -A debian=([magic]=magic [netgen]=netgen-lvs [klayout]=klayout [ngspice]=ngspice
                    [iverilog]=iverilog [verilator]=verilator [yosys]=yosys)

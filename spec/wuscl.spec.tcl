@@ -315,7 +315,6 @@ spec char bias_iterations 40      ;# bisection steps per bias voltage: VDD/2^40,
 spec char bias_rounds 2
 spec char bias_release 1e15
 spec char bias_residual {itail_rel 1e-4 low_abs 10e-6}
-spec char ngspice_jobs 2          ;# ngspice sessions (one per corner) at once: the two-core limit
 spec char cin_step   0.05         ;# bias pins' capacitance: charge for a step of this fraction of the swing
 spec char se50 {delay 0.50 slew_lower 0.20 slew_upper 0.80}  ;# tests/41: conventional thresholds, fractions of VDD
 spec char digits     6            ;# significant digits of every Liberty figure
@@ -338,3 +337,12 @@ spec verify probe_shape   {w 0.50 h 1.00 above 1.00}  ;# each rectangle; its bot
 # kit XOR: layers by their name in the kit's KLayout layer properties
 spec verify xor_layers    {diff.drawing poly.drawing li1.drawing met1.drawing}
 spec verify kit_control   sky130_fd_sc_hd__buf_1   ;# control: clean in the DRC wrappers; XOR-equal to itself, not one grid step off
+
+# --- characterization engine: the one ngspice process (wuscl::char_run, tcl/char.tcl)
+# One ngspice process runs every corner of a call, loading the kit's models
+# twice per corner (bias deck, then the cell's deck).  Each load after the
+# first in a process costs more than the one before; most of it is the C
+# library's malloc.  This allocator, preloaded into that process when the
+# system has it (found with ldconfig), makes the loads cheap; no figure
+# depends on it.  "" never preloads.
+spec char ngspice_preload libjemalloc.so.2

@@ -1,4 +1,4 @@
-# char.tcl -- characterization: per corner two ngspice sessions, one Liberty per corner.
+# char.tcl -- characterization: one ngspice process for all corners, one Liberty per corner.
 #
 #     wuscl::char NAME ?-corners {tt ss}? ?-partial 1?
 #
@@ -9,15 +9,18 @@
 # crossing (A_P=A_N) to the output crossing (Y_P=Y_N), transitions 20-80 % of
 # the stated swing on each output node.
 #
-# Bias, per corner in its own session, as a replica bias of the cell sets it:
+# One ngspice process (one thread) runs the whole call, corner after corner.
+# Bias, per corner, as a replica bias of the cell sets it:
 # a copy of the whole cell with A at 1 (A_P=VDD, A_N=VDD-swing), VBN so its
 # tail carries itail and VBP so its low output sits exactly at VDD-swing, both
 # by bisection (solved with the low output held at VDD-swing, where VBP is
 # right when the holding source carries nothing; `char bias_rounds` rounds;
-# then checked on the copy let go).  The cell is then characterized alone at
-# that VBN/VBP in a second session.  Its high output sags below VDD by what
-# the off-side transistor still carries, so its differential swing at rest is
-# slightly below the stated one (stated in the Liberty as wuscl_swing_measured).
+# then checked on the copy let go).  That circuit is removed and the cell is
+# characterized alone at that VBN/VBP, in the same process (char_run).  A
+# corner that cannot be biased gets nothing and the process goes on to the
+# next corner.  The cell's high output sags below VDD by what the off-side
+# transistor still carries, so its differential swing at rest is slightly
+# below the stated one (stated in the Liberty as wuscl_swing_measured).
 #
 # Input pin capacitance: the charge the input source delivers over a full
 # logic edge (DC state to DC state, Miller charge included) divided by the
@@ -25,7 +28,7 @@
 # is the larger).  Bias pins: the charge of a small step at rest.
 #
 # Nothing is written unless it is complete: by default (make char) every
-# Liberty file is written only after every session succeeded at every
+# Liberty file is written only after every step succeeded at every
 # corner, so any failure (no kit, no netlist, ngspice error, a bias outside the
 # rails) leaves the committed files as they were.  With -partial 1 (make
 # allcorners) each corner whose bias fits the rails gets its Liberty, written
@@ -257,10 +260,25 @@ proc wuscl::char_opq {lets} {
     return $x
 }
 
-# Control script of the bias session (one corner).  Values come back as
-# `print` lines "r0_item = value"; Tcl parses them.  Vectors that must
-# survive analyses live in one plot ($bp); each analysis plot is read as
-# {$op}.vector and destroyed.  The brackets are always taken (they are the
+# A control script the session sources (an ngspice command file: its first
+# line starts with *ng_script, so sourcing it loads no circuit of its own).
+# It loads its deck, keeps the vectors that must survive analyses in one new
+# plot ($bp), and at its end removes its circuit and every plot, so the
+# session holds nothing of one step when the next starts.  Values come back
+# as `print` lines "r0_item = value"; "WUSCL done" says the script ran to
+# its end.
+proc wuscl::char_script_head {title deck} {
+    set s "*ng_script wuscl char: $title (sourced by the char session, tcl/char.tcl)\n"
+    append s ".control\nset numdgt = 15\n"
+    append s "source $deck\nsetplot new\nset bp = \$curplot\n"
+    return $s
+}
+proc wuscl::char_script_tail {} {
+    return "echo \"WUSCL done\"\nremcirc\ndestroy all\n.endc\n"
+}
+
+# Control script of the bias step (one corner).  Each analysis plot is read
+# as {$op}.vector and destroyed.  The brackets are always taken (they are the
 # rail figures of the report); the solve runs only when both biases lie
 # inside the rails.
 proc wuscl::char_bias_control {name corner op} {
@@ -270,9 +288,7 @@ proc wuscl::char_bias_control {name corner op} {
     set vdd [dict get [spec corner $corner] vdd]
     set N [spec char bias_iterations]
     set r r0
-    set s "* wuscl char $name: bias solve at corner $corner\n"
-    append s "Rdummy dummy 0 1\n.control\nset numdgt = 15\n"
-    append s "source deck_bias_$corner.cir\nsetplot new\nset bp = \$curplot\n"
+    set s [char_script_head "$name: bias solve at corner $corner" deck_bias_$corner.cir]
     # the rails: the replica's tail at VBN=0 and VDD (VBP 0), its loads'
     # current at VBP=0 and VDD (VBN solved, or at the rail it would pass),
     # its low output held at VDD-swing
@@ -308,11 +324,11 @@ proc wuscl::char_bias_control {name corner op} {
     append s "alter rrephold = [spec char bias_release]\n"
     append s [char_opq [list ${r}_rep_itail vrepgnd#branch ${r}_rep_low $replow]]
     append s "print ${r}_rep_itail ${r}_rep_low\n"
-    append s "end\necho \"WUSCL done\"\n.endc\n.end\n"
+    append s "end\n" [char_script_tail]
     return $s
 }
 
-# Control script of the characterization session (one corner, the bias
+# Control script of the characterization step (one corner, the bias
 # already in its deck): rest in both states, the output's own C and G, the
 # bias pins' capacitance, the NLDM grid (which also gives the input pins'
 # full-edge charge).
@@ -326,9 +342,7 @@ proc wuscl::char_cell_control {name corner op} {
     set vdd [dict get [spec corner $corner] vdd]
     set lo [char_num [expr {$vdd - $swing}]]
     set r r0
-    set s "* wuscl char $name: characterization at corner $corner\n"
-    append s "Rdummy dummy 0 1\n.control\nset numdgt = 15\n"
-    append s "source deck_$corner.cir\nsetplot new\nset bp = \$curplot\n"
+    set s [char_script_head "$name: characterization at corner $corner" deck_$corner.cir]
     # --- rest, both states: tail current, supply current, outputs
     foreach st {0 1} {
         if {$st} { set vp $vdd; set vn $lo } else { set vp $lo; set vn $vdd }
@@ -361,7 +375,7 @@ proc wuscl::char_cell_control {name corner op} {
             append s [char_point_script $r ${i}x$j $corner $op $pins $slew $load $frac $settle]
         }
     }
-    append s "\necho \"WUSCL done\"\n.endc\n.end\n"
+    append s "\n" [char_script_tail]
     return $s
 }
 
@@ -508,93 +522,216 @@ proc wuscl::char_tran_meas {p yp yn l20 l80} {
 
 # --- the session -----------------------------------------------------------------
 
-# Write the decks and control scripts into DIR, run the sessions, parse.
-# Per corner two ngspice sessions, at most spec char ngspice_jobs at once:
-# the bias solve on the replica, then (when the bias fits the rails) the
-# characterization of the cell alone at that bias, so the transients carry no
-# replica.  One session per corner, not one for all: each corner loads its
-# own model section anyway, and a second `source` of the kit's models in the
-# same session takes ~12 s instead of ~3.5 s.
+# Every ngspice process characterization starts, one entry per launch
+# {pid DIR corners {..} loads N preload LIB}: char_session_open is the one
+# place that starts ngspice (tests/40 counts the entries).
+namespace eval wuscl { variable char_launches {} }
+
+# Write the decks and control scripts into DIR, run them in ONE ngspice
+# process for all corners, parse.  Per corner, in that process: source the
+# bias deck (the replica), solve, let go (control_bias_CORNER.sp); Tcl checks
+# the rails and the residual; then, when the bias is good, source the deck of
+# the cell alone at that bias, written in full, and run the rest and the whole
+# grid (control_CORNER.sp).  Each script removes its circuit at its end, so
+# the transients carry no replica.  A corner whose bias fails gets no
+# characterization and the session goes on to the next corner.
+# One process costs model loads: each load of the kit's models in a process
+# takes longer than the one before, remcirc or not (ngspice 45, the four
+# loads of tt and ss measured on a shared machine: 3.4, 8.0, 20, 23 s with
+# the C library's malloc; 2.4, 3.2, 4.6, 6.3 s with spec char
+# ngspice_preload, used when the system has it).  Two loads per corner are
+# the least for the two circuits.
 # Returns corner -> result dict; a corner with `errors` has no more than its
-# bias figures.  stages {bias}: the bias sessions only (tests of the gate).
+# bias figures.  stages {bias}: the bias steps only (tests of the gate).
+# DIR/session.txt records the processes started (char_session_record).
 proc wuscl::char_run {name corners netlist op dir {stages {bias cell}}} {
+    variable char_launches
     kit
     char_check_netlist $name $netlist
     set ng [auto_execok ngspice]
     if {$ng eq ""} { error "wuscl: char $name: ngspice not found on PATH" }
     foreach c $corners { spec corner $c }
     file mkdir $dir
+    # what an earlier run left: session.txt and results.tcl must be this run's
+    foreach f [glob -nocomplain -directory $dir deck_*.cir control*.sp ngspice*.log results.tcl session.txt] {
+        file delete $f
+    }
     set net [file normalize $netlist]
     # ngspice's own thread count for device evaluation (it does not follow
-    # OMP_NUM_THREADS): one thread per session
+    # OMP_NUM_THREADS): one thread
     write_atomic [file join $dir .spiceinit] \
         "set ngbehavior=hsa\nset num_threads=[spec char ngspice_threads]\n"
     set ::env(OMP_NUM_THREADS) [spec char ngspice_threads]
-    foreach c $corners {
-        write_atomic [file join $dir deck_bias_$c.cir] [char_bias_deck $name $c $net $op]
-        write_atomic [file join $dir control_bias_$c.sp] [char_bias_control $name $c $op]
-    }
+    set first [llength $char_launches]
+    set s [char_session_open $dir $ng]
     set res {}
-    set good {}
-    dict for {c run} [char_ngspice $dir $ng [lmap c $corners {string cat bias_ $c}]] {
-        set c [string range $c 5 end]
-        set r [char_parse_bias $name $c $op $run [file join $dir ngspice_bias_$c.log]]
-        dict set res $c $r
-        if {![llength [dict get $r errors]]} { lappend good $c }
-    }
-    if {"cell" ni $stages} { set good {} }
-    foreach c $good {
-        write_atomic [file join $dir deck_$c.cir] [char_cell_deck $name $c $net $op [dict get $res $c]]
-        write_atomic [file join $dir control_$c.sp] [char_cell_control $name $c $op]
-    }
-    dict for {c run} [char_ngspice $dir $ng $good] {
-        set r [char_parse_cell $name $c $op $run [file join $dir ngspice_$c.log]]
-        dict set res $c [dict merge [dict get $res $c] $r]
-    }
+    set rc [catch {
+        foreach c $corners {
+            write_atomic [file join $dir deck_bias_$c.cir] [char_bias_deck $name $c $net $op]
+            write_atomic [file join $dir control_bias_$c.sp] [char_bias_control $name $c $op]
+            set text [char_session_source $s $c control_bias_$c.sp]
+            set r [char_parse_bias $name $c $op $text [dict get $s log]]
+            dict set res $c $r
+            if {[llength [dict get $r errors]] || "cell" ni $stages} continue
+            write_atomic [file join $dir deck_$c.cir] [char_cell_deck $name $c $net $op $r]
+            write_atomic [file join $dir control_$c.sp] [char_cell_control $name $c $op]
+            set text [char_session_source $s $c control_$c.sp]
+            dict set res $c [dict merge $r [char_parse_cell $name $c $op $text [dict get $s log]]]
+        }
+    } msg opts]
+    set crc [catch {char_session_close $s} cmsg]
+    write_atomic [file join $dir session.txt] \
+        [char_session_record $name $corners [lrange $char_launches $first end]]
+    if {$rc} { return -options $opts $msg }
+    if {$crc} { error $cmsg }
     # keep the figures for tests/41 and for reading back without ngspice
     write_atomic [file join $dir results.tcl] $res\n
     return $res
 }
 
-# Run `ngspice -b control_TAG.sp` in DIR for each tag, at most spec char
-# ngspice_jobs at once, first in first out (the sessions of one kind take
-# about as long as each other).  The log goes to ngspice_TAG.log.  Returns
-# tag -> {rc message text}, text = what ngspice printed (log and terminal).
-proc wuscl::char_ngspice {dir ng tags} {
-    set max [spec char ngspice_jobs]
-    set queue $tags
-    set running {}
-    set out {}
-    set here [pwd]
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] / 2 < $max && [llength $queue]} {
-            set tag [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            file delete [file join $dir ngspice_$tag.log]
-            cd $dir
-            set rc [catch {open |[list {*}$ng -b -o ngspice_$tag.log control_$tag.sp 2>@1] r} fh]
-            cd $here
-            if {$rc} { error "wuscl: char: cannot start ngspice: $fh" }
-            lappend running $tag $fh
+# The system's copy of spec char ngspice_preload for the ngspice binary NG
+# (a faster malloc for the model loads; results do not depend on it): the
+# first one ldconfig knows built for the same machine as NG (ELF class, byte
+# order, machine), or "" when there is none.
+proc wuscl::char_preload {ng} {
+    set want [spec char ngspice_preload]
+    if {$want eq ""} { return "" }
+    set id [char_elf_id [lindex $ng 0]]
+    if {$id eq ""} { return "" }
+    foreach ldc [list {*}[auto_execok ldconfig] /sbin/ldconfig /usr/sbin/ldconfig] {
+        if {![file executable $ldc] || [catch {exec $ldc -p} out]} continue
+        foreach line [split $out \n] {
+            if {[regexp {^\s*(\S+)\s.*=>\s*(\S+)\s*$} $line -> lib path] && $lib eq $want
+                && [char_elf_id $path] eq $id} {
+                return $path
+            }
         }
-        set running [lassign $running tag fh]
-        set term [read $fh]
-        set rc [catch {close $fh} msg]
-        set log [file join $dir ngspice_$tag.log]
-        set text ""
-        if {[file exists $log]} { set f [open $log]; set text [read $f]; close $f }
-        dict set out $tag [list $rc $msg "$term\n$text"]
+        break
     }
-    return $out
+    return ""
+}
+# ELF class, byte order and machine of a file (its header bytes 4, 5, 18, 19)
+# as hex, or "" when it is not ELF.
+proc wuscl::char_elf_id {path} {
+    if {[catch {open $path rb} f]} { return "" }
+    set h [read $f 20]; close $f
+    if {[string length $h] < 20 || [string range $h 0 3] ne "\x7fELF"} { return "" }
+    binary scan [string index $h 4][string index $h 5][string range $h 18 19] H* id
+    return $id
 }
 
-# The print lines "r0_name = value" of a session's text as a dict; an error
-# for a session that failed, reported an error or did not finish.
-proc wuscl::char_values {name corner run log} {
-    lassign $run rc msg text
-    if {$rc && ![string match "*WUSCL done*" $text]} {
-        error "wuscl: char $name: corner $corner: ngspice failed ($msg), see $log"
+# Start the one ngspice process: `ngspice -p` (commands on its standard input,
+# everything it prints on one pipe) in DIR, so it reads DIR/.spiceinit.
+# The session is a dict {fh log lf id} (id: its entry in char_launches);
+# the log DIR/ngspice.log gets all it prints.  Nothing may wait for an answer on its standard input:
+# `interactive` unset (an input error ends ngspice instead of asking),
+# noaskquit (quit asks nothing), nomoremode (long output is not paged).
+proc wuscl::char_session_open {dir ng} {
+    variable char_launches
+    set pre [char_preload $ng]
+    set log [file join $dir ngspice.log]
+    set lf [open $log w]
+    set here [pwd]
+    set had [info exists ::env(LD_PRELOAD)]
+    if {$had} { set old $::env(LD_PRELOAD) }
+    if {$pre ne ""} { set ::env(LD_PRELOAD) $pre }
+    cd $dir
+    set rc [catch {open |[list {*}$ng -p 2>@1] r+} fh]
+    cd $here
+    if {$had} { set ::env(LD_PRELOAD) $old } else { unset -nocomplain ::env(LD_PRELOAD) }
+    if {$rc} { close $lf; error "wuscl: char: cannot start ngspice: $fh" }
+    fconfigure $fh -buffering line -translation lf
+    set id [llength $char_launches]
+    lappend char_launches [dict create pid [pid $fh] dir $dir corners {} loads 0 preload $pre steps {}]
+    set s [dict create fh $fh log $log lf $lf id $id]
+    char_session_send $s "unset interactive\nset noaskquit\nset nomoremode"
+    return $s
+}
+
+# Send commands, then an echo of a marker; return what ngspice printed up to
+# the marker.  The commands are short (a `source`), so the pipe never fills
+# while ngspice runs.
+proc wuscl::char_session_send {s cmds} {
+    set fh [dict get $s fh]; set lf [dict get $s lf]
+    variable char_marks
+    set marker "WUSCL sync [incr char_marks]"
+    if {[catch {puts $fh "$cmds\necho $marker"; flush $fh} e]} {
+        error "wuscl: char: ngspice is gone ($e), see [dict get $s log]"
     }
+    set text ""
+    while {[gets $fh line] >= 0} {
+        puts $lf $line
+        if {$line eq $marker} { flush $lf; return $text }
+        append text $line\n
+    }
+    flush $lf
+    error "wuscl: char: ngspice ended before it finished `[lindex [split $cmds \n] 0]`, see [dict get $s log]"
+}
+
+# Source one control script (it loads one circuit) for CORNER.  The launch
+# record keeps the corners, the count of circuit loads and each step's wall
+# time in seconds (for the record only: nothing is limited by time).
+proc wuscl::char_session_source {s corner script} {
+    variable char_launches
+    set id [dict get $s id]
+    set t0 [clock milliseconds]
+    set text [char_session_send $s "source $script"]
+    set e [lindex $char_launches $id]
+    if {$corner ni [dict get $e corners]} { dict lappend e corners $corner }
+    dict incr e loads
+    dict lappend e steps $script [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    lset char_launches $id $e
+    return $text
+}
+
+# Quit and wait for the process; an error if it ended with an error.
+proc wuscl::char_session_close {s} {
+    set fh [dict get $s fh]; set lf [dict get $s lf]
+    catch { puts $fh quit; flush $fh }
+    set rc [catch {
+        while {[gets $fh line] >= 0} { puts $lf $line }
+        close $fh
+    } msg]
+    close $lf
+    if {$rc} { error "wuscl: char: ngspice ended with an error ($msg), see [dict get $s log]" }
+}
+
+# The text of DIR/session.txt: the ngspice processes one char_run started.
+proc wuscl::char_session_record {name corners launches} {
+    set t "# wuscl::char $name: every ngspice process this call started (tcl/char.tcl, checked by tests/40)\n"
+    append t "cell $name\ncorners [list $corners]\nprocesses [llength $launches]\n"
+    set i 0
+    foreach e $launches {
+        incr i
+        append t "process $i pid [dict get $e pid] corners [list [dict get $e corners]] loads [dict get $e loads] preload [list [dict get $e preload]]\n"
+        if {[dict exists $e steps]} {
+            foreach {script sec} [dict get $e steps] { append t "    step $script $sec s\n" }
+        }
+    }
+    return $t
+}
+
+# Check a session record against the rule "one ngspice process for the whole
+# call, all requested corners in it".  Returns the violations (empty: good).
+proc wuscl::char_session_check {text corners} {
+    set e {}
+    set procs {}
+    set count ""
+    foreach line [split $text \n] {
+        if {[regexp {^processes (\S+)$} $line -> n]} { set count $n }
+        if {[regexp {^process \d+ pid \S+ corners (\{[^\}]*\}|\S+) } $line -> cs]} { lappend procs [lindex $cs 0] }
+    }
+    if {$count ne 1} { lappend e "the call started '$count' ngspice processes, not 1" }
+    if {[llength $procs] != 1} { lappend e "[llength $procs] ngspice processes recorded, not 1" }
+    if {[llength $procs] == 1 && [lrange [lindex $procs 0] 0 end] ne [lrange $corners 0 end]} {
+        lappend e "the process ran corners '[lindex $procs 0]', not '$corners'"
+    }
+    return $e
+}
+
+# The print lines "r0_name = value" of a step's text as a dict; an error for
+# a step that reported an error or did not run to its end.
+proc wuscl::char_values {name corner text log} {
     # errors other than the optional single-ended measurements mean a broken run
     set bad {}
     foreach line [split $text \n] {
@@ -606,7 +743,7 @@ proc wuscl::char_values {name corner run log} {
     if {[llength $bad]} {
         error "wuscl: char $name: corner $corner: ngspice reported: [join [lrange $bad 0 4] {; }] (see $log)"
     }
-    if {![string match "*WUSCL done*" $text]} { error "wuscl: char $name: corner $corner: ngspice session did not finish (see $log)" }
+    if {![regexp -line {^WUSCL done$} $text]} { error "wuscl: char $name: corner $corner: ngspice step did not finish (see $log)" }
     set val {}
     foreach line [split $text \n] {
         if {[regexp {^(?:\S+\.)?r0_(\S+) = (\S+)$} $line -> k v] && [string is double -strict $v]} {
@@ -615,17 +752,18 @@ proc wuscl::char_values {name corner run log} {
     }
     return $val
 }
-# Value q of a session, or an error naming it.
+
+# Value q of a step, or an error naming it.
 proc wuscl::char_value {name corner val q log} {
     if {![dict exists $val $q]} { error "wuscl: char $name: corner $corner: no value for $q (see $log)" }
     return [dict get $val $q]
 }
 
-# The bias session's figures.  `errors`: empty, or why the corner gets no
+# The bias step's figures.  `errors`: empty, or why the corner gets no
 # Liberty (its bias would leave the rails: then only the bracket figures; or
 # the replica did not settle on its targets).
-proc wuscl::char_parse_bias {name corner op run log} {
-    set val [char_values $name $corner $run $log]
+proc wuscl::char_parse_bias {name corner op text log} {
+    set val [char_values $name $corner $text $log]
     set vdd [dict get [spec corner $corner] vdd]
     set itail [dict get $op itail]; set swing [dict get $op swing]
     set c {}
@@ -641,9 +779,9 @@ proc wuscl::char_parse_bias {name corner op run log} {
     return $c
 }
 
-# The characterization session's figures.
-proc wuscl::char_parse_cell {name corner op run log} {
-    set val [char_values $name $corner $run $log]
+# The characterization step's figures.
+proc wuscl::char_parse_cell {name corner op text log} {
+    set val [char_values $name $corner $text $log]
     set c {}
     set need {cself gout rset cin_vstepbn cin_vstepbp}
     foreach st {0 1} { foreach q {itail isup vyp vyn} { lappend need s${st}_$q } }

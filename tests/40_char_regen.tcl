@@ -2,9 +2,11 @@
 # just regenerated in place, figure by figure within spec char tol; the
 # comparator itself on both sides of each of its limits; and the engine's gates:
 # the bias rails and the bias residual on both sides of each limit, a bias
-# outside the rails (real sessions) and every failure path leave the Liberty
+# outside the rails (real runs) and every failure path leave the Liberty
 # untouched, -partial writes the corners that succeed and names the others;
-# every ngspice session of make char ran on one thread.
+# a call starts exactly one ngspice process (make char's record, the engine's
+# launch count, the check itself on one and two recorded processes), which
+# runs on one thread.
 source [file join [file dirname [info script]] lib.tcl]
 set root $::wuscl_root
 set tol [wuscl::spec char tol]
@@ -97,12 +99,38 @@ if {$sample ne ""} {
     check cmp_real_delay_halved_fails 0 "no committed Liberty to test on"
 }
 
-# --- one thread per ngspice: the .spiceinit make char's sessions read -----------------
+# --- one thread per ngspice: the .spiceinit make char's process reads -----------------
 set si [file join $root build char scl_buf_1 .spiceinit]
 if {[check spiceinit_exists {[file exists $si]} "$si missing: run make char"]} {
     set fh [open $si]; set t [read $fh]; close $fh
     check spiceinit_one_thread {[regexp -line {^set num_threads=1$} $t]} "$si: $t"
 }
+
+# --- one ngspice process for the whole call -----------------------------------------
+# make char recorded every ngspice process it started (counted where the engine
+# starts ngspice): exactly one, running every corner of the ci set.
+set sf [file join $root build char scl_buf_1 session.txt]
+if {[check session_record_exists {[file exists $sf]} "$sf missing: run make char"]} {
+    set fh [open $sf]; set st [read $fh]; close $fh
+    set e [wuscl::char_session_check $st [wuscl::spec corners ci]]
+    check make_char_one_ngspice_process {[llength $e] == 0} "[join $e {; }]: $st"
+}
+# the check itself: one process with every corner passes; two processes fail,
+# also when the count line claims one; none fails; one that missed a corner fails
+proc fake_launch {pid corners} { dict create pid $pid corners $corners loads [expr {2*[llength $corners]}] preload {} }
+set one [wuscl::char_session_record scl_buf_1 {tt ss} [list [fake_launch 11 {tt ss}]]]
+check session_check_one_passes {[llength [wuscl::char_session_check $one {tt ss}]] == 0} \
+    "[wuscl::char_session_check $one {tt ss}]"
+set two [wuscl::char_session_record scl_buf_1 {tt ss} [list [fake_launch 11 tt] [fake_launch 12 ss]]]
+check session_check_two_fail {[llength [wuscl::char_session_check $two {tt ss}]] > 0} "two processes passed: $two"
+regsub -line {^processes 2$} $two {processes 1} twoclaimone
+check session_check_two_listed_fail {[llength [wuscl::char_session_check $twoclaimone {tt ss}]] > 0} \
+    "two listed processes passed: $twoclaimone"
+set none [wuscl::char_session_record scl_buf_1 {tt ss} {}]
+check session_check_none_fails {[llength [wuscl::char_session_check $none {tt ss}]] > 0} "no process passed"
+set short [wuscl::char_session_record scl_buf_1 {tt ss} [list [fake_launch 11 tt]]]
+check session_check_missing_corner_fails {[llength [wuscl::char_session_check $short {tt ss}]] > 0} \
+    "a process without ss passed: $short"
 
 # --- the bias gate: each limit just past (fails) and just inside (passes) ----------
 # Bracket figures of the replica (its low output held at VDD-swing): tail at
@@ -183,8 +211,8 @@ set broken [file join $scratch broken.spice]
 wuscl::write_atomic $broken ".subckt scl_buf_1 A_P A_N Y_P Y_N VBN VBP VGND VNB VPB VPWR\nXbad Y_P A_P VGND VNB no_such_model_xyz w=1 l=1\n.ends\n"
 check_error fail_ngspice_error {wuscl::char_cell scl_buf_1 tt $broken $op $slib [file join $scratch run]} "*ngspice*"
 check untouched_after_ngspice_error {[lib_unchanged]} "Liberty changed"
-# Real sessions whose bias lands outside the rails (bias sessions only: a
-# corner whose bias fails gets no characterization session).  make char's own
+# Real runs whose bias lands outside the rails (a corner whose bias fails
+# gets no characterization step).  make char's own
 # run says what the replica's tail carries at VBN=VDD (itlv, low output held
 # at VDD-swing, so it does not depend on VBP or itail): 1 % more itail puts VBN
 # above VDD, 1 % less is solved.  A 1 mV swing leaves the loads at VBP=0 too
@@ -199,16 +227,30 @@ if {[check char_results_exist {[file exists $rf]} "$rf missing: run make char"]}
         vbp_below_0   {itail 2e-9 swing 0.001}  "*VBP would be below 0 V*" \
         vbp_above_vdd {itail 1e-12 swing 0.2}   "*VBP would be above VDD*" \
         vbn_below_0   {itail 1e-15 swing 0.2}   "*VBN would be below 0 V*"] {
+        set n0 [llength $::wuscl::char_launches]
         check_error fail_bias_$tag {
             wuscl::char_cell scl_buf_1 $corner $good $op1 $slib [file join $scratch run]
         } $pat
         check untouched_after_bias_$tag {[lib_unchanged]} "Liberty changed"
+        check one_process_fail_bias_$tag {[llength $::wuscl::char_launches] - $n0 == 1} \
+            "[expr {[llength $::wuscl::char_launches] - $n0}] ngspice processes started"
     }
-    set r [wuscl::char_run scl_buf_1 $corner $good [dict create itail [expr {0.99*$itlv}] swing 0.2] \
+    # Two corners in the one process, the first unbiasable: at ss the tail
+    # carries less than tt's itlv at VBN=VDD (ss tail is weaker), so ss gets
+    # no bias and the session goes on to tt, which is solved just inside VDD.
+    set n0 [llength $::wuscl::char_launches]
+    set r [wuscl::char_run scl_buf_1 [list ss $corner] $good [dict create itail [expr {0.99*$itlv}] swing 0.2] \
         [file join $scratch run] bias]
     check bias_just_inside_vdd_solved {[llength [dict get $r $corner errors]] == 0 &&
         [dict get $r $corner vbn] > 0 && [dict get $r $corner vbn] < 0.5} \
         "itail 0.99 x [format %.4g $itlv] A: [dict get $r $corner]"
+    check bias_ss_unbiasable_goes_on {[string match "*VBN would be above VDD*" [dict get $r ss errors]]} \
+        "ss: [dict get $r ss]"
+    check one_process_two_corners {[llength $::wuscl::char_launches] - $n0 == 1} \
+        "[expr {[llength $::wuscl::char_launches] - $n0}] ngspice processes started"
+    set fh [open [file join $scratch run session.txt]]; set st [read $fh]; close $fh
+    set e [wuscl::char_session_check $st [list ss $corner]]
+    check one_process_two_corners_recorded {[llength $e] == 0} "[join $e {; }]: $st"
 }
 
 # --- -partial: the corners that succeed are written, the others named --------------
