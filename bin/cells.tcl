@@ -3,27 +3,18 @@
 # operating point it was built with; a new one gets the spec's defaults.
 # (Magic's `quit` would exit 0 whatever happened: the script ends with exit.)
 lappend auto_path [file join [file dirname [info script]] .. tcl]
-set rc 0
+set rc 1
 if {[catch {
     package require wuscl
-    set names [expr {[info exists env(CELLS)] && $env(CELLS) ne "" ? $env(CELLS) : [wuscl::cellnames]}]
-    foreach name $names {
-        if {[catch {
-            set op {}
-            if {[file exists [wuscl::viewfile mag $name]]} {
-                set b [wuscl::built_op $name]
-                set op [list -itail [dict get $b itail] -swing [dict get $b swing]]
-            }
-            wuscl::cell $name {*}$op
-            wuscl::extract $name
-            puts "cells: $name built and extracted"
-        } err]} {
-            puts stderr "cells: $name: $err"
-            set rc 1
+    set rc [wuscl::each_cell cells {
+        set op {}
+        if {[file exists [wuscl::viewfile mag $name]]} {
+            set b [wuscl::built_op $name]
+            set op [list -itail [dict get $b itail] -swing [dict get $b swing]]
         }
-    }
-} err]} {
-    puts stderr "cells: $err"
-    set rc 1
-}
+        wuscl::cell $name {*}$op
+        wuscl::extract $name
+        puts "cells: $name built and extracted"
+    }]
+} err]} { puts stderr "cells: $err" }
 exit $rc

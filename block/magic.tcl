@@ -22,16 +22,8 @@ file mkdir [file join $out magic] [file join $out cases lvs_cut]
 
 # --- read the routed block ------------------------------------------------------------------
 lef read [wuscl::kitfile techlef]
-set mag [wuscl::viewfile mag [wuscl::block::cell]]
-if {[file exists $mag]} {
-    addpath [file dirname $mag]      ;# def read loads scl_buf_1.mag from here
-    set cellview $mag
-} else {
-    # development only: the cell from the stand-in LEF, made writable to GDS
-    lef read [wuscl::block::view lef]
-    cellname property [wuscl::block::cell] LEFview {}
-    set cellview [wuscl::block::view lef]
-}
+set cellview [wuscl::block::view mag]
+addpath [file dirname $cellview]      ;# def read loads the cell's .mag from here
 def read [file join $out $top.def]
 load $top
 select top cell

@@ -206,7 +206,6 @@ spec xcheck bias {iterations 8 dc_step 1e-3 window 0.02 vbn_start 0.40 vbp_start
 # output ends on the load pfet's output resistance, ~3x slower than that);
 # print step = window/points; max step tmax x window ("auto": ngspice's own).
 spec xcheck tran {lead 0.1 settle 24 points 2000 tmax auto options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}}
-spec xcheck standin_cout 2e-15   ;# output wiring C of the stand-in netlist used until the extraction exists
 # Points simulated per corner, as {slew-index load-index} into char slews/loads:
 # the four corners of the table (both ends and both directions of each index) and the middle.
 spec xcheck points {{0 0} {0 3} {1 1} {5 0} {5 3}}

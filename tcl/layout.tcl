@@ -34,6 +34,10 @@ proc wuscl::lay::paint {layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     mg paint $layer
 }
+proc wuscl::lay::slurp {path} {
+    set f [open $path]; set t [read $f]; close $f
+    return $t
+}
 proc wuscl::lay::paint_erase {layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     mg erase $layer
@@ -535,7 +539,29 @@ proc wuscl::extract {name {mag {}}} {
     } finally {
         cd $here
     }
-    return [list [file join $dir $name.lvs.spice] [file join $dir $name.pex.spice]]
+    set out [list [file join $dir $name.lvs.spice] [file join $dir $name.pex.spice]]
+    foreach f $out { write_atomic $f [canonical_spice [lay::slurp $f]] }
+    return $out
+}
+
+# ext2spice writes the same capacitors in an order that changes from run to
+# run; sorted by their node pair (each pair in name order) and renumbered, the
+# netlist, and every figure simulated from it, is a function of the layout alone.
+proc wuscl::canonical_spice {text} {
+    set caps {}
+    set rest {}
+    foreach line [split $text \n] {
+        if {[regexp {^C\d+ (\S+) (\S+) (.*)$} $line -> a b v]} {
+            lappend caps [list {*}[lsort [list $a $b]] $v]
+        } else {
+            lappend rest $line
+        }
+    }
+    set caps [lsort -index 1 [lsort -index 0 $caps]]
+    set clines {}
+    foreach c $caps { lappend clines "C[llength $clines] [join $c { }]" }
+    set i [lsearch -glob $rest .ends*]
+    return [join [concat [lrange $rest 0 [expr {$i - 1}]] $clines [lrange $rest $i end]] \n]
 }
 
 # --- the command ---------------------------------------------------------------------

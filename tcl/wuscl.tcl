@@ -96,6 +96,22 @@ proc wuscl::celldef {name} {
     return [dict get $cells $name]
 }
 
+# Run BODY (with `name` set) for every cell, or those in $env(CELLS); a failing
+# cell is reported and the others go on.  Returns 0, or 1 if any failed.  The
+# make steps' entry scripts are this loop around one command.
+proc wuscl::each_cell {step body} {
+    global env
+    set names [expr {[info exists env(CELLS)] && $env(CELLS) ne "" ? $env(CELLS) : [cellnames]}]
+    set rc 0
+    foreach name $names {
+        if {[catch {uplevel 1 [list set name $name]; uplevel 1 $body} err]} {
+            puts stderr "$step: $name: $err"
+            set rc 1
+        }
+    }
+    return $rc
+}
+
 # --- arguments --------------------------------------------------------------------
 
 # Parse -itail/-swing (and -corners) against the spec's ranges; returns a dict.

@@ -33,10 +33,8 @@
 #   the static state per input state and, per point, delays, signed output
 #   transitions, settled output levels, supply and input charges per edge.
 #
-# The netlist is the Magic extraction with parasitic C (build/cells/NAME/NAME.pex.spice);
-# until it exists a stand-in from the schematic (wuscl::cdl_text) with spec'd
-# output capacitance is used, and the result says so (standin 1).  Tests call
-# resim with -require 1: no extraction or no layout operating point is an error.
+# The netlist is the Magic extraction with parasitic C (build/cells/NAME/NAME.pex.spice)
+# and the operating point the one stored in the layout; either missing is an error.
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. .. tcl]]
 package require wuscl
@@ -51,37 +49,11 @@ proc xcheck::pexfile {cell} {
     return [file join $wuscl::root build cells $cell $cell.pex.spice]
 }
 
-# The netlist to simulate and whether it is the stand-in.  With -require 1 a
-# missing extraction is an error (tests must fail, not fall back).
-proc xcheck::netlist {cell {require 0}} {
+# The netlist to simulate: the extraction, or an error (tests fail, never fall back).
+proc xcheck::netlist {cell} {
     set pex [pexfile $cell]
-    if {[file exists $pex]} { return [list $pex 0] }
-    if {$require} { error "xcheck: no extracted netlist $pex (run make cells)" }
-    return [list [standin $cell] 1]
-}
-
-# Development stand-in: the schematic plus spec xcheck standin_cout from each
-# output to VGND, written to build/xcheck/standin/.
-proc xcheck::standin {cell} {
-    set cap [wuscl::spec xcheck standin_cout]
-    set cdl [wuscl::cdl_text $cell]
-    set extra ""
-    foreach y [dict get [wuscl::celldef $cell] outputs] {
-        foreach s {P N} {
-            append extra "Cstandin_${y}_$s ${y}_$s VGND $cap\n"
-        }
-    }
-    regsub {\.ends} $cdl "* stand-in for the extraction: output wiring capacitance\n${extra}.ends" cdl
-    set f [file join [wuscl::rundir xcheck standin] $cell.spice]
-    wuscl::write_atomic $f $cdl
-    return $f
-}
-
-# The operating point: the one stored in the layout; the spec default while the
-# layout does not exist yet (development only: with require 1 that is an error).
-proc xcheck::op {cell require} {
-    if {[file exists [wuscl::viewfile mag $cell]] || $require} { return [wuscl::built_op $cell] }
-    return [dict create itail [wuscl::spec op itail default] swing [wuscl::spec op swing default]]
+    if {![file exists $pex]} { error "xcheck: no extracted netlist $pex (run make cells)" }
+    return $pex
 }
 
 # --- deck -----------------------------------------------------------------------
@@ -291,7 +263,7 @@ proc xcheck::ngspice {dir name text} {
 
 # Simulate points {{slew load} ...} of cell at corner; input pair inp switches,
 # side inputs held per dict side.  Returns the structured result:
-#   cell corner standin netlist op {itail swing} vdd bias {vbn vbp}
+#   cell corner netlist op {itail swing} vdd bias {vbn vbp}
 #   static {pos {itail isup Y {P v N v}} neg {...}}
 #   point {k {slew load
 #             pos {slew_in i_sup0 i_sup1 q_sup q_inP q_inN Y {delay trP trN vP vN}}
@@ -304,31 +276,23 @@ proc xcheck::ngspice {dir name text} {
 #   output levels at the end of the window; i_sup0/i_sup1 = supply current
 #   before/after.
 proc xcheck::resim {cell corner points args} {
-    set o [dict merge {-input {} -side {} -require 0 -netlist {} -tag run} $args]
+    set o [dict merge {-input {} -side {} -tag run} $args]
     dict for {k v} $o {
-        if {$k ni {-input -side -require -netlist -tag}} { error "xcheck::resim: unknown option $k" }
+        if {$k ni {-input -side -tag}} { error "xcheck::resim: unknown option $k" }
     }
     wuscl::kit
     set d [wuscl::celldef $cell]
     set inp [dict get $o -input]
     set side [dict get $o -side]
-    set require [dict get $o -require]
     if {$inp eq {}} { set inp [lindex [dict get $d inputs] 0] }
-    if {[dict get $o -netlist] ne {}} {
-        # development: a given netlist (e.g. the stand-in), never for the gate
-        set net [file normalize [dict get $o -netlist]]
-        set standin 1
-        if {$require} { error "xcheck::resim: -netlist is for development only" }
-    } else {
-        lassign [netlist $cell $require] net standin
-    }
-    set op [op $cell $require]
+    set net [netlist $cell]
+    set op [wuscl::built_op $cell]
     lassign [deck $cell $corner $op $net $inp $side $points] text tm
     # one run folder per caller tag (make xcheck: grid; by hand: resim), so a
     # manual re-simulation never overwrites the deck behind a stored result
     set dir [wuscl::rundir xcheck $cell $corner [dict get $o -tag]]
     set m [ngspice $dir ${cell}_$inp $text]
-    set r [dict create cell $cell corner $corner standin $standin netlist $net op $op \
+    set r [dict create cell $cell corner $corner netlist $net op $op \
                input $inp side $side timing $tm vdd [dict get $tm vdd]]
     dict set r bias [dict create vbn [dict get $m vbn] vbp [dict get $m vbp]]
     foreach st {pos neg} {

@@ -12,7 +12,7 @@
 #   tclsh tests/xcheck/run.tcl compare ?-cell scl_buf_1? ?-corners {tt ss}?
 #       prints the Liberty-vs-bench comparison from the dicts (what test 42 checks)
 #   tclsh tests/xcheck/run.tcl resim -corner tt -slew 80e-9 -load 2e-15 ?-cell scl_buf_1?
-#                                    ?-input A? ?-side {B 1}? ?-standin 1?
+#                                    ?-input A? ?-side {B 1}?
 #       re-simulates any arc at any slew/load and corner; prints per output pin
 #       delay, transition and energy for both events (pos: input P rises).
 set here [file dirname [file normalize [info script]]]
@@ -45,7 +45,7 @@ switch -- $cmd {
         set cell [dict get $o -cell]
         foreach c [dict get $o -corners] {
             set t0 [clock milliseconds]
-            set r [xcheck::resim $cell $c [xcheck::grid] -require 1 -tag grid]
+            set r [xcheck::resim $cell $c [xcheck::grid] -tag grid]
             save [xcheck::resultfile $cell $c] $r
             puts "xcheck: $cell $c: [llength [dict keys [dict get $r point]]] points, [expr {([clock milliseconds]-$t0)/1000.0}] s -> [xcheck::resultfile $cell $c]"
         }
@@ -82,11 +82,10 @@ switch -- $cmd {
         }
     }
     resim {
-        set o [opts $argv {-cell scl_buf_1 -corner tt -slew {} -load {} -input {} -side {} -standin 0}]
+        set o [opts $argv {-cell scl_buf_1 -corner tt -slew {} -load {} -input {} -side {}}]
         foreach k {-slew -load} { if {[dict get $o $k] eq {}} { error "resim needs $k" } }
         set cell [dict get $o -cell]
         set extra [list -input [dict get $o -input] -side [dict get $o -side] -tag resim]
-        if {[dict get $o -standin]} { lappend extra -netlist [xcheck::standin $cell] }
         set r [xcheck::resim $cell [dict get $o -corner] [list [list [dict get $o -slew] [dict get $o -load]]] {*}$extra]
         puts "cell $cell corner [dict get $o -corner] netlist [dict get $r netlist] bias [dict get $r bias]"
         set P [dict get $r point 0]

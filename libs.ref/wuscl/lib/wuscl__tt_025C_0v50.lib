@@ -236,7 +236,7 @@ library ("wuscl__tt_025C_0v50") {
                     index_1 ("20, 80, 320, 1280, 5120, 20480");
                     index_2 ("0.0005, 0.002, 0.008, 0.032");
                     values ("5.26651e-07, 2.34622e-06, 9.52388e-06, 3.81076e-05", \
-                            "-1.65717e-06, 1.93445e-07, 7.41997e-06, 3.60297e-05", \
+                            "-1.65717e-06, 1.93446e-07, 7.41997e-06, 3.60297e-05", \
                             "-1.21612e-05, -1.06682e-05, -3.67796e-06, 2.48765e-05", \
                             "-5.11824e-05, -5.05848e-05, -4.54773e-05, -1.80371e-05", \
                             "-0.000203742, -0.000203791, -0.000202688, -0.000183334", \
@@ -248,7 +248,7 @@ library ("wuscl__tt_025C_0v50") {
                     values ("2.4201e-06, 4.22299e-06, 1.13117e-05, 3.9543e-05", \
                             "2.28005e-07, 2.07646e-06, 9.22893e-06, 3.74903e-05", \
                             "-1.04246e-05, -8.8835e-06, -1.89718e-06, 2.63464e-05", \
-                            "-4.94776e-05, -4.89131e-05, -4.38045e-05, -1.65855e-05", \
+                            "-4.94776e-05, -4.89131e-05, -4.38045e-05, -1.65856e-05", \
                             "-0.000202021, -0.000202083, -0.000201062, -0.000181935", \
                             "-0.000810972, -0.000811035, -0.00081165, -0.000809148");
                 }
@@ -357,7 +357,7 @@ library ("wuscl__tt_025C_0v50") {
                     values ("2.4201e-06, 4.22299e-06, 1.13117e-05, 3.9543e-05", \
                             "2.28005e-07, 2.07646e-06, 9.22893e-06, 3.74903e-05", \
                             "-1.04246e-05, -8.8835e-06, -1.89718e-06, 2.63464e-05", \
-                            "-4.94776e-05, -4.89131e-05, -4.38045e-05, -1.65855e-05", \
+                            "-4.94776e-05, -4.89131e-05, -4.38045e-05, -1.65856e-05", \
                             "-0.000202021, -0.000202083, -0.000201062, -0.000181935", \
                             "-0.000810972, -0.000811035, -0.00081165, -0.000809148");
                 }
@@ -365,7 +365,7 @@ library ("wuscl__tt_025C_0v50") {
                     index_1 ("20, 80, 320, 1280, 5120, 20480");
                     index_2 ("0.0005, 0.002, 0.008, 0.032");
                     values ("5.26651e-07, 2.34622e-06, 9.52388e-06, 3.81076e-05", \
-                            "-1.65717e-06, 1.93445e-07, 7.41997e-06, 3.60297e-05", \
+                            "-1.65717e-06, 1.93446e-07, 7.41997e-06, 3.60297e-05", \
                             "-1.21612e-05, -1.06682e-05, -3.67796e-06, 2.48765e-05", \
                             "-5.11824e-05, -5.05848e-05, -4.54773e-05, -1.80371e-05", \
                             "-0.000203742, -0.000203791, -0.000202688, -0.000183334", \

@@ -22,7 +22,7 @@ load 2 fF on each output (scl_buf_1: on Y_P and on Y_N).
 | delay, fall | ns | 208.5 | 1178 | 214.6 | 7923 |
 | output slew, rise | ns | 226.6 | 714.6 | 225 | 5337 |
 | output slew, fall | ns | 1287 | 264.8 | 1246 | 1450 |
-| energy per transition | fJ | 0.002197 | 0.8649 | 0.02086 | 0.8752 |
+| energy per transition | fJ | 0.002196 | 0.8649 | 0.02086 | 0.8752 |
 | static power | pW | 1000 | 0.00869 | 1000 | 0.002129 |
 
 By mean delay (rise and fall) scl_buf_1 is 4.794x faster than the hd cell at tt and
@@ -31,7 +31,7 @@ By mean delay (rise and fall) scl_buf_1 is 4.794x faster than the hd cell at tt 
 whatever subthreshold current its devices give at 0.5 V.  The price is static power: at tt
 scl_buf_1 draws 1 nW at rest, 1.151e+05x the hd cell's leakage; over one of its
 delays that is 0.2107 fJ, against 0.8649 fJ the hd cell spends per transition.
-Beyond its static current scl_buf_1 spends 0.002197 fJ per transition at tt, 0.254 % of the
+Beyond its static current scl_buf_1 spends 0.002196 fJ per transition at tt, 0.2539 % of the
 hd cell's figure: the tail current is only steered from one output to the other.  Its falling
 output is the slow edge (5.682x the rising one at tt): the last part of the fall is set by the
 load pfet's output resistance.  It takes 3x the area
