@@ -63,17 +63,11 @@ proc session_errors {text} {
 }
 # was PATH written at or after T (seconds)?  (every copied file is dated before T)
 proc written_since {path t} { expr {[file exists $path] && [file mtime $path] >= $t} }
-# every file under DIR: relative path -> {mtime content}
+# every file under DIR: relative path -> {mtime size sha1}, the sha1 of its bytes (a
+# binary read: PNGs decoded as text read differently from one read to the next, issue 13)
 proc snapshot {dir} {
     set out {}
-    set todo [list $dir]
-    while {[llength $todo]} {
-        set d [lindex $todo 0]; set todo [lrange $todo 1 end]
-        foreach p [lsort [glob -nocomplain -directory $d *]] {
-            if {[file isdirectory $p]} { lappend todo $p; continue }
-            dict set out [string range $p [string length $dir]+1 end] [list [file mtime $p] [slurp $p]]
-        }
-    }
+    dict for {p st} [tree_state $dir] { dict set out $p [list [file mtime [file join $dir $p]] {*}$st] }
     return $out
 }
 # the text with the number captured by RE's first group set to VALUE
@@ -170,7 +164,8 @@ foreach q {itail swing} {
 # (the operating point is stored in one canonical text, wuscl::op_text)
 check session_mag_equals_tracked {[slurp [dict get $view mag]] eq [committed [wuscl::viewfile mag $name]]} \
     "the session's .mag differs from the committed [wuscl::viewfile mag $name]"
-check tree_untouched {[snapshot [file join $root libs.ref]] eq $before} "a file under [file join $root libs.ref] changed during the session"
+set after [snapshot [file join $root libs.ref]]
+check tree_untouched {$after eq $before} "files under [file join $root libs.ref] changed during the session: [tree_changes $before $after]"
 
 # --- self-tests: the comparison, one step past spec char tol, on the session's Liberty -------
 if {[info exists sample]} {
@@ -259,4 +254,33 @@ foreach c $bcorners {
     set d [wuscl::lib_compare [slurp [file join $root $lib]] [slurp $f]]
     check bias_session_liberty_equals_make_char_$c {[llength $d] == 0} "[llength $d]+ differences: [join [lrange $d 0 2] {; }]"
 }
-check bias_session_tree_untouched {[snapshot [file join $root libs.ref]] eq $before} "a file under [file join $root libs.ref] changed during the session"
+set after [snapshot [file join $root libs.ref]]
+check bias_session_tree_untouched {$after eq $before} "files under [file join $root libs.ref] changed during the session: [tree_changes $before $after]"
+
+# --- self-tests: the snapshot compares bytes ----------------------------------------------
+# A file holding bytes that are no valid UTF-8 (0xF0 starting no sequence, as in the
+# committed PNGs) snapshots the same on every read; one byte changed, a byte added, a
+# file removed or touched are each seen.
+set sdir [file join $work snapshot_selftest]
+file delete -force $sdir; file mkdir $sdir
+set bin [binary format c* {-119 80 78 71 13 10 26 10 -16 40 -16 -97 -104 0 -1 -2 10 13 -16}]
+proc put_bytes {path b} { set f [open $path wb]; puts -nonewline $f $b; close $f }
+put_bytes [file join $sdir a.png] $bin
+put_bytes [file join $sdir b.txt] "text\n"
+file mtime [file join $sdir a.png] $old; file mtime [file join $sdir b.txt] $old
+set s0 [snapshot $sdir]
+set same 1
+for {set k 0} {$k < 20} {incr k} { if {[snapshot $sdir] ne $s0} { set same 0 } }
+check snapshot_invalid_utf8_stable {$same} "20 snapshots of an unchanged file with invalid UTF-8 bytes differ"
+put_bytes [file join $sdir a.png] [string replace $bin 8 8 [binary format c -15]]
+file mtime [file join $sdir a.png] $old
+check snapshot_sees_one_byte_changed {[tree_changes $s0 [snapshot $sdir]] eq {a.png}} "a changed byte of a.png not seen"
+put_bytes [file join $sdir a.png] $bin\x00
+file mtime [file join $sdir a.png] $old
+check snapshot_sees_byte_added {[tree_changes $s0 [snapshot $sdir]] eq {a.png}} "an added byte not seen"
+put_bytes [file join $sdir a.png] $bin
+check snapshot_sees_touched {[tree_changes $s0 [snapshot $sdir]] eq {a.png}} "a rewrite with the same bytes (touched) not seen"
+file mtime [file join $sdir a.png] $old
+check snapshot_same_again {[snapshot $sdir] eq $s0} "the restored file snapshots differently"
+file delete [file join $sdir b.txt]
+check snapshot_sees_removed {[tree_changes $s0 [snapshot $sdir]] eq {b.txt}} "a removed file not seen"

@@ -88,14 +88,59 @@ proc with_env {over script} {
     }
     return -options $opts $msg
 }
+# A binary view (picture, GDS, waveform, database) is never read as text: its bytes are
+# compared with bytes_of / file_sha1 (issue 13: decoding them is not repeatable).
+proc binary_guard {path} {
+    if {[string tolower [file extension $path]] in {.png .gds .gz .oas .raw .odb .vcd .fst}} {
+        error "tests: $path is binary: compare it with bytes_of or file_sha1, never as text"
+    }
+}
 # text of a file, or "" when it does not exist
 proc slurp {path} {
     if {![file exists $path]} { return "" }
+    binary_guard $path
     set f [open $path]; set t [read $f]; close $f
     return $t
 }
+# the bytes of a file, read in binary (no decoding, no newline translation), or ""
+# when it does not exist.  A check on files compares bytes: a PNG or GDS read as
+# text is decoded, and an invalid UTF-8 byte may decode differently from one read
+# to the next (issue 13), so equal files would compare unequal.
+proc bytes_of {path} {
+    if {![file exists $path]} { return "" }
+    set f [open $path rb]; set b [read $f]; close $f
+    return $b
+}
+# SHA-1 (hex) of a file's bytes
+proc file_sha1 {path} {
+    package require sha1
+    return [sha1::sha1 -hex [bytes_of $path]]
+}
+# the state of every file under DIR: relative path -> {size sha1}, from the bytes
+# alone (no mtime: a file rewritten with the same bytes is the same file)
+proc tree_state {dir} {
+    set out {}
+    set todo [list $dir]
+    while {[llength $todo]} {
+        set d [lindex $todo 0]; set todo [lrange $todo 1 end]
+        foreach p [lsort [glob -nocomplain -directory $d *]] {
+            if {[file isdirectory $p]} { lappend todo $p; continue }
+            dict set out [string range $p [string length $dir]+1 end] [list [file size $p] [file_sha1 $p]]
+        }
+    }
+    return $out
+}
+# the files whose state differs between two tree_state dicts (added, removed, changed)
+proc tree_changes {a b} {
+    set out {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        if {![dict exists $a $k] || ![dict exists $b $k] || [dict get $a $k] ne [dict get $b $k]} { lappend out $k }
+    }
+    return $out
+}
 # text of a committed file (as of HEAD)
 proc committed {path} {
+    binary_guard $path
     set rel [string range [file normalize $path] [string length $::wuscl_root]+1 end]
     if {[catch {exec -keepnewline git -C $::wuscl_root show HEAD:$rel} t]} { return "" }
     return $t
@@ -140,4 +185,18 @@ proc check_met {name cond why figure cell corner} {
         puts "FAIL: $name -- $why"
     }
     return $ok
+}
+
+# --- cases named by issues ------------------------------------------------------------
+# An issue may name a case in ../shared/cases/c-* (beside the project's root; read-only:
+# what a test writes goes to build/tests/).  WUSCL_CASES names another folder holding
+# them.  A case that is not there is a failure of the check that needs it, never a pass.
+proc shared_case {name} {
+    if {[info exists ::env(WUSCL_CASES)] && $::env(WUSCL_CASES) ne ""} {
+        set dir [file join $::env(WUSCL_CASES) $name]
+    } else {
+        set dir [file normalize [file join $::wuscl_root .. shared cases $name]]
+    }
+    if {![file isdirectory $dir]} { error "tests: no case $name at $dir (set WUSCL_CASES to the folder of the shared cases)" }
+    return $dir
 }
