@@ -22,6 +22,15 @@ spec kit devices     {tail sky130_fd_pr__nfet_01v8 pair sky130_fd_pr__nfet_01v8_
 # --- library ----------------------------------------------------------------
 spec lib name        wuscl
 spec lib views       {mag lef lib cdl verilog doc}
+# The mission's first release: cell -> the faults of it the checks must catch (beyond the
+# standard damages every cell gets).  A cell not yet in cells/ is a row `first release` of
+# tests/unmet.tsv (tests/00_spec.tcl), and the README names it (tests/95_readme_figures.tcl).
+spec lib first_release {
+    scl_buf_1  {} scl_and2_1 {} scl_xor2_1 {} scl_mux2_1 {}
+    scl2cmos_1 {{one input of its pair lost}}
+    cmos2scl_1 {}
+    scl_bias   {}
+}
 # Liberty file names follow the kit: <lib>__<process>_<temp>C_<v>v<mv>.lib
 spec lib time_unit   1e-9
 spec lib cap_unit    1e-12

@@ -22,3 +22,17 @@ unset env(PDK_ROOT)
 check_error nokit_unset {wuscl::kit} "*nokit*"
 set env(PDK_ROOT) $save
 check kit_found {[file isdirectory [wuscl::kit]]}
+
+# The mission's first release (spec lib first_release): each of its cells is defined in
+# cells/; one not yet there is a row `first release` of tests/unmet.tsv (no release is cut
+# while it holds a row), and so is each fault of it the checks must catch.  A defined cell
+# whose faults are listed must name them in its own `faults` (tests/11 makes them fail LVS).
+dict for {c faults} [wuscl::spec lib first_release] {
+    set have [expr {$c in [wuscl::cellnames]}]
+    check_met first_release_has_$c {$have} "no cells/$c.tcl: the first release's $c does not exist yet" "first release" $c ""
+    foreach f $faults {
+        set tag [string map {" " _} $f]
+        set caught [expr {$have && [dict exists [wuscl::celldef $c] faults]}]
+        check_met first_release_fault_${c}_$tag {$caught} "no damaged copy of $c with '$f': $c does not exist yet" "first release" $c ""
+    }
+}

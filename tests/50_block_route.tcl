@@ -47,6 +47,45 @@ foreach c [wuscl::cellnames] {
     }
     check route_uses_$c {[wuscl::block::count $c] >= 1} "the netlist has no $c"
 }
+# the case of issue 14 (shared/cases/c-block-every-cell, as the issue runs it: sh run.sh ROOT):
+# every cell of cells/ instantiated in the block's netlist.  Exit 1 names the cells missing,
+# each one a failure unless tests/unmet.tsv lists it (row `block bias` for scl_bias); exit 2
+# (an input missing) or anything else is a failure.  Returns {cell verdict ...}, verdict
+# pass, unmet or fail, and "" for the case as a whole.
+proc every_cell_case {case root} {
+    set code [catch {exec sh [file join $case run.sh] $root 2>@1} said opts]
+    set rc [expr {$code ? [lindex [dict get $opts -errorcode] end] : 0}]
+    set said [lindex [split $said \n] 0]
+    puts "   c-block-every-cell on $root: exit $rc: $said"
+    if {$rc == 0} { return [list "" pass] }
+    if {$rc != 1 || ![regexp {FAIL: not in \S+:((?: \S+)+)} $said -> missing]} { return [list "" "fail: exit $rc: $said"] }
+    set out {}
+    foreach c $missing {
+        dict set out $c [expr {[unmet_row "block bias" $c ""] ne {} ? "unmet" : "fail"}]
+    }
+    return $out
+}
+if {[catch {shared_case c-block-every-cell} case]} {
+    check case_block_every_cell_found 0 $case
+} else {
+    set verdicts [every_cell_case $case $::wuscl_root]
+    check case_block_every_cell_ran {![dict exists $verdicts ""] || [dict get $verdicts ""] eq "pass"} "[expr {[dict exists $verdicts ""] ? [dict get $verdicts ""] : ""}]"
+    foreach c [wuscl::cellnames] {
+        check_met case_block_every_cell_$c {![dict exists $verdicts $c]} "c-block-every-cell: $c is not in the block's netlist" "block bias" $c ""
+    }
+    # just past: a copy whose cells/ defines one more cell than the block uses fails on it
+    # (it is in no unmet row), and a copy with no block netlist is an error, never a pass
+    set cp [file join [wuscl::rundir tests 50_block_route] every_cell]
+    file delete -force $cp
+    file mkdir [file join $cp cells] [file join $cp block]
+    foreach f [glob [file join $::wuscl_root cells *.tcl]] { file copy $f [file join $cp cells] }
+    file copy [file join $::wuscl_root cells scl_buf_1.tcl] [file join $cp cells scl_notused_1.tcl]
+    set v [every_cell_case $case $cp]
+    check case_block_every_cell_selftest_no_netlist_fails {[dict exists $v ""] && [string match fail* [dict get $v ""]]} "$v"
+    foreach f [glob [file join $::wuscl_root block *.v]] { file copy $f [file join $cp block] }
+    set v [every_cell_case $case $cp]
+    check case_block_every_cell_selftest_extra_cell_fails {[dict exists $v scl_notused_1] && [dict get $v scl_notused_1] eq "fail"} "$v"
+}
 foreach c [wuscl::block::cells] {
     check route_cells_$c {[wuscl::block::get $r cells_$c] == [wuscl::block::count $c]} \
         "[wuscl::block::get $r cells_$c] x $c placed, the netlist has [wuscl::block::count $c]"

@@ -19,6 +19,14 @@ rails (nand2, or2, nor2 from and2; xnor2 from xor2). `reports/` holds the sizing
 study, each cell against its sky130_fd_sc_hd counterpart at 0.5 V, and the routed
 block `scl_datapath`.
 
+Not yet in the library: the mission's first release also names `scl2cmos_1` and `cmos2scl_1`: neither exists yet (the
+converters between SCL and CMOS levels), so neither does the check of the fault it names,
+scl2cmos_1 losing one input of its pair. The routed block holds the four logic cells but
+no `scl_bias`: it takes VBN and VBP from two of its ports, driven from outside (ideal
+sources in simulation), and the case `c-block-every-cell` fails on it. Each is a row of
+`tests/unmet.tsv` (`first release`, `block bias`), which CI prints, and no release is cut
+while it holds a row.
+
 ## The two commands
 
 On a fresh machine of this project's kind (Magic, netgen, KLayout, ngspice,
@@ -31,20 +39,22 @@ default `/opt/pdk`):
 `make setup` installs what is missing (Debian packages; `apt-get update`
 first) and prints one line per package and tool it checks, with its version
 and whether it was present or installed now (apt's own output goes to
-`build/setup.log`). `make test` runs `cells sim char xcheck-report xcheck-loop views gds block drc lvs xor abut`
+`build/setup.log`). `make test` runs `cells sim char xcheck-report xcheck-loop xcheck-biasdc views gds block drc lvs xor abut`
 (one failing step does not stop the others) and then `tclsh tests/run.tcl`,
 which prints `tests/unmet.tsv` and ends with `N passed, N failed, N skipped`
 (skipped = figures listed in `tests/unmet.tsv`, the only checks allowed to
 wait). CI (`.ci/run`) is `make setup test` with an empty HOME.
 `make abut` is the abutment gate: every single-height sky130_fd_sc_hd cell
-(439, read from the kit) beside each wuscl cell on both sides and across both
+(439, read from the kit; the sweep places 437 of them, leaving out the kit cells that
+fail the kit's deck beside copies of themselves) beside each wuscl cell on both sides and across both
 rails, in every orientation (a pair whose widths add past the room between two
 of a row's taps, 27.54 um, occurs in no block and is not placed: scl_bias,
 14.72 um, meets the 19 kit cells wider than 12.82 um only across the rails), in Magic drc(full) and the kit's KLayout deck, on
 GDS written by Magic from the hierarchy (as OpenLane's stream-out writes it, no
 parent fix-ups: spec `verify magic_gds`) and on GDS assembled by KLayout from
-each cell's own GDS; a copy without the hvtp band must fail (hvtp.1, hvtp.2).
-About 5 minutes on 2 cores (`tests/15_abut.tcl`).
+each cell's own GDS; a copy without the hvtp band must fail (hvtp.1, hvtp.2)
+(`tests/15_abut.tcl`). The sweep checks 117134 instances (at most 155000, spec `verify abut max_instances`);
+`make abut` prints its own CPU and wall time: on 2 cores of the CI machine on 2026-12-17 it took 885 s.
 Other targets: `make allcorners` (Liberty and the bias cell's DC test at every
 spec corner; outside CI),
 `make clean`. With no kit under `PDK_ROOT` every step stops with `nokit`.
@@ -119,7 +129,7 @@ one Magic session and compares its Liberty with the one `make char` writes.
   (a bias cell's Liberty group: its DC with one load), `tcl/verify.tcl` (DRC, LVS,
   kit XOR), `tcl/gds.tcl` (the GDS view; its KLayout side is `bin/gds.py`).
 - `bin/`: one entry script per make step. `block/`: the routed block
-  `scl_datapath`, a parity-and-mask datapath of every cell (spec block width:
+  `scl_datapath`, a parity-and-mask datapath of every logic cell, no `scl_bias` (spec block width:
   and2 masks with a buffered enable, an xor2 parity tree, a mux2 select, buf_1
   on the enable and the outputs; generated netlist and SDC, OpenROAD on spec
   block threads, OpenSTA, Magic, KLayout, netgen; `reports/scl_datapath.md`). Magic checks the block from the DEF and the cells' `.mag`; the
@@ -141,8 +151,7 @@ the input differential crossing (A_P = A_N) to the output crossing (Y_P = Y_N);
 slews are 20-80 % of the stated swing; Liberty thresholds state those levels
 in percent of VDD (80 % for delay, 68/92 % for slew at 0.2 V), as OpenSTA
 reads them. The conventional single-ended 50 %-of-VDD recipe measures nothing
-at all here (0.25 V lies below the lowest output level), and single-ended at
-mid-swing gives delays 27-148 % off (`tests/41_char_se50.tcl`). VBN and VBP are
+at all here (0.25 V lies below the lowest output level), and at the datasheet's point (80 ns, 2 fF), over the four logic cells at tt and ss, single-ended at mid-swing gives delays 22-160 % off (`tests/41_char_se50.tcl` prints every point). VBN and VBP are
 set per corner as a replica bias of the cell sets them: VBP so the low output
 sits at VDD - swing, VBN so the tail carries itail.
 
@@ -153,10 +162,10 @@ loop has three slow poles (VBP, the replica output, the OTA's mirror) and is sta
 only when VBP carries enough capacitance: **VBP's total capacitance -- the VBP pin
 capacitance of the cells on it (each cell's Liberty, 2.4-3.0 fF), its routing and
 any capacitor added -- must be at least `spec bias_loop vbp_cmin` (200 fF)**, about
-67 drive-1 cells; a smaller block adds the rest.  One load alone (~5 fF) oscillates.
-The cell does not carry it itself: at VBP's voltage gate capacitance is 2-2.6 fF/um^2,
-so 200 fF is ~75 um of cell, and the cell must fit between a row's taps (see the
-spec).  `make sim` runs the loop bench (start-up from VDD at 0 V, an IREF step, a
+66 drive-1 cells; a smaller block adds the rest.  One load alone oscillates
+(`tests/24_bias_loop.tcl` requires it to).  The cell does not carry it itself: 200 fF of gate at
+VBP's voltage would make it longer than the room between a row's taps (the spec's
+`bias_loop` section gives the estimate).  `make sim` runs the loop bench (start-up as VDD rises from ground, an IREF step, a
 neighbour's swing coupled into VBN and VBP; `reports/scl_bias_loop.md`), `make
 xcheck-loop` its independent bench, `tests/24_bias_loop.tcl` judges both.
 
@@ -191,8 +200,8 @@ xcheck-loop` its independent bench, `tests/24_bias_loop.tcl` judges both.
   pdn`; routing time and wire against
   routed trees and open pins in `reports/bias_distribution.md`; the coupling of
   the stripes to their neighbours in `tests/51_block_bias_coupling.tcl`).
-  Horizontal met2 stripes along the row would cut every vertical met2 track (a
-  540-cell prototype failed global routing that way); the reason is in the
+  Horizontal met2 stripes along the row would cut every vertical met2 track (an
+  earlier prototype block failed global routing that way); the reason is in the
   spec's bias section.
 - VBN/VBP carry a DC bias, no logic value. LEF: `USE ANALOG`; Liberty: bias
   rails, `pg_pin` with a deep-well `pg_type` and `physical_connection :
