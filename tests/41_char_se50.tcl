@@ -76,3 +76,19 @@ foreach cell [wuscl::logicnames] {
         check ${cell}_se50_level_outside_swing_$corner {$lev < $lo} "50 % of VDD ($lev V) inside the output swing $lo..$hi V"
     }
 }
+# the README's figure (tests/readme_figures.tcl, se50_semid; tests/95 holds the README to it):
+# how far single-ended at mid-swing lies from the differential delays, at the datasheet's point
+# and over the whole table, every logic cell at every corner make char wrote
+source [file join [file dirname [info script]] readme_figures.tcl]
+if {![catch {fig_semid_offsets} offs]} {
+    set pt [wuscl::quoted_point]
+    set at {}; set all {}
+    foreach o $offs {
+        set r [expr {100 * abs([lindex $o 5])}]
+        lappend all $r
+        if {abs([lindex $o 2] - [dict get $pt slew]) < 1e-15 && abs([lindex $o 3] - [dict get $pt load]) < 1e-20} { lappend at $r }
+    }
+    puts [format "semid against diff: %.1f-%.1f %% at the datasheet's point (%g ns, %g fF), %.1f-%.1f %% over the whole table" \
+        [tcl::mathfunc::min {*}$at] [tcl::mathfunc::max {*}$at] [expr {[dict get $pt slew]*1e9}] [expr {[dict get $pt load]*1e15}] \
+        [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+}
