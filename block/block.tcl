@@ -345,6 +345,13 @@ proc wuscl::block::lvs_verdict {report} {
     if {$last eq "Final result: Circuits match uniquely."} { return match }
     return $last
 }
+# The lines block/klayout_drc.tcl writes for the kit deck's report DB on CASE:
+# "<case>_errors N" (its items) and "<case>_rules {rule ...}".  A report that is
+# not whole is an error naming it (wuscl::read_lyrdb), so the step fails.
+proc wuscl::block::klayout_lines {case db} {
+    set d [wuscl::read_lyrdb $db]
+    return "${case}_errors [dict get $d count]\n${case}_rules [list [lsort [dict keys [dict get $d rules]]]]\n"
+}
 # A "key value" text file (the flow's result files) as a dict.
 proc wuscl::block::result {file} {
     set d {}

@@ -3,7 +3,8 @@
 #     tclsh block/klayout_drc.tcl
 # The deck checks nothing unless feol/beol/offgrid are switched on and top_cell
 # is named, so all four are always passed.  Writes build/block/klayout/*.lyrdb
-# and build/block/klayout_drc.txt ("<case>_errors N" = number of <item>s).
+# and build/block/klayout_drc.txt ("<case>_errors N" = number of items; a report
+# that is not whole stops the step with an error naming it: wuscl::read_lyrdb).
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require wuscl
 source [file join [file dirname [info script]] block.tcl]
@@ -26,10 +27,7 @@ foreach {case gds} [list block [file join $out $top.gds] \
     set log [wuscl::block::slurp [file join $dir $case.log]]
     set sections [lsort -unique [regexp -all -inline -line {^[A-Z-]+(?= section$)} $log]]
     append t "${case}_sections [list $sections]\n"
-    set x [wuscl::block::slurp $db]
-    set rules [lsort -unique [regexp -all -inline {<category>[^<]*</category>} [regsub -all {<categories>.*</categories>} $x {}]]]
-    append t "${case}_errors [regexp -all {<item>} $x]\n"
-    append t "${case}_rules [list [regsub -all {</?category>|'} $rules {}]]\n"
+    append t [wuscl::block::klayout_lines $case $db]
 }
 wuscl::write_atomic [file join $out klayout_drc.txt] $t
 puts $t

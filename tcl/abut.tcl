@@ -517,12 +517,10 @@ proc wuscl::abut_errors {dir top deck asm} {
         }
         return $out
     }
-    set report [file join $dir $top.$asm.lyrdb]
-    if {![file exists $report]} { error "wuscl: no KLayout report $report" }
-    foreach it [regexp -all -inline {<item>.*?</item>} [slurp $report]] {
-        regexp {<category>'?([^<']*)'?</category>} $it -> rule
-        regexp {<cell>([^<]*)</cell>} $it -> cell
-        regexp {<value>([^<]*)</value>} $it -> value
+    # a report not whole is an error naming it (read_lyrdb), never no errors
+    foreach it [dict get [read_lyrdb [file join $dir $top.$asm.lyrdb]] items] {
+        lassign $it rule cell values
+        set value [lindex $values 0]
         set xs {}; set ys {}
         foreach {- x y} [regexp -all -inline {(-?[0-9.eE+-]+),(-?[0-9.eE+-]+)} $value] {
             lappend xs [expr {round($x / $grid)}]; lappend ys [expr {round($y / $grid)}]

@@ -569,17 +569,204 @@ proc wuscl::_job_done {ch lf k} {
     set _jobs $d
 }
 
-# Count the items of a KLayout report database, by category.
+# --- KLayout report databases (.lyrdb) ----------------------------------------------
+#
+# The one reader of the kit deck's reports, for every gate (make drc, make abut,
+# the block's KLayout step).  A report that is not whole -- empty, cut short by
+# a crash or a full disk, cut inside an item, with an item missing its
+# category -- is an error naming it, never 0 errors: a zero is only ever read
+# from a report that is well-formed XML, closes </report-database>, has its
+# categories, cells and items sections, and whose every item names a category
+# and a cell the report declares.
+
+# An XML text as a tree: the root element {tag text children}, children the
+# same (text: the element's own character data, entities decoded).  Raises an
+# error saying what is not well-formed: an element left open, a closing tag
+# that does not match, text or a second element after the root, a tag left
+# open, a stray '&'.
+proc wuscl::xml_tree {text} {
+    set stack {}
+    set root {}
+    # XML allows no U+0001, which marks the cuts here
+    if {[string first \x01 $text] >= 0} { error "a control character U+0001 at character [string first \x01 $text]" }
+    # pieces: the text before the first '<', then each '<' with what follows it up
+    # to the next '<' -- a tag up to its '>', then character data
+    set pieces [split [string map {< \x01<} $text] \x01]
+    set pos 0
+    foreach piece $pieces {
+        set at $pos
+        incr pos [string length $piece]
+        if {[string index $piece 0] eq "<"} {
+            set gt [string first > $piece]
+            if {$gt < 0} { error "the tag at character $at is not closed" }
+            set tag [string range $piece 1 $gt-1]
+            set chars [string range $piece $gt+1 end]
+            if {$at == 0 && [regexp {^\?xml\s[^?]*\?$} $tag]} {
+                # the XML declaration, first
+            } else {
+                set close [expr {[string index $tag 0] eq "/"}]
+                set empty [expr {!$close && [string index $tag end] eq "/"}]
+                set name [string range $tag $close end-$empty]
+                if {![string is graph $name]} {
+                    regexp {^(\S*)(.*)$} $name -> name rest
+                    if {!($close ? [string is space $rest] \
+                             : [regexp {^(?:\s+[A-Za-z_][-A-Za-z0-9._:]*\s*=\s*(?:"[^"]*"|'[^']*'))*\s*$} $rest])} {
+                        error "no element at character $at: [string range $piece 0 40]"
+                    }
+                }
+                # comments, CDATA, DOCTYPE, processing instructions (KLayout writes none) fail here
+                if {![info exists names($name)]} {
+                    if {![regexp {^[A-Za-z_][-A-Za-z0-9._:]*$} $name]} {
+                        error "no element at character $at: [string range $piece 0 40]"
+                    }
+                    set names($name) 1
+                }
+                if {$close} {
+                    if {$stack eq {}} { error "</$name> at character $at closes nothing" }
+                    set node [lindex $stack end]
+                    if {[lindex $node 0] ne $name} { error "</$name> at character $at, but <[lindex $node 0]> is open" }
+                    set stack [lrange $stack 0 end-1]
+                    # a closed element goes into its parent, or is the root
+                    if {$stack eq {}} { set root $node } else { lset stack end 2 end+1 $node }
+                } else {
+                    if {$root ne {} && $stack eq {}} { error "a second element <$name> after the root, at character $at" }
+                    set node [list $name {} {}]
+                    if {$empty} {
+                        if {$stack eq {}} { set root $node } else { lset stack end 2 end+1 $node }
+                    } else {
+                        lappend stack $node
+                    }
+                }
+            }
+        } else {
+            set chars $piece
+        }
+        if {$chars eq {} || [string is space $chars]} continue
+        if {$stack eq {}} { error "text outside the root element at character $at" }
+        lset stack end 1 "[lindex $stack end 1][xml_text $chars $at]"
+    }
+    if {$stack ne {}} { error "<[lindex $stack end 0]> is not closed (the text ends inside it)" }
+    if {$root eq {}} { error "no root element" }
+    return $root
+}
+# Character data of an element, entities decoded; a '&' that starts no entity is an error.
+proc wuscl::xml_text {s pos} {
+    if {[string first & $s] < 0} { return $s }
+    if {[regexp -indices {&(?!(?:lt|gt|amp|quot|apos|#[0-9]+|#x[0-9a-fA-F]+);)} $s at]} {
+        error "a '&' that starts no entity at character [expr {$pos + [lindex $at 0]}]"
+    }
+    set out {}
+    foreach {- lit ref} [regexp -all -inline {([^&]*)(&[^;]*;)?} $s] {
+        append out $lit
+        switch -glob -- $ref {
+            {} {}
+            &lt; { append out < }
+            &gt; { append out > }
+            &amp; { append out & }
+            &quot; { append out \" }
+            &apos; { append out ' }
+            &#x* { append out [format %c [scan [string range $ref 3 end-1] %x]] }
+            default { append out [format %c [scan [string range $ref 2 end-1] %d]] }
+        }
+    }
+    return $out
+}
+# The children of NODE named TAG.
+proc wuscl::xml_children {node tag} {
+    return [lmap c [lindex $node 2] { if {[lindex $c 0] ne $tag} continue; set c }]
+}
+# The one child of NODE named TAG, or an error.
+proc wuscl::xml_child {node tag} {
+    set cs [xml_children $node $tag]
+    if {[llength $cs] != 1} { error "<[lindex $node 0]> has [llength $cs] <$tag>, not one" }
+    return [lindex $cs 0]
+}
+
+# A KLayout category path ('li.3', a.b, 'a'.'b') as its list of names.
+proc wuscl::lyrdb_path {s} {
+    set out {}
+    set rest $s
+    while 1 {
+        if {[regexp {^'((?:[^'\\]|\\.)*)'(.*)$} $rest -> q rest]} {
+            lappend out [regsub -all {\\(.)} $q {\1}]
+        } elseif {[regexp {^([^.'\\]+)(.*)$} $rest -> b rest]} {
+            lappend out $b
+        } else {
+            error "category '$s' is not a category path"
+        }
+        if {$rest eq {}} break
+        if {[string index $rest 0] ne "."} { error "category '$s' is not a category path" }
+        set rest [string range $rest 1 end]
+    }
+    return $out
+}
+# The category paths a <categories> node declares (nested ones too).
+proc wuscl::lyrdb_categories {node {prefix {}}} {
+    set out {}
+    foreach c [lindex $node 2] {
+        if {[lindex $c 0] ne "category"} { error "<categories> holds a <[lindex $c 0]>" }
+        set name [lindex [xml_child $c name] 1]
+        if {$name eq {}} { error "a category without a name" }
+        set path [concat $prefix [list $name]]
+        lappend out $path
+        foreach sub [xml_children $c categories] { lappend out {*}[lyrdb_categories $sub $path] }
+    }
+    return $out
+}
+
+# Read a KLayout report database.  Returns {count N rules {rule n ...} items
+# {{rule cell values} ...}} (rules in the order the items first name them; a
+# nested category's rule is its path joined by ".").  A missing report, or one
+# that is not whole, is an error naming it.
 proc wuscl::read_lyrdb {report} {
     if {![file exists $report]} { error "wuscl: no KLayout report $report" }
-    set text [slurp $report]
-    set items [regexp -all -inline {<item>.*?</item>} $text]
-    set rules {}
-    foreach it $items {
-        regexp {<category>'?([^<']*)'?</category>} $it -> cat
-        dict incr rules $cat
+    set f [open $report rb]
+    fconfigure $f -encoding utf-8 -translation auto
+    set text [read $f]
+    close $f
+    if {[catch {lyrdb_parse $text} d]} {
+        error "wuscl: unreadable KLayout report $report ([file size $report] bytes): $d"
     }
-    return [dict create count [llength $items] rules $rules]
+    return $d
+}
+proc wuscl::lyrdb_parse {text} {
+    if {[string trim $text] eq {}} { error "empty" }
+    # what a crash or a full disk leaves (cut anywhere) is caught here at once
+    if {![string match *</report-database> [string trimright $text]]} {
+        error "it does not end with </report-database> (cut short)"
+    }
+    set root [xml_tree $text]
+    if {[lindex $root 0] ne "report-database"} { error "the root is <[lindex $root 0]>, not <report-database>" }
+    set cats {}
+    foreach p [lyrdb_categories [xml_child $root categories]] { dict set cats $p 1 }
+    set cells {}
+    foreach c [lindex [xml_child $root cells] 2] {
+        if {[lindex $c 0] ne "cell"} { error "<cells> holds a <[lindex $c 0]>" }
+        set name [lindex [xml_child $c name] 1]
+        set variant [lmap v [xml_children $c variant] { lindex $v 1 }]
+        dict set cells [expr {[join $variant] eq {} ? $name : "$name:[join $variant]"}] 1
+    }
+    set items {}
+    set rules {}
+    set k 0
+    foreach it [lindex [xml_child $root items] 2] {
+        incr k
+        if {[lindex $it 0] ne "item"} { error "<items> holds a <[lindex $it 0]>" }
+        if {[catch {
+            set path [lyrdb_path [lindex [xml_child $it category] 1]]
+            if {![dict exists $cats $path]} { error "category [lindex [xml_child $it category] 1] is not declared" }
+            set cell [lindex [xml_child $it cell] 1]
+            if {![dict exists $cells $cell]} { error "cell '$cell' is not declared" }
+            set values {}
+            foreach vs [xml_children $it values] {
+                foreach v [lindex $vs 2] { if {[lindex $v 0] eq "value"} { lappend values [lindex $v 1] } }
+            }
+        } e]} { error "item $k: $e" }
+        set rule [join $path .]
+        dict incr rules $rule
+        lappend items [list $rule $cell $values]
+    }
+    return [dict create count [llength $items] rules $rules items $items]
 }
 
 # netgen LVS of an extracted netlist against the CDL, with the kit's setup.
@@ -637,11 +824,16 @@ proc wuscl::tsv_read {path} {
 }
 
 # DRC of one cell: wrappers and probes built and checked in Magic, their GDS
-# checked by KLayout.  Writes build/verify/NAME/drc.tsv; returns its rows.
-proc wuscl::verify_drc {name {mag {}}} {
+# checked by KLayout.  Writes OUT/drc.tsv (OUT: build/verify/NAME, or a folder
+# of a test's); returns its rows.  The last results go first, so a run that
+# stops on an error leaves none to pass.
+proc wuscl::verify_drc {name {mag {}} {out {}}} {
     if {$mag eq {}} { set mag [layout_of $name] }
     set mag [file normalize $mag]
-    set dir [verifydir $name drc]
+    if {$out eq {}} { set out [verifydir $name] }
+    file delete [file join $out drc.tsv]
+    set dir [file join $out drc]
+    file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
     magic_script $dir [string map [list @N $name @M $mag] {
         set cases [concat [wuscl::m_drc_wrappers @N @M] [wuscl::m_drc_probes @N @M]]
@@ -665,14 +857,18 @@ proc wuscl::verify_drc {name {mag {}}} {
         if {$rc} { error "wuscl: KLayout failed, see $log" }
     }
     foreach {case top} $cases {
-        set d [read_lyrdb [file join $dir $top.lyrdb]]
-        set detail {}
-        dict for {k v} [dict get $d rules] { lappend detail "$k ($v)" }
-        lappend rows [list $case klayout [dict get $d count] \
-            [wrapper_facts [file join $dir $top.mag] $name] [join $detail {; }]]
+        lappend rows [drc_klayout_row $case [file join $dir $top.lyrdb] [wrapper_facts [file join $dir $top.mag] $name]]
     }
-    tsv_write [file join [verifydir $name] drc.tsv] {case deck count layout detail} $rows
+    tsv_write [file join $out drc.tsv] {case deck count layout detail} $rows
     return $rows
+}
+
+# The row of drc.tsv for the kit deck's report on one case: {case klayout count
+# layout detail}, detail "rule (n); ...".  A report not whole is an error (read_lyrdb).
+proc wuscl::drc_klayout_row {case report layout} {
+    set d [read_lyrdb $report]
+    set detail [lmap {k v} [dict get $d rules] { string cat "$k ($v)" }]
+    return [list $case klayout [dict get $d count] $layout [join $detail {; }]]
 }
 
 # The damaged copies every SCL cell gets, from its definition: the (first) tail

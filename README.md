@@ -209,4 +209,7 @@ and Verilator, as installed on this machine kind (`/usr/local`, `/opt`); every
 tool the mission names is served here. LVS uses Magic and netgen: the flow's
 `make lvs` fails with the kit as installed. The KLayout deck is run with
 `feol`, `beol` and `offgrid` on and a `top_cell`, without which it checks
-nothing.
+nothing. Its reports are read by one reader (`wuscl::read_lyrdb`) for `make drc`,
+`make abut` and the block: a report that is not whole (empty, cut short, an item
+not closed or without its category) fails the gate with its name, never reads as
+0 errors (`tests/17_klayout_reports.tcl`).
