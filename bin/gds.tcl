@@ -6,6 +6,8 @@ lappend auto_path [file join [file dirname [info script]] .. tcl]
 set rc 1
 if {[catch {
     package require wuscl
+    # it reads the cells' .mag, which other Magic sessions may hold open, and writes none
+    wuscl::m_no_file_locks
     puts "gds: [wuscl::gds] ([join [wuscl::cellnames] {, }])"
     set rc 0
 } err]} { puts stderr "gds: $err" }

@@ -15,6 +15,8 @@
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require wuscl
 source [file join [file dirname [info script]] block.tcl]
+# the cells it reads may be open in other Magic sessions; it writes none of them
+wuscl::m_no_file_locks
 
 set top [wuscl::block::name]
 set out [wuscl::block::dir]

@@ -640,7 +640,7 @@ proc wuscl::abut_magic_job {dir top} {
         "lappend ::auto_path [list [file join $root tcl]]" \
         "package require wuscl" \
         "cd [list $dir]" \
-        "if {\[catch {wuscl::m_abut_chunk [list $top]} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
+        "if {\[catch {wuscl::m_no_file_locks; wuscl::m_abut_chunk [list $top]} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
         "exit 0"] \n]\n
     return [list magic -dnull -noconsole -rcfile [kitfile magicrc] $script]
 }

@@ -50,12 +50,33 @@ proc wuscl::m_self {} {
     return [magic::cellname list self]
 }
 
+# A batch session of ours reads cells that other Magic sessions may hold open --
+# the kit's (a user's design holds sky130_fd_sc_hd__buf_1, its taps, ...) and the
+# library's -- and never writes them.  Magic 8.3 locks each .mag it opens; a .mag
+# another process has locked it opens read-only ("File ... is already locked by
+# pid N.  Opening read-only."), and a read-only cell loaded as the top cell is
+# made no edit cell at all (DBWloadWindow: CDNOEDIT -> EditCellUse NULL), so
+# `cellname list self` is empty and every check of it fails.  So such a session
+# neither takes locks nor honours them: called first, before any cell is read.
+proc wuscl::m_no_file_locks {} {
+    # a Magic built without file locks has no `locking` command and locks nothing
+    if {[info commands ::magic::locking] eq {}} return
+    ::magic::locking disable
+    if {[::magic::locking] ne "disabled"} { error "wuscl: Magic's file locking stays [::magic::locking]" }
+}
+
 # Load a .mag by path (its folder joins the search path, so its subcells load too).
 proc wuscl::m_load {mag} {
     magic::addpath [file dirname [file normalize $mag]]
     magic::load [file rootname [file normalize $mag]] -silent
     set cell [file rootname [file tail $mag]]
-    if {[m_self] ne $cell} { error "wuscl: Magic could not load $mag" }
+    if {[m_self] ne $cell} {
+        if {[magic::cellname list exists $cell] ne "0" && [magic::cellname list writeable $cell] eq "read-only"} {
+            error "wuscl: Magic opened $mag read-only (another Magic process holds its lock; a batch\
+                session calls wuscl::m_no_file_locks first), so it is no edit cell"
+        }
+        error "wuscl: Magic could not load $mag"
+    }
     return $cell
 }
 
@@ -498,8 +519,8 @@ proc wuscl::m_damage_swap {mag pairs copy dir} {
 # --- running the tools (any Tcl) --------------------------------------------------
 
 # Run BODY as a Magic script in DIR (Magic's cwd), batch, no display.  BODY
-# runs with the package loaded; any error makes Magic exit 1, and this proc
-# raises it with the log's tail.
+# runs with the package loaded and Magic's file locks off (m_no_file_locks); any
+# error makes Magic exit 1, and this proc raises it with the log's tail.
 proc wuscl::magic_script {dir body {log magic.log}} {
     variable root
     file mkdir $dir
@@ -507,7 +528,7 @@ proc wuscl::magic_script {dir body {log magic.log}} {
     write_atomic $script [join [list \
         "lappend ::auto_path [list [file join $root tcl]]" \
         "package require wuscl" \
-        "if {\[catch {$body} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
+        "if {\[catch {wuscl::m_no_file_locks\n$body} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
         "exit 0"] \n]\n
     set here [pwd]
     cd $dir

@@ -27,7 +27,8 @@ proc close_to {a b rel abs} {
 }
 
 # Run a Tcl script inside Magic (sky130A tech) with the wuscl package on its
-# path; returns {exit-code output}.  The script is written to build/tests/NAME/run.tcl.
+# path, Magic's file locks off (as in every batch session of the flow); returns
+# {exit-code output}.  The script is written to build/tests/NAME/run.tcl.
 # HOW (a dict, optional) runs it as a user types it instead:
 #   typed 1  SCRIPT goes to Magic's standard input, line by line, as typed at
 #            its prompt, with nothing added before it (the package comes from
@@ -49,6 +50,9 @@ proc magic_run {name script {env_over {}} {how {}}} {
     } else {
         set f [open [file join $dir run.tcl] w]
         puts $f "lappend auto_path [list [file join $::wuscl_root tcl]]"
+        # a batch session: cells other Magic sessions hold open are read all the same
+        # (as wuscl::m_no_file_locks; the package may not be loaded yet here)
+        puts $f {if {[info commands ::magic::locking] ne {}} { ::magic::locking disable }}
         puts $f $script
         puts $f "quit -noprompt"
         close $f
