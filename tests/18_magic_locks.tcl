@@ -79,8 +79,13 @@ try {
     catch {exec magic -dnull -noconsole -rcfile $rc $probe </dev/null 2>@1} out
     foreach m $held {
         set c [file rootname [file tail $m]]
-        check lock_seen_$c {[string first "File <[file normalize $m]> is already locked by pid $hpid" $out] >= 0} \
-            "a plain Magic did not see $c locked by $hpid: $out"
+        # locked by the holder, or by a Magic that held it first (another run of the flow:
+        # the holder then opened it read-only itself); either way a live process
+        set by {}
+        regexp "File <[string map {. \\.} [file normalize $m]]> is already locked by pid (\\d+)" $out -> by
+        check lock_seen_$c {$by ne {} && [file exists /proc/$by]} \
+            "a plain Magic did not see $c locked by a live process: [string map {\n { | }} $out]"
+        puts "$c: locked by pid $by ([expr {$by eq $hpid ? "the holder" : "another process"}])"
         check lock_fails_plain_load_$c {[regexp -line "^PROBE $c enabled 1 read-only .*read-only" $out]} \
             "a plain Magic's wuscl::m_load of the held $c did not fail on the lock: [regexp -inline -line "^PROBE $c .*" $out]"
     }
