@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # make lvs -- every cell (or the cells named): Magic extraction (no parasitics)
-# against libs.ref/wuscl/cdl/NAME.cdl with netgen and the kit's setup, plus
-# damaged copies that must fail.  Results: build/verify/NAME/lvs.tsv.
+# against libs.ref/wuscl/cdl/NAME.cdl with netgen and the kit's setup and the
+# port order check (wuscl::lvs_compare), plus damaged layout copies that must
+# fail and damaged schematic copies (a w or l just past the setup's tolerance
+# or two ports exchanged: must fail; just inside it: must match).
+# Results: build/verify/NAME/lvs.tsv (each row with the verdict it requires).
 # Then the logic bench after extraction (tests/sim/simlib.tcl, as `make sim`
 # runs it) on each damaged copy's extraction with parasitics, and on an undamaged
 # flat copy made the same way, at `sim fault_corners`, the bias from the

@@ -652,6 +652,11 @@ spec verify probes {
     locali {space 0.17}
     metal1 {space 0.14}
 }
+# LVS's schematic-side copies (make lvs, wuscl::cdl_damage_cases): one device's w
+# or l moved so netgen's measure of the difference is the kit netgen setup's
+# tolerance (read from the setup, 1 % on w and l for these devices) times 1 plus
+# (past: must fail) or 1 minus (inside: must match) this fraction, larger and smaller.
+spec verify lvs_tolerance_margin 0.05
 # How Magic writes the GDS of a hierarchy for the KLayout deck: as OpenLane's
 # Magic stream-out does (MAGIC_DISABLE_HIER_GDS, its default), each cell as it
 # is, without the parent-level fix-ups of `cif *hier` / `cif *array`.  Those

@@ -6,9 +6,12 @@
 #        GDS Magic writes.  Spacing probes (two shapes one grid step closer than
 #        a rule, and exactly at it) prove both decks see what they must.
 #   LVS  Magic extraction (no parasitics) against the CDL written from the
-#        hand-written device list, judged by netgen's "Final result" line.
-#        Damaged copies (a contact removed, a net cut, two labels swapped)
-#        must each fail.
+#        hand-written device list, judged by netgen's "Final result" line and
+#        by the port order of the schematic's .subckt line (lvs_compare).
+#        Damaged layout copies (a contact removed, a net cut, two labels
+#        swapped) must each fail; so must schematic copies with one device's w
+#        or l just past the kit setup's tolerance or two ports exchanged,
+#        while one just inside the tolerance must match.
 #   XOR  bin/kit_xor.py compares each cell with every kit cell.
 #
 # Procs named wuscl::m_* run inside Magic; the others run in any Tcl and start
@@ -582,15 +585,16 @@ proc wuscl::read_lyrdb {report} {
     return [dict create count [llength $items] rules $rules]
 }
 
-# netgen LVS of an extracted netlist against the CDL, with the kit's setup.
-# Judged by the "Final result" line alone.  Returns {match 0|1 final TEXT}.
-proc wuscl::netgen_lvs {spice cell cdl out} {
+# netgen LVS of an extracted netlist (its cell CELL) against a schematic (its
+# cell SCHCELL), with the kit's setup.  Judged by the "Final result" line alone.
+# Returns {match 0|1 final TEXT}.  The project's verdict is wuscl::lvs_compare.
+proc wuscl::netgen_lvs {spice cell cdl schcell out} {
     set base [file rootname $out]
     # both netlists are SPICE; name the format, since netgen guesses it from the extension
     write_atomic $base.netgen.tcl [join [list \
         "set layout \[readnet spice [list $spice]\]" \
         "set schematic \[readnet spice [list $cdl]\]" \
-        "lvs \"\$layout [list $cell]\" \"\$schematic [list [file rootname [file tail $cdl]]]\" [list [kitfile netgen]] [list $out]" \
+        "lvs \"\$layout [list $cell]\" \"\$schematic [list $schcell]\" [list [kitfile netgen]] [list $out]" \
         "quit"] \n]\n
     file delete -force $out
     set here [pwd]
@@ -599,6 +603,57 @@ proc wuscl::netgen_lvs {spice cell cdl out} {
     cd $here
     return [lvs_result $out]
 }
+
+# LVS of cell NAME as the project judges it (`make lvs`, the tests): netgen with
+# the kit's setup must say exactly "Circuits match uniquely." (lvs_result), and
+# the port order must agree (port_order_problem): netgen pairs pins by name, so
+# it passes a schematic whose .subckt line lists the ports in another order.
+# SPICE is the layout's extraction, its cell CELL; CDL holds `.subckt NAME`.
+# Returns {match 0|1 final NETGEN-TEXT ports same|WHAT-DIFFERS}.
+proc wuscl::lvs_compare {name spice cell cdl out} {
+    set res [netgen_lvs $spice $cell $cdl $name $out]
+    set p [port_order_problem $name $cdl $spice $cell]
+    dict set res ports [expr {$p eq {} ? "same" : $p}]
+    if {$p ne {}} { dict set res match 0 }
+    return $res
+}
+
+# The ports of `.subckt CELL` (the first .subckt when CELL is empty) in a SPICE
+# or CDL file: continuation lines joined, parameters (NAME=VALUE) left out.
+# Returns {cell {port ...}}.
+proc wuscl::subckt_ports {path {cell {}}} {
+    set text [slurp $path]
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] ne ".subckt"} continue
+        if {$cell ne {} && ![string equal -nocase [lindex $w 1] $cell]} continue
+        return [list [lindex $w 1] [lmap p [lrange $w 2 end] {if {[string first = $p] >= 0} continue; set p}]]
+    }
+    error "wuscl: $path has no .subckt[expr {$cell eq {} ? {} : " $cell"}]"
+}
+
+# The port order check of LVS.  A cell's order is wuscl::ports (its definition:
+# inputs, outputs, analog pins, bias, the kit's supplies); the layout carries it
+# as its port indices, which Magic's extraction writes as the .subckt line; the
+# Verilog module and the LEF list the pins in it (tests/31, tests/30).  Whoever
+# instantiates the cell by position (a SPICE deck, a symbol, a netlister) wires
+# it by the schematic's .subckt line, so that line, the layout's and the cell's
+# order must be one list.  Returns {} when they are, else what differs.
+proc wuscl::port_order_problem {name cdl spice {cell {}}} {
+    set want [ports $name]
+    set bad {}
+    foreach {what path c} [list schematic $cdl $name layout $spice $cell] {
+        if {[catch {lindex [subckt_ports $path $c] 1} got]} {
+            lappend bad "$what: $got"
+        } elseif {[string toupper $got] ne [string toupper $want]} {
+            lappend bad "$what ports '$got'"
+        }
+    }
+    if {$bad eq {}} { return {} }
+    return "[join $bad {; }]; the cell's order is '$want'"
+}
+
 proc wuscl::lvs_result {out} {
     if {![file exists $out]} { error "wuscl: netgen wrote no report $out" }
     set text [slurp $out]
@@ -705,6 +760,111 @@ proc wuscl::lvs_damages {name} {
     return $out
 }
 
+# The kit netgen setup's tolerance on property KEY (w or l) of device MODEL: the
+# `property "-circuitN $dev" tolerance {KEY T} ..` of the device group that lists
+# MODEL, the same T for layout (circuit1) and schematic (circuit2) or an error.
+# SETUP: another setup file (the tests' own), default the kit's.
+proc wuscl::netgen_tolerance {model key {setup {}}} {
+    if {$setup eq {}} { set setup [kitfile netgen] }
+    set group {}
+    set tol {}
+    foreach line [split [slurp $setup] \n] {
+        set line [string trim $line]
+        if {$line eq {set devices {}}} { set group {}; continue }
+        if {[regexp {^lappend devices (.*)$} $line -> names]} { lappend group {*}$names; continue }
+        if {$model ni $group} continue
+        if {[regexp {^property "-circuit([12]) \$dev" tolerance (.*)$} $line -> side pairs]} {
+            foreach p $pairs {
+                if {[lindex $p 0] eq $key} { dict lappend tol $side [lindex $p 1] }
+            }
+        }
+    }
+    set all [lsort -unique [concat {*}[dict values $tol]]]
+    if {[dict size $tol] != 2 || [llength $all] != 1 || ![string is double -strict $all] || $all <= 0} {
+        error "wuscl: $setup gives no single tolerance on $key of $model (found: [expr {$tol eq {} ? {none} : $tol}])"
+    }
+    return $all
+}
+
+# Schematic-side damaged copies of cell NAME's CDL (its text CDLTEXT): each
+# changes the schematic alone, so LVS alone can catch it.
+#   cdl_DEV_K_SIDE_past|inside  property K (w, l) of DEV, the first device of
+#       each model, made larger (up) or smaller (down) until netgen's measure of
+#       the difference |a-b| / ((a+b)/2) is the setup's tolerance T on K times
+#       1 + margin (past: must not match) or 1 - margin (inside: must match),
+#       margin = spec verify lvs_tolerance_margin.  That is netgen's measure:
+#       against a layout w of 0.42 and T = 0.01 it passed w x1.01004 and failed
+#       x1.01006 (the limit (2+T)/(2-T) = 1.010050), passed x0.9901, failed x0.99.
+#   cdl_ports_A_B  neighbouring ports A and B exchanged in the .subckt line,
+#       device lines unchanged (netgen matches pins by name and passes it; the
+#       port order check must fail it).
+# Returns {case {required match|nomatch what TEXT text CDL-TEXT} ...}.
+proc wuscl::cdl_damage_cases {name cdltext} {
+    set m [spec verify lvs_tolerance_margin]
+    set lines [split $cdltext \n]
+    set out {}
+    set seen {}
+    set i -1
+    foreach line $lines {
+        incr i
+        set w [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $w 0]]} continue
+        set model [lindex [lsearch -all -inline -not -glob $w *=*] end]
+        if {$model in $seen} continue
+        lappend seen $model
+        set dev [string range [lindex $w 0] 1 end]
+        foreach key {w l} {
+            if {![regexp "(?:^|\\s)$key=(\\S+)" $line -> v0] || ![string is double -strict $v0]} {
+                error "wuscl: $name: device [lindex $w 0] ($model) has no $key= number in its CDL"
+            }
+            set t [netgen_tolerance $model $key]
+            foreach side {up down} {
+                foreach where {past inside} {
+                    set x [expr {$t * ($where eq "past" ? 1 + $m : 1 - $m)}]
+                    set k [expr {$side eq "up" ? (2 + $x) / (2 - $x) : (2 - $x) / (2 + $x)}]
+                    set v [format %.8g [expr {$v0 * $k}]]
+                    # the value as written must sit on its side of the limit
+                    set measure [expr {abs($v - $v0) / (($v + $v0) / 2.0)}]
+                    if {($where eq "past") != ($measure > $t)} {
+                        error "wuscl: $name: $key=$v against $v0 is not $where the tolerance $t"
+                    }
+                    regexp -indices "(?:^|\\s)$key=(\\S+)" $line -> at
+                    set l [string replace $line [lindex $at 0] [lindex $at 1] $v]
+                    dict set out cdl_${dev}_${key}_${side}_$where [dict create \
+                        required [expr {$where eq "past" ? "nomatch" : "match"}] \
+                        what "[lindex $w 0] ($model) $key $v0 -> $v: [format %.4g [expr {$measure / $t}]] x the setup's tolerance $t" \
+                        text [join [lreplace $lines $i $i $l] \n]]
+                }
+            }
+        }
+    }
+    if {$seen eq {}} { error "wuscl: $name: its CDL has no device line" }
+    # neighbouring ports exchanged in the .subckt line
+    set i [lsearch -regexp $lines {(?i)^\.subckt\s}]
+    if {$i < 0} { error "wuscl: $name: its CDL has no .subckt line" }
+    set w [regexp -all -inline {\S+} [lindex $lines $i]]
+    for {set p 2} {$p < [llength $w] - 1} {incr p} {
+        set a [lindex $w $p]; set b [lindex $w $p+1]
+        set l [join [lreplace $w $p $p+1 $b $a] { }]
+        dict set out cdl_ports_${a}_$b [dict create required nomatch \
+            what "ports $a and $b exchanged in the .subckt line" \
+            text [join [lreplace $lines $i $i $l] \n]]
+    }
+    return $out
+}
+
+# Magic's extraction for LVS (no parasitics) of cell NAME's layout (default the
+# committed one) into DIR, as verify_lvs extracts it.  Returns the netlist's path.
+proc wuscl::lvs_extract {name dir {mag {}}} {
+    if {$mag eq {}} { set mag [layout_of $name] }
+    set mag [file normalize $mag]
+    set dir [file normalize $dir]
+    file mkdir $dir
+    file delete -force [file join $dir $name.spice]
+    magic_script $dir "wuscl::m_load [list $mag]\nwuscl::m_extract_lvs [list $dir]" magic_lvs.log
+    return [file join $dir $name.spice]
+}
+
 # LVS of one cell and of its damaged copies.  Writes build/verify/NAME/lvs.tsv.
 proc wuscl::verify_lvs {name {mag {}} {cdl {}}} {
     if {$mag eq {}} { set mag [layout_of $name] }
@@ -738,18 +898,32 @@ proc wuscl::verify_lvs {name {mag {}} {cdl {}}} {
     set cases [slurp [file join $dir cases.txt]]
     # the netlist `make cells` extracted for LVS, checked against the same CDL
     lappend cases cells_lvs [list [file join [rundir cells $name] $name.lvs.spice] 0]
+    set damages [lvs_damages $name]
     set rows {}
     foreach {case r} $cases {
+        set required [expr {$case in {clean copy cells_lvs} ? "match" : "nomatch"}]
+        set damage [expr {[dict exists $damages $case] ? [dict get $damages $case] : "none"}]
         if {![file exists [lindex $r 0]]} {
-            lappend rows [list $case nomatch 0 "missing [lindex $r 0]"]
+            lappend rows [list $case $required nomatch 0 $damage "missing [lindex $r 0]" {}]
             continue
         }
         lassign $r spice n
         set cell [lindex [split [file tail $spice] .] 0]
-        set res [netgen_lvs $spice $cell $cdl [file join $dir $case.lvs.out]]
-        lappend rows [list $case [expr {[dict get $res match] ? "match" : "nomatch"}] $n [dict get $res final]]
+        set res [lvs_compare $name $spice $cell $cdl [file join $dir $case.lvs.out]]
+        lappend rows [list $case $required [expr {[dict get $res match] ? "match" : "nomatch"}] $n $damage \
+                          [dict get $res final] [dict get $res ports]]
     }
-    tsv_write [file join [verifydir $name] lvs.tsv] {case result damaged final} $rows
+    # the schematic's damaged copies against the layout's extraction
+    set clean [lindex [dict get $cases clean] 0]
+    file mkdir [file join $dir cdl]
+    dict for {case d} [cdl_damage_cases $name [slurp $cdl]] {
+        set copy [file join $dir cdl $name.$case.cdl]
+        write_atomic $copy [dict get $d text]
+        set res [lvs_compare $name $clean $name $copy [file join $dir $case.lvs.out]]
+        lappend rows [list $case [dict get $d required] [expr {[dict get $res match] ? "match" : "nomatch"}] 1 \
+                          [dict get $d what] [dict get $res final] [dict get $res ports]]
+    }
+    tsv_write [file join [verifydir $name] lvs.tsv] {case required result damaged damage final ports} $rows
     return $rows
 }
 
@@ -816,14 +990,15 @@ proc wuscl::drc_problems {rows} {
     }
     return $bad
 }
+# LVS: every row gets the verdict it requires: the layout and its undamaged copy
+# match, each damaged copy does not; a schematic copy inside the setup's
+# tolerance matches, one past it or with two ports exchanged does not.
 proc wuscl::lvs_problems {rows} {
     set bad {}
     foreach r $rows {
-        lassign $r case result damaged final
-        if {$case in {clean copy cells_lvs}} {
-            if {$result ne "match"} { lappend bad "$case: $final" }
-        } elseif {$result ne "nomatch"} {
-            lappend bad "$case: damaged copy passed LVS ($final)"
+        lassign $r case required result damaged damage final ports
+        if {$result ne $required} {
+            lappend bad "$case ($damage): $result, must be $required (netgen: $final; ports: $ports)"
         }
     }
     return $bad

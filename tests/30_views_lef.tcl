@@ -121,6 +121,11 @@ foreach name [wuscl::cellnames] {
     check ${name}_lef_size {[regexp {SIZE (\S+) BY (\S+) ;} $now -> a b] && abs($a - $W) < 1e-6 && abs($b - [wuscl::spec template height]) < 1e-6}
     set pins [lef_pins $now]
     check ${name}_lef_pins_are_ports {[lsort [dict keys $pins]] eq [lsort [wuscl::ports $name]]} "[lsort [dict keys $pins]]"
+    # in the cell's port order, as the CDL's .subckt line, the Verilog module and the layout's port indices (tests/11, 31)
+    check ${name}_lef_pin_order {[dict keys $pins] eq [wuscl::ports $name]} "[dict keys $pins]"
+    lassign [wuscl::ports $name] p0 p1
+    set swapped [string map [list "PIN $p0\n" "PIN $p1\n" "PIN $p1\n" "PIN $p0\n" "END $p0\n" "END $p1\n" "END $p1\n" "END $p0\n"] $now]
+    check ${name}_lef_pin_order_two_exchanged_fails {[dict keys [lef_pins $swapped]] ne [wuscl::ports $name]}
     set off [pins_off_shape $now $mag]
     check ${name}_pins_on_their_shapes {[llength $off] == 0} "off shape: $off"
     # the logic pins' labels on the template's pin layer (their LEF layer is

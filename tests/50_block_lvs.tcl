@@ -1,7 +1,10 @@
 # 50_block_lvs: Magic extraction of the routed block matches the committed
 # Verilog (as SPICE with the cells' CDL) in Netgen with the kit setup, judged by
-# netgen's "Final result" line only; the block with one routed bias connection
-# cut (spec block lvs_probe) must not match.
+# netgen's "Final result" line and each cell CDL's port order against the cell's
+# .subckt in the block's extraction and wuscl::ports; the block with one routed
+# bias connection cut (spec block lvs_probe) must not match, nor must the block
+# against cell CDLs with the first two ports of the .subckt line exchanged (which
+# netgen alone matches: it pairs pins by name).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set out [file join $::wuscl_root build block]
@@ -12,9 +15,30 @@ if {[catch {wuscl::block::result [file join $out lvs.txt]} lvs]} {
 }
 check lvs_block_matches {[lindex [wuscl::block::get $lvs lvs_block] 0] eq "match"} "netgen: [wuscl::block::get $lvs lvs_block]"
 check lvs_cut_bias_fails {[lindex [wuscl::block::get $lvs lvs_cut] 0] ne "match"} "cutting a bias connection still matched"
+check lvs_block_netgen_matches {[lindex [wuscl::block::get $lvs lvs_block_netgen] 0] eq "match"} "netgen: [wuscl::block::get $lvs lvs_block_netgen]"
+check lvs_ports_swapped_fails {[lindex [wuscl::block::get $lvs lvs_ports] 0] ne "match"} "cell CDLs with two ports exchanged matched"
+# ... for the port order of each cell (netgen alone, pairing pins by name, passes it)
+set pv [join [wuscl::block::get $lvs lvs_ports]]
+foreach c [wuscl::block::cells] {
+    set p [wuscl::ports $c]
+    check lvs_ports_swapped_${c}_named {[string first "$c: schematic ports '[lreplace $p 0 1 [lindex $p 1] [lindex $p 0]]'" $pv] >= 0} "verdict: $pv"
+}
+check lvs_ports_swapped_netgen_alone_matches {[lindex [wuscl::block::get $lvs lvs_ports_netgen] 0] eq "match"} \
+    "netgen: [wuscl::block::get $lvs lvs_ports_netgen] (the case no longer shows what the port order check adds)"
 # the reports the verdicts came from, re-read here
 check lvs_block_report {[wuscl::block::lvs_verdict [file join $out lvs block.out]] eq "match"}
 check lvs_cut_report {[wuscl::block::lvs_verdict [file join $out lvs cut.out]] ne "match"}
+check lvs_ports_report {[wuscl::block::lvs_verdict [file join $out lvs ports.out]] eq "match"}
+# the ports case's reference was written through the exchanged .subckt lines
+set ref [expr {[catch {wuscl::block::slurp [file join $out lvs ref_ports.spice]} x] ? "" : $x}]
+foreach c [wuscl::block::cells] {
+    if {![regexp -line {^\.include (.*)$} [lsearch -inline -regexp [split $ref \n] "^\\.include .*/$c\\.cdl\$"] -> inc]} {
+        check lvs_ports_ref_includes_$c 0 "ref_ports.spice includes no copy of $c.cdl"
+        continue
+    }
+    set p [wuscl::ports $c]
+    check lvs_ports_ref_${c}_swapped {[lindex [wuscl::subckt_ports $inc $c] 1] eq [lreplace $p 0 1 [lindex $p 1] [lindex $p 0]]} "$inc"
+}
 # the cut case fails for the cut itself: netgen names the probe pin's net fragment
 if {![catch {wuscl::block::result [file join $out route.txt]} r]} {
     lassign [wuscl::block::get $r lvs_probe] inst pin

@@ -127,11 +127,23 @@ one Magic session and compares its Liberty with the one `make char` writes.
   filled with the kit's hd GDS and the GDS view), and the KLayout deck runs on
   that.
 - `tests/NN_*.tcl`, run in order: spec and bad input, the cell (DRC, LVS,
-  regeneration; every damaged copy `make lvs` makes -- tail gate contact removed,
+  regeneration; LVS is netgen's exact "Circuits match uniquely." with the kit's
+  setup and a port order check of its own: netgen pairs pins by name, so the
+  CDL's `.subckt` line must list the ports as the layout's port indices and
+  `wuscl::ports` do, and as the LEF and the Verilog module do; every damaged
+  layout copy `make lvs` makes -- tail gate contact removed,
   tail cut, an input's rails swapped, the cell's own `faults` -- must fail LVS
-  and the logic bench after extraction, an undamaged copy must pass both), the GDS view, simulation after extraction and the operating range, views
+  and the logic bench after extraction, an undamaged copy must pass both; every
+  damaged schematic copy it makes -- the first device of each model with its w
+  or l just past the tolerance the kit's netgen setup gives (read from it: 1 %;
+  past by spec `verify lvs_tolerance_margin` of it),
+  larger and smaller, or two neighbouring ports exchanged in the `.subckt` line
+  -- must fail LVS, and the same just inside the tolerance must pass; the shared
+  case `c-lvs-damage` gets its `expect.tsv` verdicts from the same judgement,
+  `tests/11_cell_lvs_cdl_case.tcl`), the GDS view, simulation after extraction and the operating range, views
   and how Yosys, Icarus and Verilator read them, characterization and its independent cross-check (`tests/xcheck/`, which
-  shares no code with `tcl/char.tcl`), the block, the comparison report, the
+  shares no code with `tcl/char.tcl`), the block (its LVS checks each cell CDL's
+  port order the same way; cell CDLs with two ports exchanged must fail it), the comparison report, the
   kit XOR. `tests/cases/` holds our stimulus lists.
 
 ## Measuring as the cell works
