@@ -260,6 +260,22 @@ spec char step_gain 4
 spec char settle     8
 spec char tol        {rel 0.01 abs 0.5e-12}     ;# committed vs regenerated Liberty
 spec char xcheck     {rel 0.05 abs 2e-12}       ;# independent bench vs table
+# Which edge each delay and transition is of (tests/xcheck/gate.tcl): at each bench
+# point the table's cell_rise - cell_fall (rise_transition - fall_transition)
+# against the bench's, within rel x the mean of the bench's two edges (or abs).
+# An offset both edges share (bench against engine) cancels in the difference, and
+# edges exchanged move it by twice their separation, which char xcheck's 5 % cannot
+# see where the edges lie closer than that: scl_buf_1's delays differ by 0.04-0.8 %
+# at the bench points.  Measured on this tree, every cell at tt and ss (make char
+# against make xcheck): the differences agree within 0.13 % for delays (and2 at ss;
+# buf_1 0.03 %) and 0.28 % for transitions (xor2 at ss); edges exchanged move a
+# delay difference by at least 1.09 % in every timing group (xor2's B at A = 1, tt;
+# buf_1 1.37 %) and a transition difference by at least 282 %.  delay 0.4 %: 3x the
+# worst agreement and 2.7x under the smallest swap; transition 1 %: 3.6x the worst
+# agreement.  tests/42 exchanges the edges of every timing group of every cell and
+# CI corner and requires each caught (a group it cannot tell: tests/unmet.tsv
+# `edge swap`, none now).
+spec char xcheck_edge {delay {rel 0.004 abs 2e-12} transition {rel 0.01 abs 2e-12}}
 spec char ngspice_threads 1
 # bin/char.tcl runs the cells in this many worker processes at most (each one
 # ngspice on one thread), fewer when the machine has fewer cores: CI runs on

@@ -6,6 +6,10 @@
 #   arc_*       (a) one arc entry within spec char xcheck
 #   CORNER_*    (b) every Liberty figure type against the bench
 #   gate_*      (c) self-tests: limits just past/inside, doubled, swapped, min-for-max
+#   kind_*      (c) the same on each other cell's arc kinds (toy Liberty of its bench)
+#   edge_swap_* every cell and CI corner: its Liberty with cell_rise and cell_fall
+#               exchanged (case c-buf-edge-swap), and each timing group's delays or
+#               transitions exchanged alone, must fail (or be listed: `edge swap`)
 source [file join [file dirname [info script]] lib.tcl]
 set xdir [file join $::wuscl_root tests xcheck]
 source [file join $xdir bench.tcl]
@@ -205,6 +209,40 @@ set sw $a
 dict set sw cell_rise [dict get $a cell_fall]; dict set sw cell_fall [dict get $a cell_rise]
 dict set sw rise_transition [dict get $a fall_transition]; dict set sw fall_transition [dict get $a rise_transition]
 caught gate_swapped_rise_fall [altered $base arcs $key $sw] *transition_${an}_p*
+# swapped delays alone (transitions untouched): the edge check names them, where the
+# absolute tolerance cannot (scl_buf_1's edges lie within it)
+set sw $a
+dict set sw cell_rise [dict get $a cell_fall]; dict set sw cell_fall [dict get $a cell_rise]
+caught gate_swapped_delays_only [altered $base arcs $key $sw] cell_rise_vs_cell_fall_${an}_p*
+# swapped transitions alone (delays untouched)
+set sw $a
+dict set sw rise_transition [dict get $a fall_transition]; dict set sw fall_transition [dict get $a rise_transition]
+caught gate_swapped_transitions_only [altered $base arcs $key $sw] *transition_${an}_p*
+# the edge check's limit (spec char xcheck_edge) just past / just inside, both sides,
+# for each pair: the rise entry moved by rel x (1 +- margin) x the mean of the two
+# edges; past fails that check alone, inside fails nothing
+foreach {qr qf kind} {cell_rise cell_fall delay rise_transition fall_transition transition} {
+    set et [xcheck::tol edge_$kind]
+    set A [xcheck::entry [dict get $a $qr] $s $l]; set B [xcheck::entry [dict get $a $qf] $s $l]
+    set mean [expr {(abs($A) + abs($B)) / 2.0}]
+    foreach {tag f expect} [list past_high [expr {[dict get $et rel]*(1+$m)}] fail \
+                                 inside_high [expr {[dict get $et rel]*(1-$m)}] pass \
+                                 past_low [expr {-[dict get $et rel]*(1+$m)}] fail \
+                                 inside_low [expr {-[dict get $et rel]*(1-$m)}] pass] {
+        set lib [altered $base arcs $key $qr [tbl_set [dict get $a $qr] $s $l [expr {$A + $f * $mean}]]]
+        set ff [fails $lib]
+        if {$expect eq "fail"} {
+            check gate_edge_${kind}_$tag {$ff eq [lsearch -all -inline $ff ${qr}_vs_${qf}_${an}_p*] && [llength $ff] == 1} \
+                "$qr moved by [format %.4g $f] of the mean edge: failed '$ff', want the one ${qr}_vs_${qf} check"
+        } else {
+            check gate_edge_${kind}_$tag {![llength $ff]} "$qr moved by [format %.4g $f] of the mean edge: failed '$ff'"
+        }
+    }
+    # the abs side, on synthetic values small enough that abs binds
+    set x [expr {0.01 * [dict get $et abs] / [dict get $et rel]}]
+    check gate_edge_${kind}_abs_past   {![xcheck::edge_within [expr {$x + [dict get $et abs]*(1+$m)}] $x $x $x $et]} "abs limit not enforced"
+    check gate_edge_${kind}_abs_inside {[xcheck::edge_within [expr {$x + [dict get $et abs]*(1-$m)}] $x $x $x $et]} "inside abs limit refused"
+}
 # swapped sense
 set other [expr {[dict get $a sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
 caught gate_swapped_sense [altered $base arcs $key sense $other] sense_$an
@@ -324,6 +362,13 @@ foreach cname [lsearch -all -inline -exact -not [wuscl::logicnames] $cell] {
     dict set sw cell_rise [dict get $g cell_fall]; dict set sw cell_fall [dict get $g cell_rise]
     dict set sw rise_transition [dict get $g fall_transition]; dict set sw fall_transition [dict get $g rise_transition]
     caught kind_${cname}_swapped_edge_in_when_group [altered $base arcs $wk $sw] *transition_*
+    # delays alone, transitions alone
+    set sw $g
+    dict set sw cell_rise [dict get $g cell_fall]; dict set sw cell_fall [dict get $g cell_rise]
+    caught kind_${cname}_swapped_delays_in_when_group [altered $base arcs $wk $sw] cell_rise_*
+    set sw $g
+    dict set sw rise_transition [dict get $g fall_transition]; dict set sw fall_transition [dict get $g rise_transition]
+    caught kind_${cname}_swapped_transitions_in_when_group [altered $base arcs $wk $sw] *transition_*
     # the sense of a when group swapped
     set other [expr {[dict get $g sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
     caught kind_${cname}_swapped_sense_in_when_group [altered $base arcs $wk sense $other] sense_*
@@ -370,4 +415,91 @@ foreach cname [lsearch -all -inline -exact -not [wuscl::logicnames] $cell] {
     set lib $base
     dict unset lib arcs $wk
     caught kind_${cname}_group_missing $lib arc_${R}_to_${O}_at_*
+}
+
+# --- edges exchanged in the Liberty of every cell and CI corner -----------------------------
+# Case c-buf-edge-swap (issue 19): its script exchanges one cell's cell_rise and
+# cell_fall tables in every timing group of the Liberty (nothing else); that Liberty
+# against the cell's bench must fail, on a check naming cell_rise/cell_fall.  Then each
+# timing group alone, in memory, its delays and (separately) its transitions
+# exchanged: each must fail a check of that group naming them.  Every cell and CI
+# corner; one whose edges the comparison cannot tell apart is a row of
+# tests/unmet.tsv (figure `edge swap`), never a pass.
+set sdir [file join $::wuscl_root build tests 42_char_xcheck edge_swap]
+file mkdir $sdir
+if {[catch {shared_case c-buf-edge-swap} case]} { check edge_swap_case_found 0 $case; set case {} }
+# the checks of timing group LA (as xcheck::compare names them) on Q or Q_vs_*
+proc group_checks {names q la} {
+    lassign $la lo lr lw
+    set an "${lr}_to_$lo[expr {$lw eq "" ? "" : "_when_[string map {! n & _} $lw]"}]"
+    set out {}
+    foreach n $names {
+        foreach p [list ${q}_${an}_p* ${q}_${an}_at_* ${q}_vs_*_${an}_p* ${q}_vs_*_${an}_at_*] {
+            if {[string match $p $n]} { lappend out $n; break }
+        }
+    }
+    return $out
+}
+proc fails_vs {lib exp} {
+    set out {}
+    foreach r [xcheck::compare $lib $exp] { if {![lindex $r 1]} { lappend out [lindex $r 0] } }
+    return $out
+}
+foreach cname [wuscl::logicnames] {
+    foreach corner $corners {
+        set rf [xcheck::resultfile $cname $corner]
+        set laid [expr {[dict exists [wuscl::celldef $cname] nrow]}]
+        set ldir [expr {$laid ? [file dirname [wuscl::viewfile lib x]] : [wuscl::rundir char standin-lib]}]
+        set lf [file join $ldir [wuscl::libname $corner].lib]
+        if {!$laid && (![file exists $lf] || [catch {xcheck::libdata $lf $cname}])} {
+            puts "note: $cname has no layout and no stand-in Liberty at $corner ($lf): its edges are not exchanged"
+            continue
+        }
+        set tag edge_swap_${cname}_$corner
+        if {![check ${tag}_inputs {[file exists $rf] && [file exists $lf]} "need $rf (make xcheck) and $lf (make char)"]} continue
+        if {[catch {xcheck::libdata $lf $cname} lib]} { check ${tag}_liberty_reads 0 $lib; continue }
+        set exp [xcheck::expected [readfile $rf]]
+        if {![check ${tag}_undamaged_passes {![llength [fails_vs $lib $exp]]} "the undamaged Liberty fails: [lrange [fails_vs $lib $exp] 0 3]"]} continue
+        # the case's damaged Liberty, written to build/tests
+        if {$case ne {}} {
+            set out [file join $sdir $cname.$corner.lib]
+            file delete $out
+            if {[catch {exec python3 [file join $case make_damaged.py] $lf $out $cname} msg]} {
+                check ${tag}_damaged 0 "make_damaged.py: $msg"
+            } else {
+                set ng 0
+                dict for {la g} [dict get $lib arcs] { if {[dict exists $g cell_rise] && [dict exists $g cell_fall]} { incr ng } }
+                set dmg [xcheck::libdata $out $cname]
+                set moved 1
+                dict for {la g} [dict get $lib arcs] {
+                    if {![dict exists $dmg arcs $la]} { set moved 0; continue }
+                    set h [dict get $dmg arcs $la]
+                    if {[dict get $h cell_rise] ne [dict get $g cell_fall] || [dict get $h cell_fall] ne [dict get $g cell_rise] ||
+                        [dict get $h rise_transition] ne [dict get $g rise_transition] || [dict get $h fall_transition] ne [dict get $g fall_transition]} { set moved 0 }
+                }
+                check ${tag}_damaged {[regexp {: (\d+) cell_rise/cell_fall pairs} $msg -> n] && $n == $ng && $ng > 0 && $moved} \
+                    "make_damaged.py: '$msg'; the Liberty has $ng groups with both delays; delays exchanged and transitions kept in each: $moved"
+                set f [fails_vs $dmg $exp]
+                set named [lsearch -all -inline -regexp $f {^cell_(rise|fall)_}]
+                check_met ${tag}_caught {[llength $named] > 0} \
+                    "$cname's Liberty at $corner with cell_rise and cell_fall exchanged passes the comparison with its bench ([llength $f] failed: [lrange $f 0 3])" \
+                    {edge swap} $cname $corner
+            }
+        }
+        # each timing group alone: delays exchanged, then transitions exchanged
+        foreach {qr qf what} {cell_rise cell_fall delays rise_transition fall_transition transitions} {
+            set missed {}; set n 0
+            dict for {la g} [dict get $lib arcs] {
+                if {![dict exists $g $qr] || ![dict exists $g $qf]} continue
+                incr n
+                set sw $g
+                dict set sw $qr [dict get $g $qf]; dict set sw $qf [dict get $g $qr]
+                set f [fails_vs [altered $lib arcs $la $sw] $exp]
+                if {![llength [group_checks $f $qr $la]] && ![llength [group_checks $f $qf $la]]} { lappend missed $la }
+            }
+            check_met ${tag}_each_group_${what} {$n > 0 && ![llength $missed]} \
+                "$what exchanged in a single timing group pass in [llength $missed] of $n groups: [lrange $missed 0 3]" \
+                {edge swap} $cname $corner
+        }
+    }
 }

@@ -16,6 +16,8 @@
 #     output pins switch in every event; the library splits it evenly);
 #   * leakage_power: VDD x static supply current (VPWR+VPB);
 #   * input pin capacitance: full-swing input charge / swing.
+#   * each delay and transition of the edge it names: the table's rise-minus-fall
+#     difference at each point against the bench's (spec char xcheck_edge).
 # Each figure type has its own tolerance (spec xcheck tol); timing uses spec char xcheck.
 
 namespace eval xcheck {}
@@ -289,8 +291,14 @@ proc xcheck::expected {sim} {
 proc xcheck::within {v ref tol} {
     expr {abs($v - $ref) <= max([dict get $tol rel] * abs($ref), [dict get $tol abs])}
 }
+# Edges told apart: the table's rise-minus-fall difference a - b against the
+# bench's A - B, |(a - b) - (A - B)| <= max(rel x the mean of |A| and |B|, abs)
+proc xcheck::edge_within {a b A B tol} {
+    expr {abs(($a - $b) - ($A - $B)) <= max([dict get $tol rel] * (abs($A) + abs($B)) / 2.0, [dict get $tol abs])}
+}
 proc xcheck::tol {type} {
     if {$type eq "timing"} { return [wuscl::spec char xcheck] }
+    if {$type in {edge_delay edge_transition}} { return [wuscl::spec char xcheck_edge [string range $type 5 end]] }
     return [wuscl::spec xcheck tol $type]
 }
 
@@ -382,6 +390,26 @@ proc xcheck::compare {lib exp} {
                     lappend vals $s $l $got $want
                 }
                 {*}$add ${q}_${an}_direction {*}[directions $vals $tt]
+            }
+            # which edge: the table's rise-minus-fall difference against the bench's
+            # at each point (spec char xcheck_edge).  An offset both edges share
+            # cancels in it, and edges exchanged move it by twice their separation,
+            # which the tolerance above does not see where the edges lie closer
+            # than it (scl_buf_1's delays differ by 0.04-0.8 % at the bench points)
+            foreach {qr qf kind} {cell_rise cell_fall delay rise_transition fall_transition transition} {
+                if {![dict exists $g $qr] || ![dict exists $g $qf]} continue   ;# failed above
+                set et [tol edge_$kind]
+                dict for {k pe} [dict get $ae point] {
+                    set s [dict get $pe slew]; set l [dict get $pe load]
+                    if {[catch {entry [dict get $g $qr] $s $l} a] || [catch {entry [dict get $g $qf] $s $l} b]} continue   ;# failed above
+                    set A [dict get $pe $qr]; set B [dict get $pe $qf]
+                    set ok [edge_within $a $b $A $B $et]
+                    set why "$qr - $qf [format %.4g [expr {$a - $b}]] s in the table at slew $s load $l, simulated [format %.4g [expr {$A - $B}]] s"
+                    if {!$ok && abs(($a - $b) + ($A - $B)) < abs(($a - $b) - ($A - $B))} {
+                        append why " (nearer the bench's with its edges exchanged: $qr and $qf swapped?)"
+                    }
+                    {*}$add ${qr}_vs_${qf}_${an}_p$k $ok $why
+                }
             }
         }
     }

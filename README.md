@@ -131,7 +131,9 @@ one Magic session and compares its Liberty with the one `make char` writes.
   tail cut, an input's rails swapped, the cell's own `faults` -- must fail LVS
   and the logic bench after extraction, an undamaged copy must pass both), the GDS view, simulation after extraction and the operating range, views
   and how Yosys, Icarus and Verilator read them, characterization and its independent cross-check (`tests/xcheck/`, which
-  shares no code with `tcl/char.tcl`), the block, the comparison report, the
+  shares no code with `tcl/char.tcl`; it holds each table's rise-minus-fall
+  difference to the bench's too, so any cell's or timing group's rise and fall
+  exchanged fails it, at every CI corner), the block, the comparison report, the
   kit XOR. `tests/cases/` holds our stimulus lists.
 
 ## Measuring as the cell works
