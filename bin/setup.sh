@@ -38,8 +38,9 @@ else
 fi
 
 # --- Debian packages the project uses ----------------------------------------------
-# required: tclsh and its library, make, git; optional: jemalloc (ngspice only loads faster)
-required="tcl tcllib make git"
+# required: tclsh and its library, make, git, python3 (tests/42 runs an issue case's
+# script, ../shared/cases/c-buf-edge-swap); optional: jemalloc (ngspice only loads faster)
+required="tcl tcllib make git python3"
 optional="libjemalloc2"
 missing=0
 missing_pkgs=()
