@@ -152,7 +152,9 @@ one Magic session and compares its Liberty with the one `make char` writes.
   case `c-lvs-damage` gets its `expect.tsv` verdicts from the same judgement,
   `tests/11_cell_lvs_cdl_case.tcl`), the GDS view, simulation after extraction and the operating range, views
   and how Yosys, Icarus and Verilator read them, characterization and its independent cross-check (`tests/xcheck/`, which
-  shares no code with `tcl/char.tcl`), the block (its LVS checks each cell CDL's
+  shares no code with `tcl/char.tcl`; it holds each table's rise-minus-fall
+  difference to the bench's too, so any cell's or timing group's rise and fall
+  exchanged fails it, at every CI corner), the block (its LVS checks each cell CDL's
   port order the same way; cell CDLs with two ports exchanged must fail it), the comparison report, the
   kit XOR. `tests/cases/` holds our stimulus lists.
 
