@@ -229,3 +229,12 @@ readme_figure tools {Magic (\d+\.\d+), netgen (\d+\.\d+), KLayout (\d+\.\d+), ng
         [fig_tool_version {KLayout (\d+\.\d+)\.\d+} klayout -v] \
         [fig_tool_version {ngspice-(\d+)} ngspice -v]
 }
+readme_figure magic_locks {Magic (\d+\.\d+) locks each} { list [fig_tool_version {(\d+\.\d+)\.\d+} magic --version] }
+readme_figure lvs_tolerance {the tolerance the kit's netgen setup gives \(read from it: (\d+) %;} {
+    set t {}
+    foreach m {sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {
+        foreach k {w l} { lappend t [expr {100 * [wuscl::netgen_tolerance $m $k]}] }
+    }
+    if {[llength [lsort -unique -real $t]] != 1} { error "the kit's tolerances differ by device: $t" }
+    list [fig [lindex $t 0]]
+}

@@ -235,7 +235,7 @@ tool the mission names is served here. LVS uses Magic and netgen: the flow's
 nothing. Its reports are read by one reader (`wuscl::read_lyrdb`) for `make drc`,
 `make abut` and the block: a report that is not whole (empty, cut short, an item
 not closed or without its category) fails the gate with its name, never reads as
-0 errors (`tests/17_klayout_reports.tcl`). Magic 8.3 locks each `.mag` it opens
+a clean report (`tests/17_klayout_reports.tcl`). Magic 8.3 locks each `.mag` it opens
 and opens one another process holds read-only; the flow's batch Magic sessions
 (drc, lvs, xor, abut, block, gds, views) write none of the cells they read and
 run with the locks off, so a Magic session holding a kit cell or one of ours
