@@ -12,7 +12,9 @@
 #                                           GDS view (KLayout, as ORFS), and the DRC cases' GDS
 #   6 klayout   tclsh block/klayout_drc.tcl kit deck on the merged GDS and the DRC cases
 #   7 lvs       tclsh block/lvs.tcl         netgen against the Verilog + CDL, block and cut case
-#   8 summary   reports/<name>.md
+#   8 spice     tclsh block/spice.tcl       each reported slowest path in ngspice on the cells'
+#                                           extracted netlists and the SPEF, against STA on it
+#   9 summary   reports/<name>.md
 # Usage: tclsh bin/block.tcl ?first-step? ?last-step?
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -39,6 +41,7 @@ set steps [list \
     merge   [list tclsh block/merge.tcl] \
     klayout [list tclsh block/klayout_drc.tcl] \
     lvs     [list tclsh block/lvs.tcl] \
+    spice   [list tclsh block/spice.tcl] \
     summary {}]
 set names [dict keys $steps]
 lassign $argv first last
@@ -50,66 +53,7 @@ foreach n [list $first $last] {
 
 proc summary {} {
     global out root
-    set top [wuscl::block::name]
-    set r [wuscl::block::result [file join $out route.txt]]
-    set m [wuscl::block::result [file join $out magic_drc.txt]]
-    set k [wuscl::block::result [file join $out klayout_drc.txt]]
-    set l [wuscl::block::result [file join $out lvs.txt]]
-    set s "# $top -- routed block summary\n\n"
-    append s "Written by bin/block.tcl (make block) from the spec; numbers from build/block/.\n\n"
-    append s "| item | value |\n|---|---|\n"
-    set per [join [lmap c [wuscl::block::cells] {format "%s x %s" [dict get $r cells_$c] $c}] {, }]
-    append s "| cells | [dict get $r cells] ($per), rows used [dict get $r rows_used] of [dict get $r rows_total] |\n"
-    append s "| structure | width [wuscl::block::width]: Mk = Dk & EN (EN buffered per [wuscl::spec block enable_fanout] masks), PAR = parity of M, Y = SEL ? PAR : M0 |\n"
-    append s "| OpenROAD threads | [dict get $r threads] (detailed route [dict get $r drt_wall_s] s wall, [dict get $r drt_cpu_s] s CPU) |\n"
-    append s "| die | [join [dict get $r die_um] { x }] um |\n"
-    set bias {}
-    foreach b [wuscl::spec bias pins] {
-        lappend bias "$b [dict get $r bias_${b}_stripes] met4 stripes ([dict get $r bias_${b}_stripes_on_bar] on its bar),\
-            via stack on [dict get $r bias_${b}_tapped] of [dict get $r bias_${b}_iterms] cell pins, [dict get $r bias_${b}_wire_um] um"
-    }
-    append s "| bias grid ([dict get $r bias_mode]; spec bias grid) | [join $bias {; }] |\n"
-    append s "| router DRC violations | [dict get $r route_drc_violations] |\n"
-    append s "| Magic drc(full) errors | [dict get $m magic_drc_errors] |\n"
-    set rules [join [dict get $k block_rules] {, }]
-    append s "| KLayout sky130A_mr errors (on the GDS assembled from the cells' own GDS) | [dict get $k block_errors][expr {$rules eq {} ? {} : " ($rules)"}] |\n"
-    append s "| LVS | [join [dict get $l lvs_block]] |\n"
-    # per corner and output wire, the slowest of its expected paths (max)
-    append s "\n| corner | rc | output | paths timed | slowest from | max arrival (ns) | slack (ns) |\n|---|---|---|---|---|---|---|\n"
-    set rows [lrange [split [string trim [wuscl::block::slurp [file join $out sta_paths.tsv]]] \n] 1 end]
-    set worst {}
-    foreach row $rows {
-        lassign [split $row \t] c from to pd arr slk
-        if {$pd ne "max"} continue
-        dict incr n "$c $to"
-        if {![dict exists $worst "$c $to"] || $arr > [lindex [dict get $worst "$c $to"] 1]} {
-            dict set worst "$c $to" [list $from $arr $slk]
-        }
-    }
-    dict for {k v} $worst {
-        lassign $k c to
-        lassign $v from arr slk
-        append s "| $c | [dict get [wuscl::spec block rc] $c] | $to | [dict get $n $k] | $from | $arr | $slk |\n"
-    }
-    # the timing gates per corner, and every pin past a limit
-    append s "\n| corner | worst setup slack (ns) | gates failed |\n|---|---|---|\n"
-    set viol {}
-    foreach c [dict keys [wuscl::spec block rc]] {
-        set rpt [file join $out sta_checks_$c.rpt]
-        set ws [lmap e [wuscl::block::get [wuscl::block::checks $rpt] setup] {dict get $e slack}]
-        set failed {}
-        foreach {k pin why} [wuscl::block::gate_failures $rpt] {
-            if {$k ni $failed} { lappend failed $k }
-            if {$pin ne "-"} { lappend viol "| $c | $k | $pin | [lindex $why 0] | [lindex $why end] |" }
-        }
-        append s "| $c | [join $ws {, }] | [expr {$failed eq {} ? {none} : [join $failed {, }]}] |\n"
-    }
-    if {[llength $viol]} {
-        append s "\n| corner | check | pin | figure | limit |\n|---|---|---|---|---|\n[join $viol \n]\n"
-    }
-    set d [wuscl::block::def_diff [file join $out $top.def] [file join $out repeat $top.def]]
-    append s "\nRepeat run (same seed [wuscl::spec block seed]): DEF [expr {$d eq {} ? {identical} : "differs, $d"}].\n"
-    wuscl::write_atomic [file join $root reports $top.md] $s
+    wuscl::write_atomic [file join $root reports [wuscl::block::name].md] [wuscl::block::summary_text $out]
 }
 
 set on 0

@@ -4,7 +4,8 @@
 #
 #   wuscl::block::netlist        {inst master {pin signal ...} ...}: the datapath from the spec
 #   wuscl::block::instances      {inst master {pin net ...} ...}: the same, wire by wire
-#   wuscl::block::paths          expected timing paths, from the netlist's cones (nonpaths: none)
+#   wuscl::block::paths          expected timing paths, from the netlist's cones (nonpaths: none;
+#                                timed_paths: with the cross pairs, what the report's slowest is over)
 #   wuscl::block::expect VALUES  the datapath's function as the spec states it
 #   wuscl::block::verilog_text   structural Verilog (committed as block/<name>.v)
 #   wuscl::block::sdc_text       SDC (committed as block/<name>.sdc)
@@ -156,6 +157,19 @@ proc wuscl::block::paths {} {
     set p {}
     dict for {o ins} [cones] {
         foreach i $ins { lappend p ${i}_P ${o}_P ${i}_N ${o}_N }
+    }
+    return $p
+}
+# Every wire pair STA times into an output: from both wires of each input in its cone to
+# each of its wires ({from to ...}; paths and the cross pairs X_N -> O_P, X_P -> O_N, which
+# the cells' cross arcs make real).  The report's slowest path per output is taken over
+# these, as report_checks -to the output takes it.
+proc wuscl::block::timed_paths {} {
+    set p {}
+    dict for {o ins} [cones] {
+        foreach ow [pair $o] {
+            foreach i $ins { foreach iw [pair $i] { lappend p $iw $ow } }
+        }
     }
     return $p
 }
@@ -591,10 +605,12 @@ proc wuscl::block::gate_failures {report} {
     if {![dict exists $d setup]} {
         lappend bad setup - "no setup path in $report"
     } else {
-        foreach e [dict get $d setup] {
-            set s [dict get $e slack]
-            if {![finite $s]} { lappend bad setup - "slack '$s' is not a number"; continue }
-            if {$s < 0} { lappend bad setup - "worst setup slack $s < 0" }
+        set slacks [lmap e [dict get $d setup] {dict get $e slack}]
+        set odd [lmap s $slacks {expr {[finite $s] ? [continue] : $s}}]
+        if {[llength $odd]} {
+            lappend bad setup - "slack '[lindex $odd 0]' is not a number"
+        } elseif {[set w [worst_slack $slacks]] < 0} {
+            lappend bad setup - "worst setup slack $w < 0"
         }
     }
     foreach key {max_slew max_capacitance max_fanout} {
@@ -696,4 +712,456 @@ proc wuscl::block::def_diff {a b} {
     }
     if {[slurp $a] ne [slurp $b]} { return "trailing bytes differ" }
     return ""
+}
+
+# --- the report's selections (reports/<name>.md; tests/52_block_report) -----------------------
+
+# The path list block/sta.tcl writes (sta_paths.tsv: a header line, then corner from to
+# path_delay arrival_ns slack_ns, tab-separated) as a list of dicts.
+proc wuscl::block::path_rows {text} {
+    set lines [split [string trim $text] \n]
+    set want {corner from to path_delay arrival_ns slack_ns}
+    if {[split [lindex $lines 0] \t] ne $want} { error "wuscl: block: path list header is not '[join $want { }]'" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ""} continue
+        set f [split $line \t]
+        if {[llength $f] != 6} { error "wuscl: block: path list line '$line' has [llength $f] fields, not 6" }
+        set r {}
+        foreach k $want v $f { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
+# The slowest max-delay path into each output per corner: "corner to" -> {from arrival
+# slack paths}, paths = how many max-delay paths into it were timed.  The largest
+# arrival wins (min-delay rows are no candidates); a tie goes to the input named first
+# in sorted order, so the answer does not depend on the order of the list.  The keys
+# are in the order each corner/output first appears.
+proc wuscl::block::slowest {rows} {
+    set best {}
+    set n {}
+    foreach r $rows {
+        if {[dict get $r path_delay] ne "max"} continue
+        set arr [dict get $r arrival_ns]
+        set from [dict get $r from]
+        if {![finite $arr]} { error "wuscl: block: arrival '$arr' from $from is not a number" }
+        set k [list [dict get $r corner] [dict get $r to]]
+        dict incr n $k
+        if {[dict exists $best $k]} {
+            lassign [dict get $best $k] bfrom barr
+            if {$arr < $barr || ($arr == $barr && [string compare $from $bfrom] > 0)} continue
+        }
+        dict set best $k [list $from $arr [dict get $r slack_ns]]
+    }
+    dict for {k v} $best { dict lappend best $k [dict get $n $k] }
+    return $best
+}
+# The worst (least) of a list of slacks; an empty list or a non-number is an error.
+proc wuscl::block::worst_slack {slacks} {
+    if {[llength $slacks] == 0} { error "wuscl: block: no slack to take the worst of" }
+    set w {}
+    foreach s $slacks {
+        if {![finite $s]} { error "wuscl: block: slack '$s' is not a number" }
+        if {$w eq {} || $s < $w} { set w $s }
+    }
+    return $w
+}
+
+# The report, reports/<name>.md, from what `make block` left in OUT.  Its one figure
+# that differs from run to run is the detailed route's run time, on the row labelled
+# "run time" (tests/52 compares everything else with the committed report).
+proc wuscl::block::summary_text {out} {
+    set top [name]
+    set r [result [file join $out route.txt]]
+    set m [result [file join $out magic_drc.txt]]
+    set k [result [file join $out klayout_drc.txt]]
+    set l [result [file join $out lvs.txt]]
+    set s "# $top -- routed block summary\n\n"
+    append s "Written by bin/block.tcl (make block) from the spec; numbers from build/block/.\n\n"
+    append s "| item | value |\n|---|---|\n"
+    set per [join [lmap c [cells] {format "%s x %s" [dict get $r cells_$c] $c}] {, }]
+    append s "| cells | [dict get $r cells] ($per), rows used [dict get $r rows_used] of [dict get $r rows_total] |\n"
+    append s "| structure | width [width]: Mk = Dk & EN (EN buffered per [wuscl::spec block enable_fanout] masks), PAR = parity of M, Y = SEL ? PAR : M0 |\n"
+    append s "| OpenROAD threads | [dict get $r threads] |\n"
+    append s "| run time, detailed route (differs from run to run) | [dict get $r drt_wall_s] s wall, [dict get $r drt_cpu_s] s CPU |\n"
+    append s "| die | [join [dict get $r die_um] { x }] um |\n"
+    set bias {}
+    foreach b [wuscl::spec bias pins] {
+        lappend bias "$b [dict get $r bias_${b}_stripes] met4 stripes ([dict get $r bias_${b}_stripes_on_bar] on its bar),\
+            via stack on [dict get $r bias_${b}_tapped] of [dict get $r bias_${b}_iterms] cell pins, [dict get $r bias_${b}_wire_um] um"
+    }
+    append s "| bias grid ([dict get $r bias_mode]; spec bias grid) | [join $bias {; }] |\n"
+    append s "| router DRC violations | [dict get $r route_drc_violations] |\n"
+    append s "| Magic drc(full) errors | [dict get $m magic_drc_errors] |\n"
+    set rules [join [dict get $k block_rules] {, }]
+    append s "| KLayout sky130A_mr errors (on the GDS assembled from the cells' own GDS) | [dict get $k block_errors][expr {$rules eq {} ? {} : " ($rules)"}] |\n"
+    append s "| LVS | [join [dict get $l lvs_block]] |\n"
+    # per corner and output wire, the slowest of its expected paths (max)
+    append s "\n| corner | rc | output | paths timed | slowest from | max arrival (ns) | slack (ns) |\n|---|---|---|---|---|---|---|\n"
+    dict for {key v} [slowest [path_rows [slurp [file join $out sta_paths.tsv]]]] {
+        lassign $key c to
+        lassign $v from arr slk n
+        append s "| $c | [dict get [wuscl::spec block rc] $c] | $to | $n | $from | $arr | $slk |\n"
+    }
+    # the timing gates per corner, and every pin past a limit
+    append s "\n| corner | worst setup slack (ns) | gates failed |\n|---|---|---|\n"
+    set viol {}
+    foreach c [dict keys [wuscl::spec block rc]] {
+        set rpt [file join $out sta_checks_$c.rpt]
+        set ws [worst_slack [lmap e [get [checks $rpt] setup] {dict get $e slack}]]
+        set failed {}
+        foreach {k pin why} [gate_failures $rpt] {
+            if {$k ni $failed} { lappend failed $k }
+            if {$pin ne "-"} { lappend viol "| $c | $k | $pin | [lindex $why 0] | [lindex $why end] |" }
+        }
+        append s "| $c | $ws | [expr {$failed eq {} ? {none} : [join $failed {, }]}] |\n"
+    }
+    if {[llength $viol]} {
+        append s "\n| corner | check | pin | figure | limit |\n|---|---|---|---|---|\n[join $viol \n]\n"
+    }
+    append s [spice_section [file join $out spice_paths.tsv]]
+    set d [def_diff [file join $out $top.def] [file join $out repeat $top.def]]
+    append s "\nRepeat run (same seed [wuscl::spec block seed]): DEF [expr {$d eq {} ? {identical} : "differs, $d"}].\n"
+    return $s
+}
+# The report with its run-time figures blanked: what must match from run to run.
+proc wuscl::block::report_repeatable {text} {
+    regsub -all -line {^(\| run time[^|]*\|)[^|\n]*\|$} $text {\1 - |} text
+    return $text
+}
+
+# --- SPICE of the routed block (block/spice.tcl, tests/52_block_report) ------------------------
+
+# The committed Verilog netlist: {ports {name dir ...} instances {inst master {pin net ...} ...}}.
+proc wuscl::block::verilog_netlist {text} {
+    regsub -all {//[^\n]*} $text {} text
+    if {![regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endmodule} $text -> top plist body]} {
+        error "wuscl: block: no module in the netlist"
+    }
+    set dirs {}
+    foreach {-> dir names} [regexp -all -inline {(input|output|inout)\s+([^;]+);} $body] {
+        foreach n [regexp -all -inline {\w+} $names] { dict set dirs $n $dir }
+    }
+    set ports {}
+    foreach p [regexp -all -inline {\w+} $plist] { lappend ports $p [dict get $dirs $p] }
+    set insts {}
+    foreach stmt [split $body ";"] {
+        if {![regexp {^\s*(\w+)\s+(\w+)\s*\((.*)\)\s*$} $stmt -> master inst conns]} continue
+        if {$master in {input output inout wire}} continue
+        set c {}
+        foreach {-> pin net} [regexp -all -inline {\.(\w+)\s*\(\s*(\w+)\s*\)} $conns] { lappend c $pin $net }
+        lappend insts $inst $master $c
+    }
+    return [list top $top ports $ports instances $insts]
+}
+# A differential wire's signal (EN_P -> EN) and side (P or N); "" for a wire of no pair.
+proc wuscl::block::wire_signal {w} {
+    if {[regexp {^(.*)_([PN])$} $w -> s side]} { return [list $s $side] }
+    return {}
+}
+
+# One path of a full report_checks text (block/sta.tcl's sta_<corner>.rpt): the path
+# from FROM to TO of type PD, as {pin edge ...} (edge ^ or v) from the start port to
+# the end port, every pin line of the report.
+proc wuscl::block::report_path {text from to pd} {
+    set blocks [regexp -all -inline -indices {Startpoint: } $text]
+    foreach b $blocks {
+        set i [lindex $b 0]
+        set j [string first "Startpoint: " $text [expr {$i + 1}]]
+        set blk [string range $text $i [expr {$j < 0 ? "end" : $j - 1}]]
+        if {![regexp "^Startpoint: [list $from] \[^\n\]*\nEndpoint: [list $to] \[^\n\]*\n" $blk]} continue
+        if {![regexp -line {^Path Type: (\S+)} $blk -> type] || $type ne $pd} continue
+        set p {}
+        foreach {-> edge pin} [regexp -all -inline -line {\s([\^v])\s+(\S+)\s+\((?:in|out|\w+)\)\s*$} $blk] {
+            lappend p $pin $edge
+        }
+        return $p
+    }
+    error "wuscl: block: no $pd path $from -> $to in the report"
+}
+
+# Input values that let PATH ({pin edge ...}, report_path) through on its own: every
+# instance on it passes its path input on to its output and none of its other inputs
+# moves when the launching input does.  From the netlist NL (verilog_netlist) and each
+# cell's logic (cells/NAME.tcl), not from timing.  The block inputs other than the
+# launching one are tried as binary numbers, first input the lowest bit; the first
+# vector that works is returned:
+#   {launch_signal S launch up|down instances {...} vector {signal 0|1 ...} end up|down}
+# launch: the launching pair's differential direction as STA's path starts it (X_P
+# rising or X_N falling = up); end: the direction the output pair then takes by logic.
+proc wuscl::block::sensitize {nl path} {
+    set pins [dict keys $path]
+    lassign [wire_signal [lindex $pins 0]] x xside
+    lassign [wire_signal [lindex $pins end]] o
+    if {$x eq "" || $o eq ""} { error "wuscl: block: path [lindex $pins 0] -> [lindex $pins end] is not between pairs" }
+    set e0 [dict get $path [lindex $pins 0]]
+    set launch [expr {($xside eq "P") == ($e0 eq "^") ? "up" : "down"}]
+    # the instances in order, each with its input pin on the path
+    set on {}
+    foreach pin [lrange $pins 1 end-1] {
+        lassign [split $pin /] inst cpin
+        if {![dict exists $on $inst]} { dict set on $inst [lindex [wire_signal $cpin] 0] }
+    }
+    # signal-level netlist: inst -> {master {pin signal ...}}
+    set sig {}
+    foreach {inst master conn} [dict get $nl instances] {
+        set c {}
+        foreach {pin net} $conn {
+            lassign [wire_signal $pin] lp side
+            if {$lp eq "" || $side ne "P"} continue
+            dict set c $lp [lindex [wire_signal $net] 0]
+        }
+        dict set sig $inst [list $master $c]
+    }
+    foreach inst [dict keys $on] {
+        if {![dict exists $sig $inst]} { error "wuscl: block: path instance $inst is not in the netlist" }
+    }
+    set ins {}
+    foreach {p dir} [dict get $nl ports] {
+        lassign [wire_signal $p] s side
+        if {$dir eq "input" && $side eq "P" && $s ne $x} { lappend ins $s }
+    }
+    for {set v 0} {$v < (1 << [llength $ins])} {incr v} {
+        set vec {}
+        set b 0
+        foreach s $ins { dict set vec $s [expr {($v >> $b) & 1}]; incr b }
+        set lo [logic_eval $sig [dict merge $vec [list $x 0]]]
+        set hi [logic_eval $sig [dict merge $vec [list $x 1]]]
+        set ok 1
+        dict for {inst pin} $on {
+            lassign [dict get $sig $inst] master conn
+            set d [wuscl::celldef $master]
+            # the path input moves; another input may move only where the cell's
+            # logic ignores it both before and after (a mux's unselected data input)
+            set before {}; set after {}
+            foreach ip [dict get $d inputs] {
+                dict set before $ip [dict get $lo [dict get $conn $ip]]
+                dict set after $ip [dict get $hi [dict get $conn $ip]]
+            }
+            foreach ip [dict get $d inputs] {
+                set moves [expr {[dict get $before $ip] != [dict get $after $ip]}]
+                if {$ip eq $pin} {
+                    if {!$moves} { set ok 0; break }
+                    continue
+                }
+                if {!$moves} continue
+                foreach st [list $before $after] {
+                    set flipped [dict replace $st $ip [expr {1 - [dict get $st $ip]}]]
+                    if {[cell_eval $d $st] ne [cell_eval $d $flipped]} { set ok 0 }
+                }
+                if {!$ok} break
+            }
+            foreach op [dict get $d outputs] {
+                set s [dict get $conn $op]
+                if {[dict get $lo $s] == [dict get $hi $s]} { set ok 0 }
+            }
+            if {!$ok} break
+        }
+        if {!$ok || [dict get $lo $o] == [dict get $hi $o]} continue
+        # the output's direction when the input goes the way STA launches it
+        set rises [expr {[dict get $hi $o] > [dict get $lo $o]}]
+        set end [expr {$rises == ($launch eq "up") ? "up" : "down"}]
+        return [list launch_signal $x launch $launch instances [dict keys $on] vector $vec end $end]
+    }
+    error "wuscl: block: no input vector lets [join [dict keys $on] { -> }] through on its own"
+}
+# A cell's outputs {pin 0|1 ...} for its input values PV {pin 0|1 ...} (celldef D's logic).
+proc wuscl::block::cell_eval {d pv} {
+    set r {}
+    foreach {op fn} [dict get $d logic] {
+        foreach ip [dict get $d inputs] { regsub -all "\\m$ip\\M" $fn [dict get $pv $ip] fn }
+        lappend r $op [expr "($fn) ? 1 : 0"]
+    }
+    return $r
+}
+# Every signal's value for the block input values VALUES, from the cells' logic.
+proc wuscl::block::logic_eval {sig values} {
+    set val $values
+    set left [dict keys $sig]
+    while {[llength $left]} {
+        set next {}
+        foreach inst $left {
+            lassign [dict get $sig $inst] master conn
+            set d [wuscl::celldef $master]
+            set ready 1
+            foreach ip [dict get $d inputs] {
+                if {![dict exists $val [dict get $conn $ip]]} { set ready 0; break }
+            }
+            if {!$ready} { lappend next $inst; continue }
+            set pv {}
+            foreach ip [dict get $d inputs] { dict set pv $ip [dict get $val [dict get $conn $ip]] }
+            foreach {op y} [cell_eval $d $pv] { dict set val [dict get $conn $op] $y }
+        }
+        if {[llength $next] == [llength $left]} { error "wuscl: block: the netlist has a loop or an undriven input ($next)" }
+        set left $next
+    }
+    return $val
+}
+
+# The capacitance of a SPEF (OpenRCX's, from block/pnr.tcl) per net of the netlist NL:
+# {ground {net farads ...} coupling {{net net} farads ...}}.  A net's nodes are one node
+# (its resistance is left out); a coupling capacitor is listed under both its nets in
+# the SPEF and counted once; a coupling between two nodes of one net is no load.
+proc wuscl::block::spef_caps {text nl} {
+    if {![regexp -line {^\*C_UNIT\s+(\S+)\s+(\S+)} $text -> cmul cu]} { error "wuscl: block: SPEF has no *C_UNIT" }
+    set cunit [expr {$cmul * [dict get {PF 1e-12 FF 1e-15 NF 1e-9 F 1.0} [string toupper $cu]]}]
+    set map {}
+    set pinnet {}
+    foreach {inst master conn} [dict get $nl instances] {
+        foreach {pin net} $conn { dict set pinnet $inst:$pin $net }
+    }
+    set sect ""; set net ""
+    set ground {}; set cpl {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match //* $line]} continue
+        if {[regexp {^\*(NAME_MAP|PORTS|CONN|CAP|RES|END)$} $line -> sect]} continue
+        if {[regexp {^\*D_NET\s+(\S+)} $line -> n]} {
+            set net [expr {[dict exists $map $n] ? [dict get $map $n] : $n}]
+            set sect D_NET
+            continue
+        }
+        switch -- $sect {
+            NAME_MAP { dict set map [lindex $line 0] [lindex $line 1] }
+            CAP {
+                if {[llength $line] == 3} {
+                    lassign $line - a c
+                    lappend ground $a [expr {$c * $cunit}]
+                } elseif {[llength $line] == 4} {
+                    lassign $line - a b c
+                    dict set cpl [lsort [list $a $b]] [expr {$c * $cunit}]
+                } else { error "wuscl: block: SPEF cap line '$line'" }
+            }
+        }
+    }
+    # node -> net: an instance pin by the netlist, a port by its name, *N:k by net *N
+    set node_net [list apply {{map pinnet node} {
+        if {[regexp {^(\*\d+):(.+)$} $node -> id rest]} {
+            set nm [dict get $map $id]
+            if {[dict exists $pinnet $nm:$rest]} { return [dict get $pinnet $nm:$rest] }
+            return $nm
+        }
+        if {[regexp {^([^:]+):(.+)$} $node -> inst pin] && [dict exists $pinnet $node]} { return [dict get $pinnet $node] }
+        return $node
+    }} $map $pinnet]
+    set g {}
+    foreach {a c} $ground {
+        set n [{*}$node_net $a]
+        dict set g $n [expr {([dict exists $g $n] ? [dict get $g $n] : 0.0) + $c}]
+    }
+    set cc {}
+    dict for {ab c} $cpl {
+        set na [{*}$node_net [lindex $ab 0]]; set nb [{*}$node_net [lindex $ab 1]]
+        if {$na eq $nb} continue
+        set k [lsort [list $na $nb]]
+        dict set cc $k [expr {([dict exists $cc $k] ? [dict get $cc $k] : 0.0) + $c}]
+    }
+    return [list ground $g coupling $cc]
+}
+# The block as one SPICE subcircuit: the cells' extracted netlists wired as NL wires them
+# (spice_text), with CAPS (spef_caps) on its nets.
+proc wuscl::block::spice_block {vfile pex caps} {
+    set s [spice_text $vfile $pex]
+    set c "* net capacitance from the SPEF (ground, then coupling)\n"
+    set k 0
+    dict for {n f} [dict get $caps ground] { append c [format "Cg%d %s 0 %.6g\n" [incr k] $n $f] }
+    dict for {ab f} [dict get $caps coupling] { append c [format "Cc%d %s %s %.6g\n" [incr k] {*}$ab $f] }
+    set i [string last ".ends" $s]
+    return "[string range $s 0 [expr {$i - 1}]]$c[string range $s $i end]"
+}
+# The output pins of instance INST in the netlist NL (its master's outputs, both wires).
+proc wuscl::block::pin_outputs {nl inst} {
+    foreach {i master conn} [dict get $nl instances] {
+        if {$i ne $inst} continue
+        return [concat {*}[lmap o [dict get [wuscl::celldef $master] outputs] {list ${o}_P ${o}_N}]]
+    }
+    error "wuscl: block: no instance $inst"
+}
+
+# The SPICE rows (block/spice.tcl's spice_paths.tsv) as a list of dicts, by header.
+proc wuscl::block::spice_rows {text} {
+    set lines [split [string trim $text] \n]
+    set keys [split [lindex $lines 0] \t]
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set f [split $line \t]
+        if {[llength $f] != [llength $keys]} { error "wuscl: block: spice row '$line' has [llength $f] fields, not [llength $keys]" }
+        set r {}
+        foreach k $keys v $f { dict set r $k $v }
+        lappend rows $r
+    }
+    return $rows
+}
+# SIM / (STA / late derate): SPICE against STA's figure without its derate.
+proc wuscl::block::spice_ratio {sim sta} {
+    set late [dict get [wuscl::spec block derate] late]
+    if {![finite $sim] || ![finite $sta] || $sta <= 0} { error "wuscl: block: SPICE $sim or STA $sta is not a positive number" }
+    return [expr {double($sim) / ($sta / $late)}]
+}
+# One SPICE row's failures (empty when it holds): the output pair went the way the
+# logic says on both launches, and SPICE against STA on the same path and edges lies in
+# 1/(1+tol) .. 1+tol (spec block spice tol).
+proc wuscl::block::spice_failures {r} {
+    set tol [dict get [wuscl::spec block spice] tol]
+    set bad {}
+    set oend [expr {[dict get $r end] eq "up" ? "down" : "up"}]
+    if {[dict get $r sim_end] ne [dict get $r end]} {
+        lappend bad "sense: launched [dict get $r launch], the output went [dict get $r sim_end], the logic says [dict get $r end]"
+    }
+    if {[dict get $r other_sim_end] ne $oend} {
+        lappend bad "sense: on the other launch the output went [dict get $r other_sim_end], the logic says $oend"
+    }
+    if {[catch {spice_ratio [dict get $r sim_ns] [dict get $r sta_ns]} q]} {
+        lappend bad $q
+    } elseif {$q > 1.0 + $tol || $q < 1.0 / (1.0 + $tol)} {
+        lappend bad [format "SPICE %s ns / (STA %s ns / late derate) = %.4f, outside %.4f .. %.4f" \
+                         [dict get $r sim_ns] [dict get $r sta_ns] $q [expr {1.0 / (1.0 + $tol)}] [expr {1.0 + $tol}]]
+    }
+    return $bad
+}
+# The report's section on SPICE of the routed block (from spice_paths.tsv).
+proc wuscl::block::spice_section {file} {
+    set rows [spice_rows [slurp $file]]
+    set tol [dict get [wuscl::spec block spice] tol]
+    set late [dict get [wuscl::spec block derate] late]
+    set s "\n## The reported timing against SPICE of the routed block\n\n"
+    append s "Each row above simulated in ngspice (block/spice.tcl), not through the Liberty: the cells'\
+        extracted netlists (make cells) wired as block/[name].v wires them, each net with the ground and\
+        coupling capacitance of the SPEF that STA reads for the corner (wire resistance left out);\
+        the row's path (STA's instances) sensitized on its own by the input vector shown, the launching\
+        input ramped at the SDC's input transition, up and then down; time from the input pair's\
+        crossing to the output pair's.  VBN and VBP solved on a replica cell (DC sweeps).  STA is\
+        timed on the same instances at the edges the block produces (an STA path whose xor2 edges\
+        no input vector produces is timed at the ones it does).\n\n"
+    append s "| corner | output | from | path | input vector | input -> output | SPICE (ns) | STA same path and edges (ns) | SPICE / (STA / $late) | SPICE other launch (ns) | STA other launch (ns) | verdict |\n"
+    append s "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set qs {}; set qrep {}; set asym_sta {}; set asym_sim {}; set edge_caught 0
+    set slowest {}
+    foreach r $rows {
+        set q [spice_ratio [dict get $r sim_ns] [dict get $r sta_ns]]
+        lappend qs $q
+        set bad [spice_failures $r]
+        append s [format "| %s | %s | %s | %s | %s | %s -> %s | %s | %s | %.4f | %s | %s | %s |\n" \
+                      [dict get $r corner] [dict get $r output] [dict get $r from] [string map {, " "} [dict get $r instances]] \
+                      [dict get $r vector] [dict get $r launch] [dict get $r sim_end] [dict get $r sim_ns] \
+                      [dict get $r sta_ns] $q [dict get $r other_sim_ns] [dict get $r other_sta_ns] \
+                      [expr {$bad eq {} ? "holds" : [join $bad {; }]}]]
+        if {[llength [spice_failures [dict replace $r sta_ns [dict get $r other_sta_ns]]]]} { incr edge_caught }
+        lappend asym_sta [expr {abs([dict get $r sta_ns] / [dict get $r other_sta_ns] - 1.0)}]
+        lappend asym_sim [expr {abs([dict get $r sim_ns] / [dict get $r other_sim_ns] - 1.0)}]
+        lappend qrep [expr {[dict get $r sim_ns] / [dict get $r sta_ns] - 1.0}]
+    }
+    set pc {apply {{l} {format "%.1f-%.1f %%" [expr {100 * [tcl::mathfunc::min {*}$l]}] [expr {100 * [tcl::mathfunc::max {*}$l]}]}}}
+    append s [format "\nWindow (spec block spice tol): %.4f .. %.4f.  " [expr {1.0 / (1.0 + $tol)}] [expr {1.0 + $tol}]]
+    append s "SPICE is [{*}$pc [lmap q $qs {expr {$q - 1.0}}]] slower than STA without its derate, and\
+        [{*}$pc $qrep] slower than STA with it (as the arrivals above are timed): the reported max arrivals are\
+        not upper bounds of the routed block's delay.  The window catches a factor of 2 and min for max\
+        (tests/52_block_report); [expr {$edge_caught == [llength $rows] ? "it catches a swapped rise/fall edge on every row" :
+            "it does not catch a swapped rise/fall edge (STA's other edges stay inside it on [expr {[llength $rows] - $edge_caught}] of [llength $rows] rows)"}]:\
+        STA's two launches on these paths differ by at most\
+        [format %.1f [expr {100 * [tcl::mathfunc::max {*}$asym_sta]}]] %, SPICE's by at most\
+        [format %.1f [expr {100 * [tcl::mathfunc::max {*}$asym_sim]}]] %.  Wires are the SPEF's (OpenRCX),\
+        not Magic's own extraction of the routed block.\n"
+    return $s
 }

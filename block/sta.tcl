@@ -4,11 +4,12 @@
 # Reads the committed netlist and SDC (derates and limits are in the SDC), the
 # Liberty per corner and the SPEF that block/pnr.tcl extracted with that corner's
 # OpenRCX rules (build/block/route.txt says which).  Writes into build/block/:
-#     sta_<corner>.rpt   full report of every expected path, max and min
+#     sta_<corner>.rpt   full report of every timed wire pair, max and min
 #     sta_limits.rpt     max slew / capacitance / fanout checks with the limits STA applied
 #     sta_checks_<corner>.rpt  the corner's worst setup path and every pin's max slew /
 #                              capacitance / fanout row (the gates of tests/50_block_sta)
-#     sta_paths.tsv      corner from to path_delay arrival slack, one line per expected path
+#     sta_paths.tsv      corner from to path_delay arrival slack, one line per wire pair STA times
+#                        (wuscl::block::timed_paths: the expected paths and the cross pairs)
 #     sta_nonpaths.tsv   corner from to paths: how many paths STA finds between an input and
 #                        an output outside its cone (wuscl::block::nonpaths; must be 0)
 #     sta_setup.txt      what was read for each corner (the SDC test compares it with the spec)
@@ -48,15 +49,15 @@ set tsv "corner\tfrom\tto\tpath_delay\tarrival_ns\tslack_ns\n"
 foreach corner $corners {
     set rpt [file join $out sta_$corner.rpt]
     set fmt {-fields {slew cap input_pins} -digits 3}
-    # each expected path on its own (the worst-per-endpoint report would hide the
+    # each wire pair on its own (the worst-per-endpoint report would hide the
     # direct IN_N -> OUTk_N arc behind the cross arc IN_P -> OUTk_N)
     set f [open $rpt w]; close $f
-    foreach {from to} [wuscl::block::paths] {
+    foreach {from to} [wuscl::block::timed_paths] {
         foreach pd {max min} {
             report_checks -corner $corner -path_delay $pd -from [get_ports $from] -to [get_ports $to] {*}$fmt >> $rpt
         }
     }
-    foreach {from to} [wuscl::block::paths] {
+    foreach {from to} [wuscl::block::timed_paths] {
         foreach pd {max min} {
             set ends [find_timing_paths -from [get_ports $from] -to [get_ports $to] \
                           -corner $corner -path_delay $pd]

@@ -320,6 +320,26 @@ spec block limits [list \
     max_fanout      8]
 # corner -> RC: the library corner paired with the extraction rule set it is timed with
 spec block rc {tt nom ss max}
+# SPICE of the routed block (block/spice.tcl, tests/52_block_report): each row of the
+# report's slowest-path table simulated on the cells' extracted netlists with the SPEF's
+# capacitance.  Bias: solved on a replica of the block's first cell (inputs at 1), as
+# the xcheck bench solves it: DC sweeps, VBN until the tail carries op itail, then VBP
+# until the low output sits at VDD - swing (VBP from vbp_start at first), rail to rail
+# first, then `iterations` - 1 more +-window around the last solution, dc_step apart.
+# Transient: the launching input up at lead x half, down at half after it, each half
+# `settle` x the slowest STA arrival of the corner (the output's falling side ends
+# slowly); `points` print steps (the largest time step).
+# tol: SPICE / (STA on the same path and edges, its late derate divided out) must lie in
+# 1/(1 + tol) .. 1 + tol.  STA's tables time each stage from two input wires ramping at
+# one slew; in the block one wire of each pair ends slowly (the load pfet), and SPICE of
+# the routed block is 11-20 % slower than STA (tt 11-14 %, ss 15-20 %; one stage of it,
+# the EN buffer into three masks, 14 % from that alone).  The window holds that and
+# catches a factor of 2 either way and min for max (the reported rows' min-delay
+# arrivals lie 32-49 % below their max).  It cannot catch a swapped rise/fall edge:
+# STA's two launches on these paths differ by < 1 %, SPICE's by 3-8 % (the report says so).
+spec block spice {vbp_start 0.0 window 0.01 dc_step 1e-3 iterations 3
+                  settle 2.0 lead 0.05 points 2000 options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}
+                  tol 0.25}
 
 # --- block: structure, floorplan, power grid, checks (block/*, tests/50_block_*) ----
 # The datapath (block/block.tcl, wuscl::block::netlist): `width` data inputs D0.., each

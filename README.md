@@ -125,7 +125,17 @@ one Magic session and compares its Liberty with the one `make char` writes.
   block threads, OpenSTA, Magic, KLayout, netgen; `reports/scl_datapath.md`). Magic checks the block from the DEF and the cells' `.mag`; the
   block's GDS is assembled as ORFS assembles it (`block/merge.py`: the DEF
   filled with the kit's hd GDS and the GDS view), and the KLayout deck runs on
-  that.
+  that. The report's slowest path per output and corner is the one OpenSTA's
+  `report_checks -to` the output gives, and the committed report is the one `make
+  block` writes, but for its run-time row (`tests/52_block_report.tcl`). Each of
+  those paths is also simulated in ngspice, not through the Liberty
+  (`block/spice.tcl`: the cells' extracted netlists wired as the Verilog, each net
+  with the SPEF's capacitance, the path sensitized on its own): SPICE is 11-20 %
+  slower than STA without its derate and 6-15 % slower with it, so the reported
+  arrivals are not upper bounds. That comparison (window spec `block spice tol`)
+  catches a factor of 2, a swapped sense and min for max; it does not catch a
+  swapped rise/fall edge (STA's two edges differ by < 1 % on these paths), and
+  its wires are OpenRCX's SPEF, not Magic's extraction of the routed block.
 - `tests/NN_*.tcl`, run in order: spec and bad input, the cell (DRC, LVS,
   regeneration; every damaged copy `make lvs` makes -- tail gate contact removed,
   tail cut, an input's rails swapped, the cell's own `faults` -- must fail LVS
