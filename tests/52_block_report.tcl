@@ -101,8 +101,13 @@ proc mutant {name from to} {
     namespace eval ::wuscl::block [list proc mutant_$name [info args wuscl::block::$name] $body]
     return ::wuscl::block::mutant_$name
 }
-set mut_slowest [mutant slowest {\$arr < \$barr} {$arr > $barr}]
-set mut_worst [mutant worst_slack {\$s < \$w} {$s > $w}]
+# (a proc whose comparison is not where the mutant looks for it fails here, and its
+# mutant checks below fail with it)
+foreach {var name from to} {mut_slowest slowest {\$arr < \$barr} {$arr > $barr} mut_worst worst_slack {\$s < \$w} {$s > $w}} {
+    set ok [expr {![catch {mutant $name $from $to} $var]}]
+    check report_mutant_$name $ok [set $var]
+    if {!$ok} { set $var wuscl::block::$name }
+}
 set k 0
 foreach p [permutations $unequal] {
     incr k
