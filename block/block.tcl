@@ -1120,6 +1120,17 @@ proc wuscl::block::spice_failures {r} {
     }
     return $bad
 }
+# The least and the greatest of a list of numbers: {least greatest} (the report's ranges).
+proc wuscl::block::span {values} {
+    if {[llength $values] == 0} { error "wuscl: block: no values to span" }
+    set lo {}; set hi {}
+    foreach v $values {
+        if {![finite $v]} { error "wuscl: block: '$v' is not a number" }
+        if {$lo eq {} || $v < $lo} { set lo $v }
+        if {$hi eq {} || $v > $hi} { set hi $v }
+    }
+    return [list $lo $hi]
+}
 # The report's section on SPICE of the routed block (from spice_paths.tsv).
 proc wuscl::block::spice_section {file} {
     set rows [spice_rows [slurp $file]]
@@ -1152,7 +1163,7 @@ proc wuscl::block::spice_section {file} {
         lappend asym_sim [expr {abs([dict get $r sim_ns] / [dict get $r other_sim_ns] - 1.0)}]
         lappend qrep [expr {[dict get $r sim_ns] / [dict get $r sta_ns] - 1.0}]
     }
-    set pc {apply {{l} {format "%.1f-%.1f %%" [expr {100 * [tcl::mathfunc::min {*}$l]}] [expr {100 * [tcl::mathfunc::max {*}$l]}]}}}
+    set pc {apply {{l} {format "%.1f-%.1f %%" {*}[lmap v [::wuscl::block::span $l] {expr {100 * $v}}]}}}
     append s [format "\nWindow (spec block spice tol): %.4f .. %.4f.  " [expr {1.0 / (1.0 + $tol)}] [expr {1.0 + $tol}]]
     append s "SPICE is [{*}$pc [lmap q $qs {expr {$q - 1.0}}]] slower than STA without its derate, and\
         [{*}$pc $qrep] slower than STA with it (as the arrivals above are timed): the reported max arrivals are\
@@ -1160,8 +1171,8 @@ proc wuscl::block::spice_section {file} {
         (tests/52_block_report); [expr {$edge_caught == [llength $rows] ? "it catches a swapped rise/fall edge on every row" :
             "it does not catch a swapped rise/fall edge (STA's other edges stay inside it on [expr {[llength $rows] - $edge_caught}] of [llength $rows] rows)"}]:\
         STA's two launches on these paths differ by at most\
-        [format %.1f [expr {100 * [tcl::mathfunc::max {*}$asym_sta]}]] %, SPICE's by at most\
-        [format %.1f [expr {100 * [tcl::mathfunc::max {*}$asym_sim]}]] %.  Wires are the SPEF's (OpenRCX),\
+        [format %.1f [expr {100 * [lindex [span $asym_sta] 1]}]] %, SPICE's by at most\
+        [format %.1f [expr {100 * [lindex [span $asym_sim] 1]}]] %.  Wires are the SPEF's (OpenRCX),\
         not Magic's own extraction of the routed block.\n"
     return $s
 }

@@ -332,10 +332,10 @@ spec block rc {tt nom ss max}
 # tol: SPICE / (STA on the same path and edges, its late derate divided out) must lie in
 # 1/(1 + tol) .. 1 + tol.  STA's tables time each stage from two input wires ramping at
 # one slew; in the block one wire of each pair ends slowly (the load pfet), and SPICE of
-# the routed block is 11-20 % slower than STA (tt 11-14 %, ss 15-20 %; one stage of it,
-# the EN buffer into three masks, 14 % from that alone).  The window holds that and
-# catches a factor of 2 either way and min for max (the reported rows' min-delay
-# arrivals lie 32-49 % below their max).  It cannot catch a swapped rise/fall edge:
+# the routed block is 11-20 % slower than STA (tt 11-14 %, ss 15-20 %; a mask driven by
+# the EN buffer's real output pair is 14 % slower than driven by an ideal pair ramp of the
+# same 20-80 % time).  The window holds that and catches a factor of 2 either way and min
+# for max (the reported rows' min-delay arrivals lie 32-51 % below their max).  It cannot catch a swapped rise/fall edge:
 # STA's two launches on these paths differ by < 1 %, SPICE's by 3-8 % (the report says so).
 spec block spice {vbp_start 0.0 window 0.01 dc_step 1e-3 iterations 3
                   settle 2.0 lead 0.05 points 2000 options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}

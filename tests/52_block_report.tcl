@@ -94,18 +94,19 @@ proc slowest_ok {proc rows} {
 }
 proc worst_ok {proc slacks} { expr {[$proc $slacks] == -3.0} }
 # the same procs with their comparison turned round: the checks below must fail on them
-proc mutant {name from to} {
+proc mutant {tag name from to} {
     set body [info body wuscl::block::$name]
     set n [regsub -all -- $from $body $to body]
     if {$n != 1} { error "mutant $name: '$from' found $n times" }
-    namespace eval ::wuscl::block [list proc mutant_$name [info args wuscl::block::$name] $body]
-    return ::wuscl::block::mutant_$name
+    namespace eval ::wuscl::block [list proc $tag [info args wuscl::block::$name] $body]
+    return ::wuscl::block::$tag
 }
 # (a proc whose comparison is not where the mutant looks for it fails here, and its
 # mutant checks below fail with it)
-foreach {var name from to} {mut_slowest slowest {\$arr < \$barr} {$arr > $barr} mut_worst worst_slack {\$s < \$w} {$s > $w}} {
-    set ok [expr {![catch {mutant $name $from $to} $var]}]
-    check report_mutant_$name $ok [set $var]
+foreach {var name from to} {mut_slowest slowest {\$arr < \$barr} {$arr > $barr} mut_worst worst_slack {\$s < \$w} {$s > $w}
+                             mut_span_lo span {\$v < \$lo} {$v > $lo} mut_span_hi span {\$v > \$hi} {$v < $hi}} {
+    set ok [expr {![catch {mutant $var $name $from $to} $var]}]
+    check report_$var $ok [set $var]
     if {!$ok} { set $var wuscl::block::$name }
 }
 set k 0
@@ -127,6 +128,14 @@ foreach p [permutations {5.0 -3.0 1.0}] {
     check report_worst_slack_order_${k}_max_for_min_fails {![worst_ok $mut_worst $p]}
 }
 check_error report_worst_slack_empty {wuscl::block::worst_slack {}} "*no slack*"
+# the report's ranges (SPICE against STA, the edges' spread): least and greatest
+set k 0
+foreach p [permutations {0.15 0.02 0.07}] {
+    incr k
+    check report_span_order_$k {[wuscl::block::span $p] eq {0.02 0.15}} $p
+    check report_span_order_${k}_least_swapped_fails {[$mut_span_lo $p] ne {0.02 0.15}}
+    check report_span_order_${k}_greatest_swapped_fails {[$mut_span_hi $p] ne {0.02 0.15}}
+}
 # the setup gate judges the worst of the report's slacks, in either order; so does the report
 foreach {name slacks fails} {neg_first {-1.000000 1.000000} 1 neg_last {1.000000 -1.000000} 1 both_met {2.000000 1.000000} 0} {
     set t ""
