@@ -797,7 +797,7 @@ proc wuscl::block::summary_text {out} {
     set rules [join [dict get $k block_rules] {, }]
     append s "| KLayout sky130A_mr errors (on the GDS assembled from the cells' own GDS) | [dict get $k block_errors][expr {$rules eq {} ? {} : " ($rules)"}] |\n"
     append s "| LVS | [join [dict get $l lvs_block]] |\n"
-    # per corner and output wire, the slowest of its expected paths (max)
+    # per corner and output wire, the slowest of the wire pairs STA times into it (max)
     append s "\n| corner | rc | output | paths timed | slowest from | max arrival (ns) | slack (ns) |\n|---|---|---|---|---|---|---|\n"
     dict for {key v} [slowest [path_rows [slurp [file join $out sta_paths.tsv]]]] {
         lassign $key c to
