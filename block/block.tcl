@@ -716,19 +716,23 @@ proc wuscl::block::def_diff {a b} {
 
 # --- the report's selections (reports/<name>.md; tests/52_block_report) -----------------------
 
-# The path list block/sta.tcl writes (sta_paths.tsv: a header line, then corner from to
-# path_delay arrival_ns slack_ns, tab-separated) as a list of dicts.
+# The path list block/sta.tcl writes (sta_paths.tsv: a header line naming the columns
+# corner from to path_delay arrival_ns slack_ns, then one tab-separated line per path)
+# as a list of dicts, the columns found by their header names.
 proc wuscl::block::path_rows {text} {
-    set lines [split [string trim $text] \n]
+    set lines [split [string trim [string map {\r ""} $text]] \n]
+    set head [split [lindex $lines 0] \t]
     set want {corner from to path_delay arrival_ns slack_ns}
-    if {[split [lindex $lines 0] \t] ne $want} { error "wuscl: block: path list header is not '[join $want { }]'" }
+    foreach k $want {
+        if {$k ni $head} { error "wuscl: block: path list header '[join $head { }]' has no column $k" }
+    }
     set rows {}
     foreach line [lrange $lines 1 end] {
         if {[string trim $line] eq ""} continue
         set f [split $line \t]
-        if {[llength $f] != 6} { error "wuscl: block: path list line '$line' has [llength $f] fields, not 6" }
+        if {[llength $f] != [llength $head]} { error "wuscl: block: path list line '$line' has [llength $f] fields, not [llength $head]" }
         set r {}
-        foreach k $want v $f { dict set r $k $v }
+        foreach k $head v $f { if {$k in $want} { dict set r $k $v } }
         lappend rows $r
     }
     return $rows

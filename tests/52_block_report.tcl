@@ -120,6 +120,11 @@ foreach {name rows} {ab {{tt B_P O_P max 5.0 1.0} {tt A_P O_P max 5.0 1.0}} ba {
     set sel [wuscl::block::slowest [wuscl::block::path_rows [tsv $rows]]]
     check report_slowest_tie_$name {[lindex [dict get $sel {tt O_P}] 0] eq "A_P"}
 }
+# the columns by their names, in any order, and CRLF line ends
+set shuffled "arrival_ns\tcorner\tslack_ns\tto\tfrom\tpath_delay\r\n"
+foreach r $unequal { lassign $r c f t pd a sl; append shuffled "$a\t$c\t$sl\t$t\t$f\t$pd\r\n" }
+check report_slowest_columns_by_name {[dict get [wuscl::block::slowest [wuscl::block::path_rows $shuffled]] {tt O_P}] eq {B_P 300.0 700.0 3}}
+check_error report_path_list_column_missing {wuscl::block::path_rows "corner\tfrom\tto\tarrival_ns\tslack_ns\n"} "*no column path_delay*"
 check_error report_slowest_no_number {wuscl::block::slowest [wuscl::block::path_rows [tsv {{tt A_P O_P max none none}}]]} "*not a number*"
 set k 0
 foreach p [permutations {5.0 -3.0 1.0}] {
