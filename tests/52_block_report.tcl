@@ -316,6 +316,8 @@ foreach c $corners {
         check report_spice_${c}_${o}_simulated {"$c $o" in $keys} "no SPICE row for $c $o"
     }
 }
+# the reported (derated) arrival is an upper bound of SPICE of the routed path
+proc sta_bounds {r} { expr {[dict get $r sim_ns] <= [dict get $r sta_ns]} }
 proc holds {r} { expr {[llength [wuscl::block::spice_failures $r]] == 0} }
 foreach r $spice {
     set c [dict get $r corner]; set o [dict get $r output]
@@ -355,6 +357,14 @@ foreach r $spice {
                 {[holds [dict replace $r sim_ns $sim]] == $expect} "SPICE $sim ns against STA $sta ns"
         }
     }
+    # sign-off: the reported (derated) max arrival bounds SPICE of the routed path from above.
+    # Not yet: SPICE is 6-15 % slower (tests/unmet.tsv, row `block sta bound`); just past and
+    # just inside the bound on this row's own figures
+    check_met ${name}_sta_bounds_spice {[sta_bounds $r]} \
+        [format "SPICE %s ns > reported arrival %s ns (%+.1f %%)" [dict get $r sim_ns] $sta [expr {100.0 * ([dict get $r sim_ns] / $sta - 1.0)}]] \
+        "block sta bound" [wuscl::block::name] $c
+    check ${name}_sta_bound_just_past_fails {![sta_bounds [dict replace $r sim_ns [expr {$sta * (1.0 + $m)}]]]}
+    check ${name}_sta_bound_just_inside_passes {[sta_bounds [dict replace $r sim_ns [expr {$sta * (1.0 - $m)}]]]}
     # a swapped rise/fall edge: the report says whether the window catches it
     set caught [expr {![holds [dict replace $r sta_ns [dict get $r other_sta_ns]]]}]
     puts "INFO: $c $o: STA at the other edges ([dict get $r other_sta_ns] ns) [expr {$caught ? {is} : {is not}}] caught by the window"

@@ -238,3 +238,18 @@ readme_figure lvs_tolerance {the tolerance the kit's netgen setup gives \(read f
     if {[llength [lsort -unique -real $t]] != 1} { error "the kit's tolerances differ by device: $t" }
     list [fig [lindex $t 0]]
 }
+# the routed block against SPICE: the ranges the committed report states (tests/52 holds the
+# report to what make block writes), to whole percent
+proc fig_block_report {re} {
+    set text [slurp [file join $::wuscl_root reports scl_datapath.md]]
+    if {![regexp $re $text -> a b]} { error "reports/scl_datapath.md does not say /$re/" }
+    return [list $a $b]
+}
+readme_figure block_spice {SPICE is (\d+)-(\d+) % slower than STA without its derate and (\d+)-(\d+) % slower with it} {
+    lassign [fig_block_report {SPICE is ([0-9.]+)-([0-9.]+) % slower than STA without its derate}] a b
+    lassign [fig_block_report {and ([0-9.]+)-([0-9.]+) % slower than STA with it}] c d
+    list [expr {round($a)}] [expr {round($b)}] [expr {round($c)}] [expr {round($d)}]
+}
+readme_figure block_edges {STA's two edges differ by at most (\d+\.\d+) % on these paths, SPICE's by up to (\d+\.\d+) %} {
+    fig_block_report {STA's two launches on these paths differ by at most ([0-9.]+) %, SPICE's by at most ([0-9.]+) %}
+}
