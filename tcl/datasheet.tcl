@@ -558,6 +558,29 @@ proc wuscl::ds_bias_cell_figures {name lib} {
 }
 
 # The datasheet of bias cell NAME (LEF: its macro, lef_macro).
+# The least and greatest VBP pin capacitance (F) of the logic cells in the Liberty of each
+# CI corner: the figure each VBP pg_pin states in its comment (tcl/char_liberty.tcl writes
+# it: the charge of a small step at rest), in capacitive_load_unit.
+proc wuscl::ds_vbp_pin_caps {} {
+    set caps {}
+    foreach c [spec corners ci] {
+        set file [viewfile lib [libname $c]]
+        if {![file exists $file]} { error "wuscl: no Liberty $file (make char)" }
+        set f [open $file]; set text [read $f]; close $f
+        set cell ""; set in 0; set found {}
+        foreach line [split $text \n] {
+            if {[regexp {^    cell \("?(\w+)"?\)} $line -> cell]} { set in 0; continue }
+            if {[regexp {pg_pin \("?VBP"?\)} $line]} { set in 1; continue }
+            if {$in && [regexp {^\s*([-+0-9.eE]+) \(capacitive_load_unit\)} $line -> cap]} { dict set found $cell $cap }
+            if {$in && [string match "*\}*" $line]} { set in 0 }
+        }
+        foreach n [logicnames] {
+            if {![dict exists $found $n]} { error "wuscl: $file states no VBP pin capacitance of $n" }
+            lappend caps [expr {[dict get $found $n] * [spec lib cap_unit]}]
+        }
+    }
+    return [list [tcl::mathfunc::min {*}$caps] [tcl::mathfunc::max {*}$caps]]
+}
 proc wuscl::bias_datasheet_text {name lef} {
     set d [celldef $name]
     set op [built_op $name]
@@ -619,13 +642,14 @@ proc wuscl::bias_datasheet_text {name lef} {
     append t "  (leakage: none in the models); the loop is shown settling with [join [dict get [spec bias_loop] loads] { and }] loads\n"
     append t "  within spec bias_loop's gates (start-up, an IREF step, a neighbour's bump).\n"
     set cmin [dict get [spec bias_loop] vbp_cmin]
+    lassign [ds_vbp_pin_caps] cv_lo cv_hi
     append t "- **Compensation (required):** VBP's total capacitance must be at least [eng $cmin F]: the\n"
-    append t "  VBP pin capacitance of the cells it biases (each cell's Liberty, 2.4-3.0 fF: about\n"
-    append t "  [expr {int(ceil($cmin / 3.0e-15))}] drive-1 cells reach it), its routing and, in a smaller block, an added\n"
+    append t "  VBP pin capacitance of the cells it biases (each logic cell's Liberty at [join [spec corners ci] {, }],\n"
+    append t "  [format %.2f [expr {$cv_lo / 1e-15}]]-[format %.2f [expr {$cv_hi / 1e-15}]] fF: at least [expr {int(ceil($cmin / $cv_hi))}] drive-1 cells reach it), its routing and, in a smaller block, an added\n"
     append t "  capacitor from VBP to VPWR.  With one cell alone and nothing added the loop oscillates\n"
     append t "  (the amplifier, its replica and its mirror are three slow poles; VBP's capacitance makes\n"
-    append t "  VBP the dominant one).  The cell itself holds none: 200 fF of gate would make it about\n"
-    append t "  75 um long, past a row's tap pitch (spec bias_loop gives the figures).\n\n"
+    append t "  VBP the dominant one).  The cell itself holds none: [eng $cmin F] of gate would make it longer\n"
+    append t "  than the room between a row's taps (spec bias_loop gives the estimate).\n\n"
 
     append t [ds_size_section $name $lef]
     append t [ds_pins_section $name $lef]

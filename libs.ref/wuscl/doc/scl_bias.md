@@ -52,12 +52,12 @@ VBN and VBP nets.
   (leakage: none in the models); the loop is shown settling with 1 and 64 loads
   within spec bias_loop's gates (start-up, an IREF step, a neighbour's bump).
 - **Compensation (required):** VBP's total capacitance must be at least 200 fF: the
-  VBP pin capacitance of the cells it biases (each cell's Liberty, 2.4-3.0 fF: about
-  67 drive-1 cells reach it), its routing and, in a smaller block, an added
+  VBP pin capacitance of the cells it biases (each logic cell's Liberty at tt, ss,
+  2.41-3.04 fF: at least 66 drive-1 cells reach it), its routing and, in a smaller block, an added
   capacitor from VBP to VPWR.  With one cell alone and nothing added the loop oscillates
   (the amplifier, its replica and its mirror are three slow poles; VBP's capacitance makes
-  VBP the dominant one).  The cell itself holds none: 200 fF of gate would make it about
-  75 um long, past a row's tap pitch (spec bias_loop gives the figures).
+  VBP the dominant one).  The cell itself holds none: 200 fF of gate would make it longer
+  than the room between a row's taps (spec bias_loop gives the estimate).
 
 ## Size (LEF)
 
