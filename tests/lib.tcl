@@ -193,14 +193,22 @@ proc check_met {name cond why figure cell corner} {
 
 # --- cases named by issues ------------------------------------------------------------
 # An issue may name a case in ../shared/cases/c-* (beside the project's root; read-only:
-# what a test writes goes to build/tests/).  WUSCL_CASES names another folder holding
-# them.  A case that is not there is a failure of the check that needs it, never a pass.
+# what a test writes goes to build/tests/).  A clone made elsewhere (CI clones into a
+# fresh folder) finds them beside the repository it was cloned from (git's origin, when
+# that is a folder on this machine).  WUSCL_CASES names another folder holding them.  A
+# case that is in none of these is a failure of the check that needs it, never a pass.
 proc shared_case {name} {
     if {[info exists ::env(WUSCL_CASES)] && $::env(WUSCL_CASES) ne ""} {
-        set dir [file join $::env(WUSCL_CASES) $name]
+        set dirs [list [file join $::env(WUSCL_CASES) $name]]
     } else {
-        set dir [file normalize [file join $::wuscl_root .. shared cases $name]]
+        set dirs [list [file normalize [file join $::wuscl_root .. shared cases $name]]]
+        if {![catch {exec git -C $::wuscl_root config --get remote.origin.url} origin]} {
+            regsub {^file://} [string trim $origin] {} origin
+            if {[file pathtype $origin] eq "absolute" && [file isdirectory $origin]} {
+                lappend dirs [file normalize [file join $origin .. shared cases $name]]
+            }
+        }
     }
-    if {![file isdirectory $dir]} { error "tests: no case $name at $dir (set WUSCL_CASES to the folder of the shared cases)" }
-    return $dir
+    foreach dir $dirs { if {[file isdirectory $dir]} { return $dir } }
+    error "tests: no case $name at [join $dirs { or }] (set WUSCL_CASES to the folder of the shared cases)"
 }

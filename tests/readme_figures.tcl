@@ -26,34 +26,14 @@ proc fig {x {d -1}} {
     set s [format %.6g $x]
     return $s
 }
-# a Liberty's text, by corner
-proc fig_liberty {corner} { return [slurp [wuscl::viewfile lib [wuscl::libname $corner]]] }
 # a cell's width in um, from its committed .mag
 proc fig_width {name} {
     lassign [wuscl::mag_fixed_bbox [wuscl::viewfile mag $name]] x1 y1 x2 y2
     return [expr {($x2 - $x1) * [wuscl::spec template grid]}]
 }
-# the VBP pin capacitance of every logic cell in the committed Liberty of each CI corner, fF
-# (the number its VBP pg_pin states, in capacitive_load_unit)
-proc fig_vbp_caps {} {
-    set caps {}
-    foreach c [wuscl::spec corners ci] {
-        set cell ""; set in 0; set found {}
-        foreach line [split [fig_liberty $c] \n] {
-            if {[regexp {^    cell \("?(\w+)"?\)} $line -> cell]} { set in 0; continue }
-            if {[regexp {pg_pin \("?VBP"?\)} $line]} { set in 1; continue }
-            if {$in && [regexp {^\s*([-+0-9.eE]+) \(capacitive_load_unit\)} $line -> cap]} {
-                dict set found $cell [expr {$cap * [wuscl::spec lib cap_unit] / 1e-15}]
-            }
-            if {$in && [string match "*\}*" $line]} { set in 0 }
-        }
-        foreach cell [wuscl::logicnames] {
-            if {![dict exists $found $cell]} { error "no VBP pin capacitance of $cell in [wuscl::libname $c]" }
-            lappend caps [dict get $found $cell]
-        }
-    }
-    return $caps
-}
+# the least and greatest VBP pin capacitance of the logic cells in the committed Liberty
+# of each CI corner, fF (what the scl_bias datasheet quotes too)
+proc fig_vbp_caps {} { lmap c [wuscl::ds_vbp_pin_caps] { expr {$c / 1e-15} } }
 # The single-ended-at-mid-swing delays against the differential ones (tests/41), from the
 # results make char keeps (build/char/CELL/results.tcl): {cell corner slew load fig rel ...}
 # with rel = (semid - diff) / diff, over every logic cell, corner and grid point.
