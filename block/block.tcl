@@ -295,42 +295,21 @@ proc wuscl::block::view {view {which tt}} {
 
 # --- LVS reference netlist --------------------------------------------------------------
 
-# The subckt port order of CELL as its CDL states it.
-proc wuscl::block::cdl_ports {cdl cell} {
-    set f [open $cdl]; set text [read $f]; close $f
-    # CDL continuation lines start with '+'
-    regsub -all {\n\+} $text { } text
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "wuscl: block: $cdl has no .subckt $cell"
-    }
-    return [string trim $ports]
-}
-
 # SPICE of the Verilog netlist in FILE: one X line per instance, pins in its
 # master's CDL order.  CDLS is {cell cdl-file ...}, one for every master the
 # netlist uses; each is included so netgen sees the devices.
 proc wuscl::block::spice_text {vfile cdls} {
-    set f [open $vfile]; set v [read $f]; close $f
-    regsub -all {//[^\n]*} $v {} v
-    if {![regexp {module\s+(\w+)\s*\(([^)]*)\)\s*;(.*)endmodule} $v -> top ports body]} {
-        error "wuscl: block: $vfile: no module"
-    }
+    set nl [verilog_netlist [slurp $vfile]]
+    set top [dict get $nl top]
     set t "* $top -- written by block/lvs.tcl from [file tail $vfile] and the cells' CDL\n"
     set order {}
     dict for {cell cdl} $cdls {
-        dict set order $cell [cdl_ports $cdl $cell]
+        dict set order $cell [lindex [wuscl::subckt_ports $cdl $cell] 1]
         append t ".include [file normalize $cdl]\n"
     }
-    append t ".subckt $top [join [regexp -all -inline {\w+} $ports] { }]\n"
-    foreach stmt [split $body ";"] {
-        set stmt [string trim $stmt]
-        if {![regexp {^(\w+)\s+(\w+)\s*\((.*)\)$} $stmt -> master inst conns]} continue
-        if {$master in {input output inout wire}} continue
+    append t ".subckt $top [join [dict keys [dict get $nl ports]] { }]\n"
+    foreach {inst master map} [dict get $nl instances] {
         if {![dict exists $order $master]} { error "wuscl: block: $inst is a $master, and no CDL was given for it" }
-        set map {}
-        foreach {-> pin net} [regexp -all -inline {\.(\w+)\s*\(\s*(\w+)\s*\)} $conns] {
-            dict set map $pin $net
-        }
         set nets {}
         foreach p [dict get $order $master] {
             if {![dict exists $map $p]} { error "wuscl: block: $inst has no connection to $p" }
