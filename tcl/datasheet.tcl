@@ -581,6 +581,150 @@ proc wuscl::ds_vbp_pin_caps {} {
     }
     return [list [tcl::mathfunc::min {*}$caps] [tcl::mathfunc::max {*}$caps]]
 }
+# Where a bias cell's DC test holds, judged from the text of its report (tests/sim/bias.tcl
+# writes it: reports/NAME_dc.md by make sim at the CI corners, reports/NAME_dc_corners.md by
+# make allcorners at every corner).  The datasheet states what the report shows, never what
+# the spec meant to run: a corner the report does not hold is said to fail.
+# Returns dict corner -> N -> {ok 0|1 rows R tail {lo hi} swing {lo hi} vbn {lo hi} vbp {lo hi}}
+# (percent and mV as printed, over every point of every run with N loads); a corner or run
+# the report says was not simulated gets N "-" with ok 0.  The gates are the DC test's
+# (tests/sim/bias.tcl bias_dc_errors): VBN and VBP strictly inside the rails, every tail
+# within bias_dc itail_tol of itail, every swing within sim swing_tol.  The report prints
+# two decimals (tail, swing) and one (mV), so a printed figure holds only when every value
+# that prints as it does holds: -5.00 % may be -5.004 %, and is not counted as inside 5 %.
+proc wuscl::ds_bias_dc_verdict {text} {
+    set tol_tail [expr {100.0 * [dict get [spec bias_dc] itail_tol]}]
+    set tol_swing [expr {100.0 * [spec sim swing_tol rel]}]
+    set r {}; set corner {}
+    foreach line [split $text \n] {
+        if {[regexp {^## (\S+)$} $line -> corner]} {
+            if {$corner ni [spec corners all]} { error "wuscl: bias DC report: $corner is no spec corner" }
+            dict set r $corner {}
+            continue
+        }
+        if {$corner eq ""} continue
+        if {[string match "not simulated:*" $line] || [string match "| * | - | not simulated:*" $line]} {
+            dict set r $corner - [dict create ok 0 rows 0]
+            continue
+        }
+        set f [lmap x [split [string trim $line |] |] {string trim $x}]
+        if {[llength $f] != 11 || ![string is integer -strict [lindex $f 1]]} continue
+        lassign $f tag n sw iref vbn vbp tmin tmax smin smax ib
+        set vdd [expr {1000.0 * [dict get [spec corner $corner] vdd]}]
+        # inside only when the whole interval the printed figure stands for is inside
+        set ok [expr {$vbn - 0.05 > 0 && $vbn + 0.05 < $vdd && $vbp - 0.05 > 0 && $vbp + 0.05 < $vdd
+                      && abs($tmin) + 0.005 <= $tol_tail && abs($tmax) + 0.005 <= $tol_tail
+                      && abs($smin) + 0.005 <= $tol_swing && abs($smax) + 0.005 <= $tol_swing}]
+        if {![dict exists $r $corner $n]} {
+            dict set r $corner $n [dict create ok 1 rows 0 tail [list $tmin $tmax] swing [list $smin $smax] \
+                vbn [list $vbn $vbn] vbp [list $vbp $vbp]]
+        }
+        set e [dict get $r $corner $n]
+        dict set e ok [expr {[dict get $e ok] && $ok}]
+        dict incr e rows
+        foreach {k lo hi} [list tail $tmin $tmax swing $smin $smax vbn $vbn $vbn vbp $vbp $vbp] {
+            lassign [dict get $e $k] a b
+            dict set e $k [list [expr {min($a, $lo)}] [expr {max($b, $hi)}]]
+        }
+        dict set r $corner $n $e
+    }
+    if {![dict size $r]} { error "wuscl: bias DC report: no corner in it" }
+    dict for {c runs} $r {
+        if {![dict size $runs]} { error "wuscl: bias DC report: corner $c has no row" }
+    }
+    return $r
+}
+# The verdict of one corner of ds_bias_dc_verdict (VDD: the corner's, V): {held fails} with held the largest N
+# whose runs all hold (with every smaller N holding too), 0 if none; and what fails,
+# "quantity lo..hi unit" over the corner's rows, for each quantity outside its gate.
+proc wuscl::ds_bias_dc_corner {runs vdd} {
+    set held 0
+    foreach n [lsort -integer [lmap k [dict keys $runs] { if {$k eq "-"} continue; set k }]] {
+        if {![dict get $runs $n ok]} break
+        set held $n
+    }
+    if {[dict exists $runs -]} { set held 0 }
+    set tol(tail) [expr {100.0 * [dict get [spec bias_dc] itail_tol]}]
+    set tol(swing) [expr {100.0 * [spec sim swing_tol rel]}]
+    set fails {}
+    if {[dict exists $runs -]} { lappend fails "a run not simulated" }
+    foreach q {tail swing} {
+        set lo {}; set hi {}
+        dict for {n e} $runs {
+            if {$n eq "-"} continue
+            lassign [dict get $e $q] a b
+            set lo [expr {$lo eq "" ? $a : min($lo, $a)}]; set hi [expr {$hi eq "" ? $b : max($hi, $b)}]
+        }
+        if {$lo ne "" && (abs($lo) + 0.005 > $tol($q) || abs($hi) + 0.005 > $tol($q))} {
+            lappend fails "$q [format %+.2f $lo]..[format %+.2f $hi] %"
+        }
+    }
+    # the biases' rails: the corner's VDD (the report's mV, one decimal)
+    foreach q {vbn vbp} {
+        set lo {}; set hi {}
+        dict for {n e} $runs {
+            if {$n eq "-"} continue
+            lassign [dict get $e $q] a b
+            set lo [expr {$lo eq "" ? $a : min($lo, $a)}]; set hi [expr {$hi eq "" ? $b : max($hi, $b)}]
+        }
+        if {$lo ne "" && ($lo - 0.05 <= 0 || $hi + 0.05 >= 1000.0 * $vdd)} {
+            lappend fails "[string toupper $q] [format %.1f $lo]..[format %.1f $hi] mV against rails of 0..[format %.0f [expr {1000.0 * $vdd}]] mV"
+        }
+    }
+    return [list $held $fails]
+}
+# The sentences of a bias cell's datasheet on where its DC test holds (both reports).
+proc wuscl::ds_bias_dc_text {name} {
+    set dc [spec bias_dc]
+    set out {}
+    foreach {mode file how} [list ci reports/${name}_dc.md "make sim, in CI" all reports/${name}_dc_corners.md "make allcorners, outside CI"] {
+        set path [file join $::wuscl::root $file]
+        if {![file exists $path]} { error "wuscl: no $file: the datasheet states where the DC test holds from it" }
+        set fh [open $path]; set text [read $fh]; close $fh
+        set v [ds_bias_dc_verdict $text]
+        set ns [lsort -integer -unique [concat {*}[lmap c [dict keys $v] {
+            lmap k [dict keys [dict get $v $c]] { if {$k eq "-"} continue; set k } }]]]
+        set holds {}; set fails {}
+        dict for {c runs} $v {
+            lassign [ds_bias_dc_corner $runs [dict get [spec corner $c] vdd]] held why
+            if {$held == [lindex $ns end]} { lappend holds $c } else { lappend fails [list $c $held $why] }
+        }
+        dict set out $mode [dict create file $file how $how ns $ns corners [dict keys $v] holds $holds fails $fails]
+    }
+    set t "- **How many cells:** the DC test after extraction (tests/23_bias_dc.tcl) requires every load's\n"
+    append t "  tail within [expr {100*[dict get $dc itail_tol]}] % of itail and its swing within [expr {100*[spec sim swing_tol rel]}] % of the stated swing, at every\n"
+    append t "  point of the op range.  Where it holds, by its reports:\n"
+    foreach mode {ci all} {
+        set m [dict get $out $mode]
+        append t "  - [dict get $m file] ([dict get $m how]), N = [join [dict get $m ns] {, }] loads at [join [dict get $m corners] {, }]:"
+        if {[llength [dict get $m holds]]} {
+            append t " **holds at [join [dict get $m holds] {, }]**"
+        } else { append t " **holds at no corner**" }
+        if {[llength [dict get $m fails]]} {
+            append t "; **fails at [join [lmap f [dict get $m fails] {lindex $f 0}] {, }]**, by:\n"
+            foreach f [dict get $m fails] {
+                lassign $f c held why
+                append t "    - $c: [join $why {, }] ([expr {$held ? "it holds up to N = $held" : "already with N = [lindex [dict get $m ns] 0]"}])\n"
+            }
+        } else { append t ".\n" }
+    }
+    set all [dict get $out all]
+    set big [lindex [dict get $all ns] end]
+    append t "  The models give the gates no leakage, so DC does not limit N where the test holds.  The VBP\n"
+    append t "  loop's settling and a bump's recovery do: reports/${name}_loop.md.\n"
+    if {[llength [dict get $all holds]]} {
+        append t "  **Largest block one instance biases: $big cells, at [join [dict get $all holds] {, }] only**, the most the DC test\n"
+        append t "  holds there"
+    } else {
+        append t "  **No block size is held at any corner**"
+    }
+    if {[llength [dict get $all fails]]} {
+        append t "; at [join [lmap f [dict get $all fails] {lindex $f 0}] {, }] the DC test does not hold (tests/unmet.tsv, rows `bias dc`)"
+    }
+    append t ".  The loop is shown settling with [join [dict get [spec bias_loop] loads] { and }] loads\n"
+    append t "  within spec bias_loop's gates (start-up, an IREF step, a neighbour's bump).\n"
+    return $t
+}
 proc wuscl::bias_datasheet_text {name lef} {
     set d [celldef $name]
     set op [built_op $name]
@@ -632,15 +776,7 @@ proc wuscl::bias_datasheet_text {name lef} {
     append t "  `wuscl::cell $name -itail I -swing V` states the point; the figures below hold there).\n"
     append t "- **Static current:** the row `current drawn` below: IREF itself, the second replica\n"
     append t "  path (itail) and the amplifier's tail; compare a drive-1 cell, which draws itail.\n"
-    append t "- **How many cells:** the DC test after extraction (tests/23_bias_dc.tcl,\n"
-    append t "  reports/${name}_dc.md) holds every load's tail within [expr {100*[dict get $dc itail_tol]}] % of itail and its swing within\n"
-    append t "  [expr {100*[wuscl::spec sim swing_tol rel]}] % of the stated swing over the op range, for N = [join [dict get $dc loads] {, }] loads at the\n"
-    append t "  corners [join [spec corners ci] {, }] (make sim) and N = [join [dict get $dc loads_all] {, }] at every corner (make allcorners,\n"
-    append t "  reports/${name}_dc_corners.md).  The models give the gates no leakage, so DC does not\n"
-    append t "  limit N.  The VBP loop's settling and a bump's recovery do: reports/${name}_loop.md.\n"
-    append t "  **Largest block one instance biases: [lindex [dict get $dc loads_all] end] cells**, the most the DC test holds\n"
-    append t "  (leakage: none in the models); the loop is shown settling with [join [dict get [spec bias_loop] loads] { and }] loads\n"
-    append t "  within spec bias_loop's gates (start-up, an IREF step, a neighbour's bump).\n"
+    append t [ds_bias_dc_text $name]
     set cmin [dict get [spec bias_loop] vbp_cmin]
     lassign [ds_vbp_pin_caps] cv_lo cv_hi
     append t "- **Compensation (required):** VBP's total capacitance must be at least [eng $cmin F]: the\n"

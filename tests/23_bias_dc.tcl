@@ -361,3 +361,84 @@ foreach {q at sgn} [list vbn 0 1 vbn $vdd0 -1 vbp 0 1 vbp $vdd0 -1] {
             "[string toupper $q] $v V: errors '[dict get $r errors]'"
     }
 }
+
+# --- where the datasheet says the DC test holds (issue 23) --------------------------------
+# The bias cell's datasheet states where the DC test holds from the text of its two reports
+# (wuscl::ds_bias_dc_verdict), never from what the spec meant to run.  Here: the reader
+# judges printed figures as the gate judges exact ones, just past and just inside each limit
+# on each side; it agrees with this test's own exact verdict on make sim's results; and the
+# corners where it says the test fails are the corners tests/unmet.tsv lists under `bias dc`.
+set vdd_mv [expr {1000.0 * $vdd0}]
+proc dc_row {n args} {
+    set f [dict merge {vbn 400.0 vbp 200.0 tmin -0.10 tmax 0.10 smin -1.00 smax 1.00} $args]
+    return [format "| r | %d | 0.20 | 2 | %.1f | %.1f | %+.2f | %+.2f | %+.2f | %+.2f | 2.500 |" $n \
+        [dict get $f vbn] [dict get $f vbp] [dict get $f tmin] [dict get $f tmax] [dict get $f smin] [dict get $f smax]]
+}
+proc dc_report {corner rows} { return "# x\n\n## $corner\n\n| run | N |\n|---|---|\n[join $rows \n]\n" }
+proc dc_holds {corner rows} {
+    set v [wuscl::ds_bias_dc_verdict [dc_report $corner $rows]]
+    lassign [wuscl::ds_bias_dc_corner [dict get $v $corner] [dict get [wuscl::spec corner $corner] vdd]] held fails
+    return [expr {$held > 0 && $fails eq {}}]
+}
+set tl [expr {100.0 * $tol}]; set sl [expr {100.0 * $srel}]
+check ds_dc_verdict_ideal {[dc_holds $corner0 [list [dc_row 1]]]} "a row well inside every gate does not hold"
+foreach {q lim} [list tmin -$tl tmax $tl smin -$sl smax $sl] {
+    set sgn [expr {$lim < 0 ? -1 : 1}]
+    foreach {how d ok} {past 0.01 0 at 0 0 inside -0.01 1} {
+        set v [expr {$lim + $sgn*$d}]
+        check ds_dc_verdict_${q}_$how {[dc_holds $corner0 [list [dc_row 1 $q $v]]] == $ok} "$q printed [format %+.2f $v] %"
+    }
+}
+foreach {q at} [list vbn 0 vbn $vdd_mv vbp 0 vbp $vdd_mv] {
+    set sgn [expr {$at == 0 ? 1 : -1}]
+    foreach {how d ok} {past -0.1 0 at 0 0 inside 0.1 1} {
+        set v [expr {$at + $sgn*$d}]
+        check ds_dc_verdict_${q}_[expr {$at == 0 ? "gnd" : "vdd"}]_$how {[dc_holds $corner0 [list [dc_row 1 $q $v]]] == $ok} "$q printed [format %.1f $v] mV"
+    }
+}
+# a larger N that fails: the corner holds up to the smaller N, and is not said to hold
+set v [wuscl::ds_bias_dc_verdict [dc_report $corner0 [list [dc_row 1] [dc_row 64 smin -7.00]]]]
+lassign [wuscl::ds_bias_dc_corner [dict get $v $corner0] $vdd0] held fails
+check ds_dc_verdict_larger_n_fails {$held == 1 && [llength $fails] == 1} "held $held, fails '$fails'"
+check ds_dc_verdict_not_simulated {![dc_holds $corner0 [list [dc_row 1] "| n64 | - | not simulated: no convergence |"]]} \
+    "a run not simulated counted as holding"
+check_error ds_dc_verdict_no_corner {wuscl::ds_bias_dc_verdict [dc_report nokit [list [dc_row 1]]]} "*no spec corner*"
+check_error ds_dc_verdict_empty {wuscl::ds_bias_dc_verdict "# nothing\n"} "*no corner*"
+
+foreach name [wuscl::cellnames] {
+    if {[wuscl::kind $name] ne "bias"} continue
+    # make sim's results, judged exactly, against the datasheet's reading of its report
+    set f [wuscl::sim::bias_dc_file $name]
+    if {[file exists $f]} {
+        set R [wuscl::sim::readfile $f]
+        set v [wuscl::ds_bias_dc_verdict [slurp [wuscl::sim::bias_report_file $name]]]
+        foreach corner [wuscl::spec corners ci] {
+            if {![dict exists $R corners $corner] || ![dict exists $v $corner]} continue
+            set vdd [dict get [wuscl::spec corner $corner] vdd]
+            set exact 1
+            dict for {tag run} [dict get $R corners $corner] {
+                if {[dict exists $run error]} { set exact 0; continue }
+                foreach p [dict get $run points] {
+                    if {[wuscl::sim::bias_dc_errors [dict get $run loads] $p $vdd] ne {}} { set exact 0 }
+                }
+            }
+            lassign [wuscl::ds_bias_dc_corner [dict get $v $corner] $vdd] held fails
+            set said [expr {$fails eq {} && $held > 0}]
+            check ${name}_${corner}_ds_dc_verdict_is_the_tests {$said == $exact} \
+                "the datasheet's reading says [expr {$said ? "holds" : "fails"}], the exact gate [expr {$exact ? "holds" : "fails"}]"
+        }
+    }
+    # every corner: the datasheet fails a corner exactly where tests/unmet.tsv lists the DC test
+    set v [wuscl::ds_bias_dc_verdict [slurp [wuscl::sim::bias_report_file $name all]]]
+    check ${name}_ds_dc_every_corner_reported {[lsort [dict keys $v]] eq [lsort [wuscl::spec corners all]]} \
+        "reports/${name}_dc_corners.md has [dict keys $v], spec corners all [wuscl::spec corners all]"
+    dict for {corner runs} $v {
+        lassign [wuscl::ds_bias_dc_corner $runs [dict get [wuscl::spec corner $corner] vdd]] held fails
+        set listed [expr {[unmet_row "bias dc" $name $corner] ne {}}]
+        check ${name}_${corner}_ds_dc_verdict_listed {($fails ne {}) == $listed} \
+            "the datasheet says [expr {$fails eq {} ? "holds" : "fails ([join $fails {, }])"}], tests/unmet.tsv [expr {$listed ? "lists" : "does not list"}] `bias dc` at $corner"
+    }
+    # the datasheet's sentences are the verdict's
+    set ds [slurp [wuscl::viewfile doc $name]]
+    check ${name}_ds_dc_text {[string first [wuscl::ds_bias_dc_text $name] $ds] >= 0} "the datasheet does not state the verdict of its reports"
+}

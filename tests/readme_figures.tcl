@@ -133,6 +133,22 @@ readme_figure bias_dc_loads {with N = (\d+) and (\d+) extracted cells at the CI 
     set b [wuscl::spec bias_dc]
     list {*}[dict get $b loads] [lindex [dict get $b loads_all] end]
 }
+# where the bias cell's DC test holds, as its datasheet reads the every-corner report
+proc fig_bias_dc_corners {} {
+    set v [wuscl::ds_bias_dc_verdict [slurp [file join $::wuscl_root reports scl_bias_dc_corners.md]]]
+    set holds {}; set fails {}
+    dict for {c runs} $v {
+        lassign [wuscl::ds_bias_dc_corner $runs [dict get [wuscl::spec corner $c] vdd]] held why
+        if {$why eq {} && $held > 0} { lappend holds $c } else { lappend fails $c }
+    }
+    list [join $holds {, }] [join $fails {, }]
+}
+readme_figure bias_dc_holds {; it holds at ([a-z_, ]+?) and fails at ([a-z_, ]+?), where its datasheet} { fig_bias_dc_corners }
+# the corners whose Liberty ships (libs.ref/wuscl/lib), and the spec corners without one
+readme_figure allcorners_liberty {a Liberty at each corner whose replica bias lies inside the rails: ([a-z_, ]+?); none at ([a-z_, ]+?)\)} {
+    set have [lmap c [wuscl::ds_corners] {lindex $c 0}]
+    list [join $have {, }] [join [lmap c [wuscl::spec corners all] { if {$c in $have} continue; set c }] {, }]
+}
 readme_figure release_missing {first release also names ([^.]*?): neither exists yet} {
     list [join [lmap c [fig_release_missing] {string cat `$c`}] " and "]
 }

@@ -232,7 +232,7 @@ proc xcheck::report_text {cell scl hd} {
     set every [expr {$na > 1 ? "every arc, rise and fall" : "rise and fall"}]
     append t "By mean delay ($every) $cell is [{*}$cmpword $sp0] the hd cell at $c0 and\n"
     append t "[{*}$cmpword $sp1] it at $c1.  From $c0 to $c1 the hd cell's delay grows [fig $gh]x and $cell's\n"
-    append t "[fig $gs]x: the bias holds the tail current at itail in every corner, while the hd cell runs on\n"
+    append t "[fig $gs]x: the bias holds the tail current at itail at $c0 and at $c1, while the hd cell runs on\n"
     append t "whatever subthreshold current its devices give at 0.5 V.  The price is static power: at $c0\n"
     append t "$cell draws [fig [expr {[dict get $S $c0 static]*1e9}]] nW at rest, [fig $ps]x the hd cell's leakage; over one of its\n"
     append t "delays that is [fig [expr {$pdp_s*1e15}]] fJ, against [fig [expr {$eh*1e15}]] fJ the hd cell spends per transition.\n"

@@ -13,7 +13,9 @@ Cells: `scl_buf_1` (one pair), and the series-gated `scl_and2_1`, `scl_xor2_1`,
 current IREF into its VBN pin sets every tail's current one to one, an analog
 input VREF = VDD - swing sets the swing (its datasheet says how to use it; its DC
 test after extraction, with N = 1 and 64 extracted cells at the CI corners and
-512 at every corner, is `tests/23_bias_dc.tcl` and `reports/scl_bias_dc*.md`). Each
+512 at every corner, is `tests/23_bias_dc.tcl` and `reports/scl_bias_dc*.md`; it holds
+at tt, ss, fs and fails at ff, sf, ss_cold, ff_hot, where its datasheet gives the figures
+and `tests/unmet.tsv` lists it). Each
 datasheet (`libs.ref/wuscl/doc/`) says which kit functions come free by swapping
 rails (nand2, or2, nor2 from and2; xnor2 from xor2). `reports/` holds the sizing
 study, each cell against its sky130_fd_sc_hd counterpart at 0.5 V, and the routed
@@ -55,8 +57,9 @@ parent fix-ups: spec `verify magic_gds`) and on GDS assembled by KLayout from
 each cell's own GDS; a copy without the hvtp band must fail (hvtp.1, hvtp.2)
 (`tests/15_abut.tcl`). The sweep checks 117134 instances (at most 155000, spec `verify abut max_instances`);
 `make abut` prints its own CPU and wall time: on 2 cores of the CI machine on 2026-12-17 it took 885 s.
-Other targets: `make allcorners` (Liberty and the bias cell's DC test at every
-spec corner; outside CI),
+Other targets: `make allcorners` (outside CI: the bias cell's DC test at every spec
+corner, and a Liberty at each corner whose replica bias lies inside the rails: tt, ss, ff,
+sf, fs, ff_hot; none at ss_cold),
 `make clean`. With no kit under `PDK_ROOT` every step stops with `nokit`.
 
 ## Where the views of a cell are

@@ -35,7 +35,7 @@ load 2 fF on each output (scl_and2_1: on Y_P and on Y_N).
 
 By mean delay (every arc, rise and fall) scl_and2_1 is 6.604x faster than the hd cell at tt and
 67.16x faster than it at ss.  From tt to ss the hd cell's delay grows 10.29x and scl_and2_1's
-1.011x: the bias holds the tail current at itail in every corner, while the hd cell runs on
+1.011x: the bias holds the tail current at itail at tt and at ss, while the hd cell runs on
 whatever subthreshold current its devices give at 0.5 V.  The price is static power: at tt
 scl_and2_1 draws 1 nW at rest, 1.503e+05x the hd cell's leakage; over one of its
 delays that is 0.2589 fJ, against 0.9508 fJ the hd cell spends per transition.

@@ -27,7 +27,7 @@ load 2 fF on each output (scl_buf_1: on Y_P and on Y_N).
 
 By mean delay (rise and fall) scl_buf_1 is 5.063x faster than the hd cell at tt and
 32.46x faster than it at ss.  From tt to ss the hd cell's delay grows 6.536x and scl_buf_1's
-1.02x: the bias holds the tail current at itail in every corner, while the hd cell runs on
+1.02x: the bias holds the tail current at itail at tt and at ss, while the hd cell runs on
 whatever subthreshold current its devices give at 0.5 V.  The price is static power: at tt
 scl_buf_1 draws 1 nW at rest, 1.151e+05x the hd cell's leakage; over one of its
 delays that is 0.1996 fJ, against 0.865 fJ the hd cell spends per transition.

@@ -45,7 +45,7 @@ load 2 fF on each output (scl_xor2_1: on Y_P and on Y_N).
 
 By mean delay (every arc, rise and fall) scl_xor2_1 is 8.366x faster than the hd cell at tt and
 49.08x faster than it at ss.  From tt to ss the hd cell's delay grows 5.937x and scl_xor2_1's
-1.012x: the bias holds the tail current at itail in every corner, while the hd cell runs on
+1.012x: the bias holds the tail current at itail at tt and at ss, while the hd cell runs on
 whatever subthreshold current its devices give at 0.5 V.  The price is static power: at tt
 scl_xor2_1 draws 1 nW at rest, 4.898e+04x the hd cell's leakage; over one of its
 delays that is 0.2775 fJ, against 1.005 fJ the hd cell spends per transition.

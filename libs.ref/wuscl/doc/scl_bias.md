@@ -42,14 +42,19 @@ VBN and VBP nets.
   `wuscl::cell scl_bias -itail I -swing V` states the point; the figures below hold there).
 - **Static current:** the row `current drawn` below: IREF itself, the second replica
   path (itail) and the amplifier's tail; compare a drive-1 cell, which draws itail.
-- **How many cells:** the DC test after extraction (tests/23_bias_dc.tcl,
-  reports/scl_bias_dc.md) holds every load's tail within 2.0 % of itail and its swing within
-  5.0 % of the stated swing over the op range, for N = 1, 64 loads at the
-  corners tt, ss (make sim) and N = 1, 64, 512 at every corner (make allcorners,
-  reports/scl_bias_dc_corners.md).  The models give the gates no leakage, so DC does not
-  limit N.  The VBP loop's settling and a bump's recovery do: reports/scl_bias_loop.md.
-  **Largest block one instance biases: 512 cells**, the most the DC test holds
-  (leakage: none in the models); the loop is shown settling with 1 and 64 loads
+- **How many cells:** the DC test after extraction (tests/23_bias_dc.tcl) requires every load's
+  tail within 2.0 % of itail and its swing within 5.0 % of the stated swing, at every
+  point of the op range.  Where it holds, by its reports:
+  - reports/scl_bias_dc.md (make sim, in CI), N = 1, 64 loads at tt, ss: **holds at tt, ss**.
+  - reports/scl_bias_dc_corners.md (make allcorners, outside CI), N = 1, 64, 512 loads at tt, ss, ff, sf, fs, ss_cold, ff_hot: **holds at tt, ss, fs**; **fails at ff, sf, ss_cold, ff_hot**, by:
+    - ff: swing -5.13..+0.57 % (already with N = 1)
+    - sf: swing -14.71..+32.46 % (already with N = 1)
+    - ss_cold: tail -88.95..-62.57 %, swing +63.61..+158.93 %, VBN 493.0..539.6 mV against rails of 0..500 mV, VBP 0.0..0.1 mV against rails of 0..500 mV (already with N = 1)
+    - ff_hot: swing -86.62..-8.30 % (already with N = 1)
+  The models give the gates no leakage, so DC does not limit N where the test holds.  The VBP
+  loop's settling and a bump's recovery do: reports/scl_bias_loop.md.
+  **Largest block one instance biases: 512 cells, at tt, ss, fs only**, the most the DC test
+  holds there; at ff, sf, ss_cold, ff_hot the DC test does not hold (tests/unmet.tsv, rows `bias dc`).  The loop is shown settling with 1 and 64 loads
   within spec bias_loop's gates (start-up, an IREF step, a neighbour's bump).
 - **Compensation (required):** VBP's total capacitance must be at least 200 fF: the
   VBP pin capacitance of the cells it biases (each logic cell's Liberty at tt, ss,
