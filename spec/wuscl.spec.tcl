@@ -443,7 +443,19 @@ spec xcheck points {{0 0} {0 3} {1 1} {5 0} {5 3}}
 # large charges that depend on how much of the slow falling tail a window holds,
 # hence 25 %; abs 5e-18 J = 2.5 % of the static energy over the shortest delay
 # (1 nW x 200 ns), so a factor 2 shows on every entry above 5e-18 J.
-spec xcheck tol {threshold {rel 0 abs 0.01} leakage {rel 0.05 abs 0} cap {rel 0.10 abs 0} energy {rel 0.25 abs 5e-18}}
+# cap holds each input pin's capacitance, rise_capacitance and fall_capacitance (the
+# charge of the edge in which the pin rises / falls; capacitance the larger of the two).
+# stated: figures the bench runs at rather than measures (the supply and ground
+# voltages, the temperature, the operating point itail/swing), to the Liberty's
+# print precision (spec char digits: 6 significant digits).  bias: VBN, VBP the cell
+# states and the library's voltage_map of them against the bench's DC-sweep solve
+# (V; a factor 2 is 0.1-0.4 V).  rest: the tail current and swing at rest, mean over
+# the input states (wuscl_itail_measured, wuscl_swing_measured).
+spec xcheck tol {threshold {rel 0 abs 0.01} leakage {rel 0.05 abs 0} cap {rel 0.10 abs 0} energy {rel 0.25 abs 5e-18} stated {rel 1e-5 abs 0} bias {rel 0 abs 2e-3} rest {rel 0.02 abs 0}}
+# An output's logic value in a DC input state (its Liberty function is held to it):
+# the rail that is higher by more than logic_level x swing is 1; a smaller
+# differential is no logic value and fails the function check.
+spec xcheck logic_level 0.5
 # (a) of tests/42: the one arc re-simulated and held to spec char xcheck by name
 # (indices into char slews/loads; must be one of xcheck points)
 spec xcheck arc {pin Y_P related A_P table cell_rise slew 1 load 1}

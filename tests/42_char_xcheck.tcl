@@ -5,11 +5,16 @@
 #   bench_*     the bench's own result is sound (extraction, bias, slews, settling)
 #   arc_*       (a) one arc entry within spec char xcheck
 #   CORNER_*    (b) every Liberty figure type against the bench
-#   gate_*      (c) self-tests: limits just past/inside, doubled, swapped, min-for-max
+#   gate_*      (c) self-tests: limits just past/inside, doubled, swapped, min-for-max;
+#               every entry type the Liberty writer emits that the bench says (each input
+#               capacitance per edge, direction, function, supply, temperature, op, bias)
 #   kind_*      (c) the same on each other cell's arc kinds (toy Liberty of its bench)
 #   edge_swap_* every cell and CI corner: its Liberty with cell_rise and cell_fall
 #               exchanged (case c-buf-edge-swap), and each timing group's delays or
 #               transitions exchanged alone, must fail (or be listed: `edge swap`)
+#   pin_cap_edge_* every CI corner: its Liberty with rise_capacitance or fall_capacitance
+#               of every input pin x2 or x0.5 (case c-lib-pin-cap-edge) must fail for
+#               every logic cell, on that edge's check of each input pin; undamaged passes
 source [file join [file dirname [info script]] lib.tcl]
 set xdir [file join $::wuscl_root tests xcheck]
 source [file join $xdir bench.tcl]
@@ -141,6 +146,12 @@ proc tbl_set {tbl s l v} {
     dict set tbl values $rows
     return $tbl
 }
+# names of the checks a Liberty fails against a bench result
+proc fails_vs {lib exp} {
+    set out {}
+    foreach r [xcheck::compare $lib $exp] { if {![lindex $r 1]} { lappend out [lindex $r 0] } }
+    return $out
+}
 proc caught {name lib pattern} {
     set f [fails $lib]
     check $name {[llength [lsearch -all -inline $f $pattern]] > 0} "no check matching '$pattern' failed (failed: $f)"
@@ -162,7 +173,7 @@ foreach {tag f expect} [list past_high [expr {1 + [dict get $tt rel]*(1+$m)}] fa
     check gate_rel_limit_$tag {$failed == ($expect eq "fail")} "entry x $f: [expr {$failed ? "failed" : "passed"}]"
 }
 # every tolerance at both limits on synthetic values (rel-bound and abs-bound)
-foreach type {timing cap energy leakage threshold} {
+foreach type {timing cap energy leakage threshold stated bias rest} {
     set t [xcheck::tol $type]
     set rel [dict get $t rel]; set abs [dict get $t abs]
     if {$rel > 0} {
@@ -187,6 +198,78 @@ foreach tq {cell_rise cell_fall rise_transition fall_transition} {
 set pin [dict get $arc related]
 set lib [altered $base pins $pin capacitance [expr {2*[dict get $base pins $pin capacitance]}]]
 caught gate_doubled_capacitance $lib cap_$pin
+# each input capacitance of each pin doubled and halved (case c-lib-pin-cap-edge:
+# a tool takes rise_capacitance / fall_capacitance over capacitance); each just
+# past / just inside spec xcheck tol cap, both sides
+set ct [xcheck::tol cap]
+dict for {p pd} [dict get $base pins] {
+    if {[dict get $pd direction] ne "input"} continue
+    foreach {a n} {capacitance cap_ rise_capacitance rise_cap_ fall_capacitance fall_cap_} {
+        set v [dict get $pd $a]
+        foreach {tag f expect} [list doubled 2 fail halved 0.5 fail \
+                past_high [expr {1 + [dict get $ct rel]*(1+$m)}] fail inside_high [expr {1 + [dict get $ct rel]*(1-$m)}] pass \
+                past_low [expr {1 - [dict get $ct rel]*(1+$m)}] fail inside_low [expr {1 - [dict get $ct rel]*(1-$m)}] pass] {
+            set ff [fails [altered $base pins $p $a [expr {$f * $v}]]]
+            if {$expect eq "fail"} {
+                check gate_${a}_${p}_$tag {$ff eq [list $n$p]} "$a of $p x [format %.6g $f]: failed '$ff', want $n$p alone"
+            } else {
+                check gate_${a}_${p}_$tag {![llength $ff]} "$a of $p x [format %.6g $f]: failed '$ff'"
+            }
+        }
+    }
+    # an edge the Liberty leaves out is timed with capacitance: held to that edge
+    foreach {a n} {rise_capacitance rise_cap_ fall_capacitance fall_cap_} {
+        set lib [altered $base pins $p $a {}]
+        check gate_no_${a}_${p}_passes {![llength [fails $lib]]} "no $a, capacitance right: failed '[fails $lib]'"
+        set lib [altered $lib pins $p capacitance [expr {2*[dict get $pd capacitance]}]]
+        caught gate_no_${a}_${p}_capacitance_doubled $lib $n$p
+    }
+}
+# the other entries each type the writer emits: direction, function, the supply,
+# the temperature, the stated operating point, the bias, the rest figures
+set O [dict get $arc pin]
+caught gate_input_direction_output [altered $base pins $pin direction output] direction_$pin
+caught gate_output_direction_input [altered $base pins $O direction input] direction_$O
+set Obar [regsub {_P$} $O _N]
+caught gate_function_of_other_rail [altered $base pins $O function [dict get $base pins $Obar function]] function_$O
+caught gate_function_unreadable [altered $base pins $O function "[regsub -all {&} [dict get $base pins $O function] { }]"] function_$O
+caught gate_function_missing [altered $base pins $O function {}] function_$O
+# an output differential just past / just inside spec xcheck logic_level x swing in
+# one DC state of the bench (a state where the output is 1): inside it is no
+# logic value and the function check fails
+set sim0 [dict get $sims $c0]
+set ly [regsub {_[PN]$} $O {}]
+set lv [expr {[wuscl::spec xcheck logic_level] * [dict get $sim0 op swing]}]
+dict for {lkey sd} [dict get $sim0 states] {
+    if {[dict get $sd $ly P] > [dict get $sd $ly N]} break
+}
+foreach {tag f expect} [list above [expr {1 + $m}] pass below [expr {1 - $m}] fail] {
+    set s2 [altered $sim0 states $lkey $ly P [expr {[dict get $sim0 states $lkey $ly N] + $f * $lv}]]
+    set ff [lsearch -all -inline [fails_vs $base [xcheck::expected $s2]] function_*]
+    check gate_logic_level_$tag {[llength $ff] == ($expect eq "fail" ? 2 : 0)} \
+        "${ly} differential [format %.4g $f] x logic_level x swing in state $lkey: failed '$ff'"
+}
+foreach {tag path n} {nom_voltage {nom_voltage} stated_nom_voltage
+                       nom_temperature {nom_temperature} stated_nom_temperature
+                       oc_voltage {oc_voltage} stated_operating_conditions_voltage
+                       oc_temperature {oc_temperature} stated_operating_conditions_temperature
+                       voltage_map_VPWR {voltage_map VPWR} stated_voltage_map_VPWR
+                       voltage_map_VPB {voltage_map VPB} stated_voltage_map_VPB
+                       wuscl_itail {op itail} stated_wuscl_itail
+                       wuscl_swing {op swing} stated_wuscl_swing
+                       wuscl_vbn {rest wuscl_vbn} rest_wuscl_vbn
+                       wuscl_vbp {rest wuscl_vbp} rest_wuscl_vbp
+                       wuscl_itail_measured {rest wuscl_itail_measured} rest_wuscl_itail_measured
+                       wuscl_swing_measured {rest wuscl_swing_measured} rest_wuscl_swing_measured
+                       voltage_map_VBN {voltage_map VBN} bias_voltage_map_VBN
+                       voltage_map_VBP {voltage_map VBP} bias_voltage_map_VBP} {
+    foreach {ftag f} {doubled 2 halved 0.5} {
+        caught gate_${ftag}_$tag [altered $base {*}$path [expr {$f * [dict get $base {*}$path]}]] $n
+    }
+}
+foreach pg {VGND VNB} {
+    caught gate_voltage_map_${pg}_off [altered $base voltage_map $pg [dict get $base nom_voltage]] stated_voltage_map_$pg
+}
 set lib [altered $base leakage cell [expr {2*[dict get $base leakage cell]}]]
 caught gate_doubled_leakage $lib leakage_cell
 set lib [altered $base thresholds slew_upper_threshold_pct_rise [expr {2*[dict get $base thresholds slew_upper_threshold_pct_rise]}]]
@@ -369,6 +452,16 @@ foreach cname [lsearch -all -inline -exact -not [wuscl::logicnames] $cell] {
     set sw $g
     dict set sw rise_transition [dict get $g fall_transition]; dict set sw fall_transition [dict get $g rise_transition]
     caught kind_${cname}_swapped_transitions_in_when_group [altered $base arcs $wk $sw] *transition_*
+    # the sdf_cond of a when group: left out, or naming the side state with one
+    # input flipped (SDF annotation would match it to another state)
+    caught kind_${cname}_sdf_cond_missing [altered $base arcs $wk sdf_cond {}] sdf_cond_*
+    set sd {}
+    dict for {ek ee} [dict get $exp arcs] {
+        if {[lindex $ek 0] eq $O && [lindex $ek 1] eq $R && [xcheck::when_holds $W [dict get $ee side]]} { set sd [dict get $ee side] }
+    }
+    set x0 [lindex [dict keys $sd] 0]
+    caught kind_${cname}_sdf_cond_other_state [altered $base arcs $wk sdf_cond [xcheck::_toy_sdf_cond [dict replace $sd $x0 [expr {![dict get $sd $x0]}]]]] sdf_cond_*
+    caught kind_${cname}_sdf_cond_unreadable [altered $base arcs $wk sdf_cond "[dict get $g sdf_cond] &&& x"] sdf_cond_*
     # the sense of a when group swapped
     set other [expr {[dict get $g sense] eq "positive_unate" ? "negative_unate" : "positive_unate"}]
     caught kind_${cname}_swapped_sense_in_when_group [altered $base arcs $wk sense $other] sense_*
@@ -440,11 +533,6 @@ proc group_checks {names q la} {
     }
     return $out
 }
-proc fails_vs {lib exp} {
-    set out {}
-    foreach r [xcheck::compare $lib $exp] { if {![lindex $r 1]} { lappend out [lindex $r 0] } }
-    return $out
-}
 foreach cname [wuscl::logicnames] {
     foreach corner $corners {
         set rf [xcheck::resultfile $cname $corner]
@@ -500,6 +588,66 @@ foreach cname [wuscl::logicnames] {
             check_met ${tag}_each_group_${what} {$n > 0 && ![llength $missed]} \
                 "$what exchanged in a single timing group pass in [llength $missed] of $n groups: [lrange $missed 0 3]" \
                 {edge swap} $cname $corner
+        }
+    }
+}
+
+# --- input capacitance per edge wrong in the Liberty of every CI corner -----------------------
+# Case c-lib-pin-cap-edge (issue 26): its script multiplies rise_capacitance or
+# fall_capacitance of every input pin of every cell by a factor (capacitance and
+# everything else kept).  OpenSTA takes those over capacitance, so each copy with
+# factor 2 or 0.5 must fail the comparison with the bench (xcheck::compare, the
+# gate above) for every logic cell, on that edge's check of each of its input pins;
+# the undamaged Liberty passes it.
+set cdir [file join $::wuscl_root build tests 42_char_xcheck pin_cap_edge]
+file mkdir $cdir
+if {[catch {shared_case c-lib-pin-cap-edge} pcase]} { check pin_cap_edge_case_found 0 $pcase; set pcase {} }
+foreach corner $corners {
+    if {$pcase eq {}} break
+    set lf [file join [file dirname [wuscl::viewfile lib x]] [wuscl::libname $corner].lib]
+    # the logic cells laid out (in the committed Liberty), each with its bench and its data
+    set cells {}
+    foreach cname [wuscl::logicnames] {
+        if {![dict exists [wuscl::celldef $cname] nrow]} continue
+        set rf [xcheck::resultfile $cname $corner]
+        set tag pin_cap_edge_${cname}_$corner
+        if {![check ${tag}_inputs {[file exists $rf] && [file exists $lf]} "need $rf (make xcheck) and $lf (make char)"]} continue
+        if {[catch {xcheck::libdata $lf $cname} lib]} { check ${tag}_liberty_reads 0 $lib; continue }
+        set exp [xcheck::expected [readfile $rf]]
+        set f [fails_vs $lib $exp]
+        check ${tag}_undamaged_passes {![llength $f]} "the undamaged Liberty fails: [lrange $f 0 3]"
+        dict set cells $cname [list $lib $exp]
+    }
+    set tree [xcheck::lib_kids [xcheck::lib_group [xcheck::lib_read $lf] library]]
+    foreach attr {rise_capacitance fall_capacitance} {
+        set n [string map {rise_capacitance rise_cap_ fall_capacitance fall_cap_} $attr]
+        # every input pin of the whole library carrying attr (make_damaged.py's count)
+        set want 0
+        foreach c [xcheck::lib_groups $tree cell] {
+            foreach p [xcheck::lib_groups [xcheck::lib_kids $c] pin] {
+                set P [xcheck::lib_kids $p]
+                if {[xcheck::lib_attr $P direction {}] eq "input" && [xcheck::lib_attr $P $attr {}] ne {}} { incr want }
+            }
+        }
+        foreach factor {2 0.5} {
+            set out [file join $cdir [wuscl::libname $corner].$attr.x$factor.lib]
+            file delete $out
+            set tag pin_cap_edge_${corner}_${attr}_x$factor
+            if {[catch {exec python3 [file join $pcase make_damaged.py] $lf $out $attr $factor} msg]} {
+                check ${tag}_damaged 0 "make_damaged.py: $msg"; continue
+            }
+            check ${tag}_damaged {[regexp {on (\d+) input pins} $msg -> got] && $got == $want && $want > 0} \
+                "make_damaged.py: '$msg'; the Liberty has $want input pins with $attr"
+            dict for {cname le} $cells {
+                lassign $le lib exp
+                set dmg [xcheck::libdata $out $cname]
+                set f [fails_vs $dmg $exp]
+                set pins [dict keys [dict get $exp pins]]
+                set missed [lmap p $pins {expr {"$n$p" in $f ? [continue] : $p}}]
+                set other [lmap x $f {expr {[string match $n* $x] ? [continue] : $x}}]
+                check ${tag}_${cname}_caught {[llength $pins] > 0 && ![llength $missed] && ![llength $other]} \
+                    "$attr x $factor: not caught on [llength $missed] of [llength $pins] pins ($missed); other checks failed: [lrange $other 0 3]"
+            }
         }
     }
 }

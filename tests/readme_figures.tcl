@@ -184,6 +184,7 @@ readme_figure se50_semid {at the datasheet's point \((\d+) ns, (\d+) fF\), over 
     list [fig [expr {[dict get $pt slew] * 1e9}] 0] [fig [expr {[dict get $pt load] * 1e15}] 0] $n \
         [fig $lo 0] [fig $hi 0]
 }
+readme_figure xcheck_cap_tol {rises or falls, within (\d+) %\)} { list [fig [expr {100 * [dict get [wuscl::spec xcheck tol cap] rel]}]] }
 readme_figure vbp_pin_cap {each cell's Liberty, (\d+\.\d+)-(\d+\.\d+) fF\)} {
     set caps [fig_vbp_caps]
     list [fig [tcl::mathfunc::min {*}$caps] 1] [fig [tcl::mathfunc::max {*}$caps] 1]

@@ -15,10 +15,26 @@
 #     energy beyond the static current of the event in which O rises/falls (both
 #     output pins switch in every event; the library splits it evenly);
 #   * leakage_power: VDD x static supply current (VPWR+VPB);
-#   * input pin capacitance: full-swing input charge / swing.
+#   * input pins: rise_capacitance / fall_capacitance = the charge the pin's source
+#     delivers over the full edge in which the pin rises / falls, / swing (mean over
+#     the points and runs); capacitance = the larger of the two;
+#   * output pins: function gives, in every DC input state, the bench's logic value
+#     of the pin (its rail higher by spec xcheck logic_level x swing); each timing
+#     group's sdf_cond holds in exactly the states its when holds in; every pin's
+#     direction as the bench uses it;
+#   * the supply (nom_voltage, voltage_map VPWR VPB VGND VNB), nom_temperature, the
+#     default operating_conditions' voltage and temperature, and
+#     the stated operating point (wuscl_itail, wuscl_swing) are what the bench ran at;
+#   * the bias (wuscl_vbn, wuscl_vbp, and the library's voltage_map VBN/VBP, which all
+#     cells share) is the bench's DC-sweep solve for the cell; wuscl_itail_measured /
+#     wuscl_swing_measured the tail current / |differential| at rest, mean over the states.
 #   * each delay and transition of the edge it names: the table's rise-minus-fall
 #     difference at each point against the bench's (spec char xcheck_edge).
 # Each figure type has its own tolerance (spec xcheck tol); timing uses spec char xcheck.
+# Not compared here, as no simulation says them: area (the LEF's), the words
+# (technology, delay_model, timing_type, pg_pin, related_*_pin, define), the
+# defaults (default_*), nom_process.  The units and the templates' indices are read and
+# applied to every figure (a wrong one moves them all, or names no bench point).
 
 namespace eval xcheck {}
 source [file join [file dirname [info script]] liberty.tcl]
@@ -39,6 +55,19 @@ proc xcheck::libdata {file cell} {
         }
     }
     dict set d nom_voltage [lib_attr $L nom_voltage {}]
+    dict set d nom_temperature [lib_attr $L nom_temperature {}]
+    # the operating conditions the library names as its default (or its only ones)
+    set ocs [lib_groups $L operating_conditions [lib_attr $L default_operating_conditions *]]
+    foreach q {voltage temperature} {
+        dict set d oc_$q [expr {[llength $ocs] == 1 ? [lib_attr [lib_kids [lindex $ocs 0]] $q {}] : {}}]
+    }
+    # voltage_map (PIN, V): every one the library states (the values in volts)
+    dict set d voltage_map {}
+    foreach n $L {
+        if {[lindex $n 0] eq "call" && [lindex $n 1] eq "voltage_map" && [llength [lindex $n 2]] == 2} {
+            dict set d voltage_map [lindex $n 2 0] [expr {[lindex $n 2 1] * [dict get $u volt]}]
+        }
+    }
     # table templates: variable order
     set tmpl {}
     foreach type {lu_table_template power_lut_template} {
@@ -54,6 +83,10 @@ proc xcheck::libdata {file cell} {
     set c [lib_group $L cell $cell]
     set C [lib_kids $c]
     dict set d area [lib_attr $C area {}]
+    # the operating point the cell states it was characterized at (SI units)
+    dict set d op [dict create itail [lib_attr $C wuscl_itail {}] swing [lib_attr $C wuscl_swing {}]]
+    # the bias it states (its replica's) and its figures at rest (mean over the input states)
+    foreach a {wuscl_vbn wuscl_vbp wuscl_itail_measured wuscl_swing_measured} { dict set d rest $a [lib_attr $C $a {}] }
     set leak [lib_attr $C cell_leakage_power {}]
     dict set d leakage cell [expr {$leak eq {} ? {} : $leak * [dict get $u leak]}]
     set states {}
@@ -78,7 +111,7 @@ proc xcheck::libdata {file cell} {
         foreach t [lib_groups $P timing] {
             set T [lib_kids $t]
             set rp [lib_attr $T related_pin]
-            set arc [dict create sense [lib_attr $T timing_sense {}]]
+            set arc [dict create sense [lib_attr $T timing_sense {}] sdf_cond [lib_attr $T sdf_cond {}]]
             foreach q {cell_rise cell_fall rise_transition fall_transition} {
                 set g [lib_groups $T $q]
                 if {[llength $g] == 1} {
@@ -213,21 +246,54 @@ proc xcheck::expected {sim} {
         dict set e thresholds slew_lower_threshold_pct_$rf $lo
         dict set e thresholds slew_upper_threshold_pct_$rf $hi
     }
-    # static: leakage power per input state
+    # what the bench ran at: supply and ground, temperature, operating point
+    dict set e stated vdd $vdd
+    dict set e stated temp [dict get [wuscl::spec corner [dict get $sim corner]] temp]
+    dict set e stated op [dict get $sim op]
+    # the bias the bench solved (every input at 1: the replica state) and the
+    # rest figures: tail current and |differential| of the first output, mean over the states
+    set bias [expr {[dict exists $sim dcbias] ? [dict get $sim dcbias] : [dict get $sim bias]}]
+    dict set e rest wuscl_vbn [dict get $bias vbn]
+    dict set e rest wuscl_vbp [dict get $bias vbp]
+    set y0 [lindex [dict get $d outputs] 0]
+    set its {}; set sws {}
+    dict for {key sd} [dict get $sim states] {
+        lappend its [dict get $sd itail]
+        lappend sws [expr {abs([dict get $sd $y0 P] - [dict get $sd $y0 N])}]
+    }
+    dict set e rest wuscl_itail_measured [expr {[tcl::mathop::+ {*}$its] / [llength $its]}]
+    dict set e rest wuscl_swing_measured [expr {[tcl::mathop::+ {*}$sws] / [llength $sws]}]
+    # static: leakage power per input state; each output's logic value per state
+    # (its higher rail by more than spec xcheck logic_level x swing; else {})
+    set lv [expr {[wuscl::spec xcheck logic_level] * $sw}]
     dict for {key sd} [dict get $sim states] {
         dict set e leakage $key state [dict get $sim statedict $key]
         dict set e leakage $key power [expr {$vdd * [dict get $sd isup]}]
+        dict set e logic $key state [dict get $sim statedict $key]
+        foreach y [dict get $d outputs] {
+            set dv [expr {[dict get $sd $y P] - [dict get $sd $y N]}]
+            dict set e logic $key $y [expr {$dv > $lv ? 1 : ($dv < -$lv ? 0 : {})}]
+            dict set e logic $key ${y}_dv $dv
+        }
     }
+    # input charge per edge of each pin: rise (the edge in which the pin rises:
+    # X_P in the pos event, X_N in the neg one) and fall, each signed as a
+    # capacitance (the charge its source delivers on a rising pin, takes back on a
+    # falling one) and / swing
     set caps {}
     foreach run [dict get $sim runs] {
         set inp [dict get $run input]
         set side [dict get $run side]
         set sk [expr {[dict size $side] ? [statekey $side] : ""}]
         set pts [dict get $run sim point]
-        # input pin capacitance: full-swing charge per swing, mean over edges, points and runs
+        # input pin capacitance: full-swing charge per swing of each edge, mean over points and runs
         foreach s {P N} {
             dict for {k P} $pts {
-                foreach ev {pos neg} { dict lappend caps ${inp}_$s [expr {abs([dict get $P $ev q_in$s]) / $sw}] }
+                foreach ev {pos neg} {
+                    set rises [expr {($s eq "P") == ($ev eq "pos")}]
+                    set qin [dict get $P $ev q_in$s]
+                    dict lappend caps [list ${inp}_$s [expr {$rises ? "rise" : "fall"}]] [expr {($rises ? $qin : -$qin) / $sw}]
+                }
             }
         }
         set P0 [dict get $pts [lindex [dict keys $pts] 0]]
@@ -281,8 +347,47 @@ proc xcheck::expected {sim} {
             }
         }
     }
-    dict for {pin c} $caps { dict set e pins $pin capacitance [expr {[tcl::mathop::+ {*}$c] / [llength $c]}] }
+    dict for {pk c} $caps { dict set e pins [lindex $pk 0] [lindex $pk 1]_capacitance [expr {[tcl::mathop::+ {*}$c] / [llength $c]}] }
+    # capacitance (what a tool takes where it reads no edge): the larger edge
+    dict for {pin pe} [dict get $e pins] {
+        dict set e pins $pin capacitance [expr {max([dict get $pe rise_capacitance], [dict get $pe fall_capacitance])}]
+    }
     return $e
+}
+
+# Does a Liberty function (pins, & or * for and, | or + for or, ^, ! and
+# parentheses) give 1 in the input state ST?  X_P is X, X_N is !X.  Anything
+# else (another pin, a space for and, a postfix ') is an error: not read, not passed.
+proc xcheck::function_holds {func st} {
+    set e [_pin_values $func $st]
+    if {![regexp {^[01&|*+^!() ]*$} $e]} { error "cannot read function '$func'" }
+    set e [string map {& && | || * && + ||} $e]
+    if {[catch {expr $e} v]} { error "cannot read function '$func': $v" }
+    return [expr {$v ? 1 : 0}]
+}
+# Does an sdf_cond (a Verilog expression: pins compared with 1'b0/1'b1, && || ! ~
+# == != and parentheses) hold in the input state ST?
+proc xcheck::sdf_cond_holds {cond st} {
+    set e [_pin_values [regsub -all {1'b([01])} $cond {\1}] $st]
+    if {![regexp {^[01&|!~=() ]*$} $e]} { error "cannot read sdf_cond '$cond'" }
+    if {[catch {expr [string map {~ !} $e]} v]} { error "cannot read sdf_cond '$cond': $v" }
+    return [expr {$v ? 1 : 0}]
+}
+# An expression with each pin X_P / X_N of state ST replaced by its value;
+# a name that is no such pin is left in (the callers then refuse the text).
+proc xcheck::_pin_values {text st} {
+    set out ""
+    set i 0
+    foreach m [regexp -all -inline -indices {[A-Za-z_][A-Za-z0-9_]*} $text] {
+        lassign $m a b
+        set n [string range $text $a $b]
+        append out [string range $text $i [expr {$a - 1}]]
+        if {[regexp {^(.+)_([PN])$} $n -> x pol] && [dict exists $st $x]} {
+            append out [expr {$pol eq "P" ? [dict get $st $x] : ![dict get $st $x]}]
+        } else { append out $n }
+        set i [expr {$b + 1}]
+    }
+    return [append out [string range $text $i end]]
 }
 
 # --- the comparison -----------------------------------------------------------------
@@ -345,13 +450,71 @@ proc xcheck::compare {lib exp} {
         set missing [lmap k [dict keys $lk] {expr {$k in $named ? [continue] : $k}}]
         {*}$add leakage_every_state [expr {![llength $missing]}] "no leakage_power for state(s) $missing"
     }
-    # input capacitance
+    # what the bench ran at: the supply and ground voltages, the temperature,
+    # the operating point the cell states
+    set st [tol stated]
+    set vdd [dict get $exp stated vdd]
+    foreach {n got want} [list nom_voltage [dict get $lib nom_voltage] $vdd \
+                              nom_temperature [dict get $lib nom_temperature] [dict get $exp stated temp] \
+                              operating_conditions_voltage [dict get $lib oc_voltage] $vdd \
+                              operating_conditions_temperature [dict get $lib oc_temperature] [dict get $exp stated temp]] {
+        {*}$add stated_$n [expr {$got ne {} && [within $got $want $st]}] "Liberty $n '$got', the bench ran at $want"
+    }
+    foreach {pin want} [list VPWR $vdd VPB $vdd VGND 0.0 VNB 0.0] {
+        set got [expr {[dict exists $lib voltage_map $pin] ? [dict get $lib voltage_map $pin] : {}}]
+        {*}$add stated_voltage_map_$pin [expr {$got ne {} && [within $got $want $st]}] "voltage_map $pin '$got' V, the bench ran at $want V"
+    }
+    foreach {q a} {itail wuscl_itail swing wuscl_swing} {
+        set got [dict get $lib op $q]; set want [dict get $exp stated op $q]
+        {*}$add stated_$a [expr {$got ne {} && [within $got $want $st]}] "$a '$got', the bench ran at $want"
+    }
+    # the bias the cell states and the rest figures; the library's bias rails
+    # (voltage_map VBN/VBP, one cell's replica bias, every cell on the same nets)
+    # must bias this cell too
+    foreach {a type} {wuscl_vbn bias wuscl_vbp bias wuscl_itail_measured rest wuscl_swing_measured rest} {
+        set got [dict get $lib rest $a]; set want [dict get $exp rest $a]
+        {*}$add rest_$a [expr {$got ne {} && [within $got $want [tol $type]]}] "$a '$got', the bench [format %.6g $want]"
+    }
+    foreach {pin a} {VBN wuscl_vbn VBP wuscl_vbp} {
+        set got [expr {[dict exists $lib voltage_map $pin] ? [dict get $lib voltage_map $pin] : {}}]
+        set want [dict get $exp rest $a]
+        {*}$add bias_voltage_map_$pin [expr {$got ne {} && [within $got $want [tol bias]]}] "voltage_map $pin '$got' V, the bench's bias of this cell [format %.6g $want] V"
+    }
+    # pins: direction; an input's capacitance, rise_capacitance and
+    # fall_capacitance against the bench's edges (where the Liberty leaves an edge
+    # out, a tool takes capacitance for it: that is held to the edge instead)
+    set ct [tol cap]
     dict for {pin pe} [dict get $exp pins] {
         if {![dict exists $lib pins $pin]} { {*}$add cap_$pin 0 "Liberty has no pin $pin"; continue }
-        set got [dict get $lib pins $pin capacitance]
-        if {$got eq {}} { {*}$add cap_$pin 0 "pin $pin has no capacitance"; continue }
-        set want [dict get $pe capacitance]
-        {*}$add cap_$pin [within $got $want [tol cap]] "capacitance $got F, simulated [format %.4g $want] F"
+        set lp [dict get $lib pins $pin]
+        {*}$add direction_$pin [expr {[dict get $lp direction] eq "input"}] "pin $pin has direction '[dict get $lp direction]'; the bench drives it"
+        foreach {n a} {cap_ capacitance rise_cap_ rise_capacitance fall_cap_ fall_capacitance} {
+            set got [dict get $lp $a]
+            set said $a
+            if {$got eq {} && $a ne "capacitance"} { set got [dict get $lp capacitance]; set said "capacitance (no $a)" }
+            if {$got eq {}} { {*}$add $n$pin 0 "pin $pin has no $a"; continue }
+            set want [dict get $pe $a]
+            {*}$add $n$pin [within $got $want $ct] "$said $got F, simulated [format %.4g $want] F"
+        }
+    }
+    # output pins: direction, and the function against the logic value the bench
+    # sees in every input state (X_P reads 1 where X is 1, X_N where it is 0)
+    set outs {}
+    dict for {arc ae} [dict get $exp arcs] { if {[lindex $arc 0] ni $outs} { lappend outs [lindex $arc 0] } }
+    foreach O $outs {
+        if {![dict exists $lib pins $O]} { {*}$add direction_$O 0 "Liberty has no pin $O"; continue }
+        set lp [dict get $lib pins $O]
+        {*}$add direction_$O [expr {[dict get $lp direction] eq "output"}] "pin $O has direction '[dict get $lp direction]'; the bench reads it"
+        regexp {^(.+)_([PN])$} $O -> y pol
+        set bad {}
+        dict for {key le} [dict get $exp logic] {
+            set v [dict get $le $y]
+            if {$v eq {}} { lappend bad "$key: ${y}_P-${y}_N [format %.4g [dict get $le ${y}_dv]] V is no logic value"; continue }
+            set want [expr {$pol eq "P" ? $v : !$v}]
+            if {[catch {function_holds [dict get $lp function] [dict get $le state]} got]} { set bad [list $got]; break }
+            if {$got != $want} { lappend bad "$key: function gives $got, the bench $want" }
+        }
+        {*}$add function_$O [expr {![llength $bad]}] "function '[dict get $lp function]' of $O: [expr {[llength $bad] ? [join [lrange $bad 0 3] {; }] : "the bench's value in all [dict size [dict get $exp logic]] input states"}]"
     }
     # arcs: every simulated arc (output pin, related pin, side state) against
     # each Liberty timing group of that pair that applies there (no `when`, or a
@@ -377,6 +540,19 @@ proc xcheck::compare {lib exp} {
             set g [dict get $lib arcs $la]
             {*}$add sense_$an [expr {[dict get $g sense] eq [dict get $ae sense]}] \
                 "timing_sense [dict get $g sense], simulated [dict get $ae sense] at [dict get $ae side]"
+            # a group with a when: its sdf_cond (what SDF annotation matches on)
+            # must hold in exactly the input states where the when holds
+            if {$w ne ""} {
+                set c [dict get $g sdf_cond]
+                set bad {}
+                if {$c eq ""} { set bad [list "no sdf_cond"] }
+                dict for {key le} [expr {$c eq "" ? {} : [dict get $exp logic]}] {
+                    set sst [dict get $le state]
+                    if {[catch {sdf_cond_holds $c $sst} h]} { set bad [list $h]; break }
+                    if {$h != [when_holds $w $sst]} { lappend bad "$key: sdf_cond [expr {$h ? "holds" : "does not hold"}], when [expr {$h ? "does not" : "does"}]" }
+                }
+                {*}$add sdf_cond_$an [expr {![llength $bad]}] "sdf_cond '$c' against when '$w': [expr {[llength $bad] ? [join [lrange $bad 0 3] {; }] : "the same input states"}]"
+            }
             foreach q {cell_rise cell_fall rise_transition fall_transition} {
                 if {![dict exists $g $q]} { {*}$add ${q}_$an 0 "arc $R -> $O has no $q"; continue }
                 set tbl [dict get $g $q]

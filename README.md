@@ -163,7 +163,13 @@ one Magic session and compares its Liberty with the one `make char` writes.
   case `c-lvs-damage` gets its `expect.tsv` verdicts from the same judgement,
   `tests/11_cell_lvs_cdl_case.tcl`), the GDS view, simulation after extraction and the operating range, views
   and how Yosys, Icarus and Verilator read them, characterization and its independent cross-check (`tests/xcheck/`, which
-  shares no code with `tcl/char.tcl`; it holds each table's rise-minus-fall
+  shares no code with `tcl/char.tcl`; it holds every entry the Liberty writer emits for a
+  logic cell that a simulation says to the bench: thresholds, leakage, the supply, temperature,
+  operating point, bias and figures at rest, each input pin's `capacitance`, `rise_capacitance`
+  and `fall_capacitance` (the charge of the edge in which the pin rises or falls, within 10 %),
+  each output's direction and function in every input state, each timing group's sense, `when`
+  and `sdf_cond` and tables, and the internal power; a copy of each CI corner's Liberty with either
+  edge's capacitance doubled or halved, case `c-lib-pin-cap-edge`, fails it; it holds each table's rise-minus-fall
   difference to the bench's too, so any cell's or timing group's rise and fall
   exchanged fails it, at every CI corner), the block (its LVS checks each cell CDL's
   port order the same way; cell CDLs with two ports exchanged must fail it), the comparison report, the
