@@ -783,7 +783,8 @@ proc wuscl::block::summary_text {out} {
     }
     append s "| bias grid ([dict get $r bias_mode]; spec bias grid) | [join $bias {; }] |\n"
     append s "| router DRC violations | [dict get $r route_drc_violations] |\n"
-    append s "| Magic drc(full) errors | [dict get $m magic_drc_errors] |\n"
+    # the style Magic read back (block/magic.tcl), not a name written down here
+    append s "| Magic [dict get $m drc_style] errors | [dict get $m magic_drc_errors] |\n"
     set rules [join [dict get $k block_rules] {, }]
     append s "| KLayout sky130A_mr errors (on the GDS assembled from the cells' own GDS) | [dict get $k block_errors][expr {$rules eq {} ? {} : " ($rules)"}] |\n"
     append s "| LVS | [join [dict get $l lvs_block]] |\n"

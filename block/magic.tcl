@@ -3,9 +3,12 @@
 # Reads build/block/<name>.def with the cells' .mag views (ours from
 # libs.ref/wuscl/mag, the kit's hd cells from the kit, which point at the kit GDS).
 # Writes into build/block/:
-#     magic_drc.txt                 drc(full) errors of the block, by rule; the DRC cases: the block
+#     magic_drc.txt                 Magic's DRC errors of the block, by rule, in the style read back
+#                                   (wuscl::m_drc, spec verify drc_style); the DRC cases: the block
 #                                   plus one met1 shape at the rail spacing / one grid step closer
-#                                   (spec block drc_probe), each shape's box (um) and Magic DRC count
+#                                   (spec block drc_probe), each shape's box (um) and Magic DRC count;
+#                                   the session's proof of its style: the untapped-well probe's
+#                                   errors by rule (wuscl::m_drc_full_only_probe)
 #     magic/<name>.spice            extracted netlist for LVS (ext2spice lvs)
 #     magic_rc/<name>.rc.spice      flat extraction with every capacitance (the bias coupling test)
 #     cases/lvs_cut/<name>.spice    the block with the routing on one bias pin cut (spec block lvs_probe)
@@ -36,14 +39,15 @@ expand
 
 # --- helpers -------------------------------------------------------------------------------------
 drc euclidean on
-drc style drc(full)
-# all drc(full) errors of the top cell and every cell below it: {rule count ...}
+# all errors of the top cell and every cell below it, in the spec's style read back
+# (wuscl::m_drc, as every Magic DRC of the flow): {rule count ...}
+set drc_style {}
 proc drc_errors {} {
-    select top cell
-    drc check
-    drc catchup
+    global drc_style
+    set d [wuscl::m_drc]
+    set drc_style [dict get $d style]
     set r {}
-    foreach {why boxes} [drc listall why] { dict incr r $why [llength $boxes] }
+    foreach {why boxes} [dict get $d why] { dict incr r $why [llength $boxes] }
     return $r
 }
 proc total {errs} {
@@ -91,7 +95,8 @@ extract_rc [file join $out magic_rc]
 
 # --- sign-off of the block as routed -------------------------------------------------------------
 set errs [drc_errors]
-set t "# written by block/magic.tcl (drc style drc(full))\n"
+set t "# written by block/magic.tcl\n"
+append t "drc_style $drc_style\n"
 append t "cell_views [list $cellviews]\n"
 append t "magic_drc_errors [total $errs]\n"
 dict for {why n} $errs { append t "rule [list $why] $n\n" }
@@ -147,6 +152,13 @@ foreach {layer x0 y0 x1 y1} [lindex [dict get $route lvs_probe_shapes] 0] {
 }
 append t "lvs_case_cut $inst $pin\n"
 extract_to [file join $out cases lvs_cut]
+
+# --- the session's proof of its DRC style: the untapped-well probe ------------------------------
+# (the last: it loads another cell) -- a style that slipped finds none of its errors
+# and stops the run here, with no magic_drc.txt
+set style_probe [wuscl::m_drc_full_only_probe [wuscl::full_only_probe_mag [file join $out wuscl_full_only_probe.mag]]]
+append t "full_only_probe_style [dict get $style_probe style]\n"
+append t "full_only_probe [dict get $style_probe rules]\n"
 
 wuscl::write_atomic [file join $out magic_drc.txt] $t
 puts $t

@@ -686,6 +686,20 @@ spec char probe_freq 1.0          ;# Hz: AC probe of a net's own C and G at rest
 
 # --- verification: DRC, LVS, kit XOR (tcl/verify.tcl, bin/drc.tcl, bin/lvs.tcl, bin/kit_xor.tcl)
 spec verify drc_style     drc(full)
+# Magic starts in the kit magicrc's drc(fast) and only warns at a style it does not
+# know, so every Magic DRC of the flow sets this style and reads it back
+# (wuscl::m_drc_style).  Only the full style checks that every well is tied to a tap
+# and every diffusion lies near one (the kit's KLayout deck has no such rule), so
+# each Magic DRC session proves its style finds them: the untapped-well probe, an
+# nwell holding one p+ diffusion and no tap (shapes: Magic layer {x1 y1 x2 y2}),
+# must give exactly `errors` (rule count ...; drc(fast) gives none).
+spec verify full_only_probe {
+    shapes {nwell {0 0 3.00 2.00} pdiff {0.50 0.50 1.50 1.00}}
+    errors {nwell.4 1 LU.3 1}
+}
+# make drc's case "alone": each cell without the kit's taps must give each of these
+# rules at least once (a missing tap fails the gate; nothing else checks taps).
+spec verify untapped_rules {nwell.4 LU.2 LU.3}
 # the kit's KLayout deck checks nothing unless its rule groups are switched on;
 # thr: one thread per KLayout run (the two-core limit)
 spec verify klayout_flags {feol 1 beol 1 offgrid 1 thr 1}

@@ -427,26 +427,26 @@ proc wuscl::abut_write_mag {dir top places widths paths} {
 
 # --- Magic side -------------------------------------------------------------------
 
-# Load chunk TOP (TOP.mag in the current folder), check it with drc(full) and
-# write its GDS (assembly a).  Writes TOP.gds and TOP.magic.tsv, one line per
-# error rectangle: rule, x1 y1 x2 y2 (internal units, top coordinates).
-proc wuscl::m_abut_chunk {top} {
+# Load chunk TOP (TOP.mag in the current folder), check it with Magic's DRC in
+# the spec's style (m_drc) and write its GDS (assembly a).  First the session
+# proves its style on the untapped-well probe PROBE (m_drc_full_only_probe: a
+# style that slipped stops the chunk here); the chunk's own check reads the
+# style back again.  Writes TOP.gds, TOP.magic.tsv, one line per error
+# rectangle: rule, x1 y1 x2 y2 (internal units, top coordinates), and
+# TOP.magic_style.tsv: the style read back on the chunk, the probe's errors by
+# rule.
+proc wuscl::m_abut_chunk {top probe} {
+    set p [m_drc_full_only_probe $probe]
     magic::load $top -silent
     if {[m_self] ne $top} { error "wuscl: Magic could not load $top.mag" }
-    magic::drc style [spec verify drc_style]
-    magic::select top cell
-    magic::drc check
-    magic::drc catchup
-    # the error rectangles only when there are any: listing them takes Magic
-    # as long as the check itself on a chunk, even with none to list
+    # the error rectangles only when there are any (m_drc if_any)
+    set d [m_drc if_any]
     set rows {}
-    if {[magic::drc list count total] > 0} {
-        foreach {text rects} [magic::drc listall why] {
-            foreach r $rects { lappend rows [list $text {*}$r] }
-        }
+    foreach {text rects} [dict get $d why] {
+        foreach r $rects { lappend rows [list $text {*}$r] }
     }
-    magic::select clear
     tsv_write $top.magic.tsv {rule x1 y1 x2 y2} $rows
+    tsv_write $top.magic_style.tsv {style probe} [list [list [dict get $d style] [dict get $p rules]]]
     m_gds_write_hier $top.gds
 }
 
@@ -633,25 +633,27 @@ proc wuscl::abut_judge {errors chunk widths kitcells own} {
 # --- running ---------------------------------------------------------------------------
 
 # The Magic job (a command for run_jobs) that checks and writes chunk TOP in DIR.
-proc wuscl::abut_magic_job {dir top} {
+# PROBE: the untapped-well probe's .mag (full_only_probe_mag).
+proc wuscl::abut_magic_job {dir top probe} {
     variable root
     set script [file join $dir $top.magic.tcl]
     write_atomic $script [join [list \
         "lappend ::auto_path [list [file join $root tcl]]" \
         "package require wuscl" \
         "cd [list $dir]" \
-        "if {\[catch {wuscl::m_no_file_locks; wuscl::m_abut_chunk [list $top]} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
+        "if {\[catch {wuscl::m_no_file_locks; wuscl::m_abut_chunk [list $top] [list $probe]} e\]} { puts stderr \"WUSCL-ERROR: \$e\\n\$::errorInfo\"; exit 1 }" \
         "exit 0"] \n]\n
     return [list magic -dnull -noconsole -rcfile [kitfile magicrc] $script]
 }
 
 # Check chunks.  RUNS: {{dir DIR chunks {TOP chunk ...} decks {magic/a klayout/a
 # klayout/b ...}} ...}; the chunks' .places and .mag are written already.  GDS:
-# every cell GDS file assembly b reads.  One queue, `jobs` at a time: Magic
+# every cell GDS file assembly b reads; PROBE: the untapped-well probe each Magic
+# job checks first (full_only_probe_mag).  One queue, `jobs` at a time: Magic
 # (drc(full), then it writes assembly a) and KLayout's assembly b for each
 # chunk; the deck on a chunk's GDS once that GDS exists.  Returns {phase
 # seconds ...}: each kind's summed run time and the wall time.
-proc wuscl::abut_check {runs gds} {
+proc wuscl::abut_check {runs gds probe} {
     variable root
     set jobs {}
     foreach run $runs {
@@ -662,7 +664,7 @@ proc wuscl::abut_check {runs gds} {
             # Magic writes assembly a, so it runs whenever a is checked
             if {[lsearch -glob $decks */a] >= 0} {
                 lappend jobs [dict create id $dir/$top/magic kind magic deps {} size $size \
-                    cmd [abut_magic_job $dir $top] log [file join $dir $top.magic.log]]
+                    cmd [abut_magic_job $dir $top $probe] log [file join $dir $top.magic.log]]
             }
             if {"klayout/b" in $decks} {
                 lappend jobs [dict create id $dir/$top/assemble kind assemble deps {} size $size \
@@ -867,6 +869,7 @@ proc wuscl::verify_abut {{names {}}} {
     set ctx [abut_context $names]
     set dir [dict get $ctx dir]
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
+    set probe [full_only_probe_mag [file join $dir wuscl_full_only_probe.mag]]
     set widths [dict get $ctx widths]; set paths [dict get $ctx paths]
     set sgds [abut_cell_gds $names]
     set gds [list [file join [kit] [spec kit hd] gds [file tail [spec kit hd]].gds]]
@@ -881,7 +884,7 @@ proc wuscl::verify_abut {{names {}}} {
     abut_write_chunks $kdir $kplans $widths $paths
     dict for {k v} [abut_check [list \
         [dict create dir $kdir chunks [dict create kit_self [dict get $kplans kit_self]] decks {klayout/b}] \
-        [dict create dir $kdir chunks [dict create kit_alone [dict get $kplans kit_alone]] decks $all]] $gds] {
+        [dict create dir $kdir chunks [dict create kit_alone [dict get $kplans kit_alone]] decks $all]] $gds $probe] {
         dict set times kit $k $v
     }
 
@@ -897,7 +900,7 @@ proc wuscl::verify_abut {{names {}}} {
     abut_write_chunks $neg [dict get $plans noband chunks] $widths $paths
     dict for {k v} [abut_check [list \
         [dict create dir [file join $dir full] chunks [dict get $plans full chunks] decks $all] \
-        [dict create dir $neg chunks [dict get $plans noband chunks] decks $all]] $gds] {
+        [dict create dir $neg chunks [dict get $plans noband chunks] decks $all]] $gds $probe] {
         dict set times sweep $k $v
     }
     dict set times all total [expr {([clock milliseconds] - $t_all) / 1000.0}]
@@ -930,16 +933,27 @@ proc wuscl::abut_report {ctx times} {
                 set j [abut_judge [abut_errors $d $top $deck $asm] $c $widths $kitcells \
                     [expr {[dict exists $own $da] ? [dict get $own $da] : {}}]]
                 set sections [expr {$deck eq "klayout" ? [abut_sections [file join $d $top.$asm.klayout.log]] : {}}]
+                # Magic's proof of its style in the chunk's session (m_abut_chunk)
+                set mstyle {}; set mprobe {}
+                if {$deck eq "magic"} {
+                    set st [file join $d $top.magic_style.tsv]
+                    if {[file exists $st]} {
+                        set sr [lindex [tsv_read $st] 0]
+                        set mstyle [dict get $sr style]; set mprobe [dict get $sr probe]
+                    } else {
+                        set mstyle missing
+                    }
+                }
                 set ownt {}
                 dict for {k rs} [dict get $j own] { lappend ownt "$k: [join [lmap {r n} $rs {string cat "$r ($n)"}] {, }]" }
                 lappend out [list $sweep $top $deck $asm [dict get $j count] \
                     [join [lmap {r nk} [dict get $j rules] {string cat "$r ([lindex $nk 0] in [lindex $nk 1] tiles)"}] {; }] \
                     [llength [lmap k [dict keys [dict get $j kits]] {if {$k ni $kitcells} continue; set k}]] \
-                    [join [dict keys [dict get $j kits]] { }] $sections [join $ownt {; }]]
+                    [join [dict keys [dict get $j kits]] { }] $sections [join $ownt {; }] $mstyle $mprobe]
             }
         }
     }
-    tsv_write [file join $dir results.tsv] {sweep chunk deck assembly count rules nkits kits sections kit_own} $out
+    tsv_write [file join $dir results.tsv] {sweep chunk deck assembly count rules nkits kits sections kit_own magic_style magic_probe} $out
 
     # the kit's list: swept, or left out and why; what each shows by itself
     set rows {}
@@ -990,7 +1004,9 @@ proc wuscl::abut_report {ctx times} {
 
 # --- verdict ------------------------------------------------------------------------
 
-# ROWS as results.tsv holds them (dicts).  The full sweep: no error in Magic (a)
+# ROWS as results.tsv holds them (dicts).  Every Magic row proved its style: read
+# back as the spec's, the untapped-well probe's errors exactly the spec's
+# (drc_probe_problem).  The full sweep: no error in Magic (a)
 # or KLayout (a, b) beyond the kit's own, every section of the deck run.  The
 # negative sweep: KLayout finds errors on each assembly, among them the rules of
 # spec verify abut negative_rules.  Returns a list of problems.
@@ -1002,6 +1018,12 @@ proc wuscl::abut_problems {rows} {
         set sw [dict get $r sweep]; set deck [dict get $r deck]; set asm [dict get $r assembly]
         set n [dict get $r count]
         dict set seen $sw $deck $asm 1
+        if {$deck eq "magic"} {
+            set ms [expr {[dict exists $r magic_style] ? [dict get $r magic_style] : "missing"}]
+            set mp [expr {[dict exists $r magic_probe] ? [dict get $r magic_probe] : {}}]
+            set wrong [drc_probe_problem $ms $mp]
+            if {$wrong ne ""} { lappend bad "$sw [dict get $r chunk] magic: $wrong" }
+        }
         if {$deck eq "klayout"} {
             foreach s {FEOL BEOL OFFGRID-ANGLES} {
                 if {$s ni [dict get $r sections]} { lappend bad "$sw [dict get $r chunk] $asm: the deck did not run $s" }

@@ -4,7 +4,10 @@
 #        with taps at the ends, odd rows mirrored so rows share a rail), each
 #        checked by Magic's full DRC style and by the kit's KLayout deck on the
 #        GDS Magic writes.  Spacing probes (two shapes one grid step closer than
-#        a rule, and exactly at it) prove both decks see what they must.
+#        a rule, and exactly at it) prove both decks see what they must.  Magic
+#        runs in the style it reads back (m_drc) and proves it in the same
+#        session on an untapped well (m_drc_full_only_probe); the cell alone,
+#        without taps, must fail the tap and latch-up rules only that style has.
 #   LVS  Magic extraction (no parasitics) against the CDL written from the
 #        hand-written device list, judged by netgen's "Final result" line and
 #        by the port order of the schematic's .subckt line (lvs_compare).
@@ -143,18 +146,103 @@ proc wuscl::m_height {} {
     return $h
 }
 
-# Magic's full DRC of the whole edit cell and everything under it.
-# Returns {count N why {text rects ...}}.
-proc wuscl::m_drc {} {
-    magic::drc style [spec verify drc_style]
+# --- Magic DRC: the one way the flow runs it -------------------------------------
+# Every Magic DRC of the flow -- make drc's wrappers (m_drc_cases), make abut's
+# chunks (m_abut_chunk), the block's sign-off (block/magic.tcl) -- is m_drc, in
+# the style m_drc_style sets and reads back.  Magic starts in the kit magicrc's
+# drc(fast), and `drc style NAME` with a name it does not know only warns, so a
+# style counts only as Magic reports it.  Returns that style.
+proc wuscl::m_drc_style {} {
+    set want [spec verify drc_style]
+    magic::drc style $want
+    set got [magic::drc list style]
+    if {$got ne $want} {
+        error "wuscl: Magic's DRC style is '$got', not the spec's '$want' (spec verify drc_style;\
+            Magic's styles: [magic::drc listall style])"
+    }
+    return $got
+}
+
+# The rule a Magic DRC explanation names: its last parenthesised word
+# ("All nwells must contain metal-connected N+ taps (nwell.4)" -> nwell.4).
+proc wuscl::drc_rule_name {text} {
+    if {[regexp {\(([^()]+)\)\s*$} $text -> rule]} { return $rule }
+    return $text
+}
+
+# Magic's DRC of the whole edit cell and everything under it, in the spec's style
+# (m_drc_style, read back on every call).  LIST "always" lists the errors;
+# "if_any" only when Magic counts some (on an abutment chunk listing takes as long
+# as the check itself, even with none to list).
+# Returns {count N why {text rects ...} rules {rule n ...} style S}.
+proc wuscl::m_drc {{list always}} {
+    set style [m_drc_style]
     magic::select top cell
     magic::drc check
     magic::drc catchup
-    set why [magic::drc listall why]
+    set why {}
+    if {$list eq "always" || [magic::drc list count total] > 0} { set why [magic::drc listall why] }
     set n 0
-    foreach {text rects} $why { incr n [llength $rects] }
+    set rules {}
+    foreach {text rects} $why {
+        incr n [llength $rects]
+        dict incr rules [drc_rule_name $text] [llength $rects]
+    }
     magic::select clear
-    return [dict create count $n why $why]
+    return [dict create count $n why $why rules $rules style $style]
+}
+
+# The untapped-well probe as a .mag at PATH (its cell named after the file): the
+# shapes of spec verify full_only_probe, nothing else.  Any Tcl.  Returns PATH.
+proc wuscl::full_only_probe_mag {path} {
+    set p [spec verify full_only_probe]
+    set t "magic\ntech [spec kit name]\nmagscale 1 2\ntimestamp 0\n"
+    dict for {layer box} [dict get $p shapes] {
+        append t "<< $layer >>\nrect [join [lmap v $box {expr {round($v / [spec template grid])}}] { }]\n"
+    }
+    append t "<< end >>\n"
+    write_atomic $path $t
+    return [file normalize $path]
+}
+
+# Whether a Magic DRC session proved its style: the style it read back is the
+# spec's and the untapped-well probe gave exactly the errors WANT {rule n ...}
+# (default: the spec's).  Returns "" or what is wrong.  Any Tcl: each gate's
+# verdict reads what its session recorded through this.
+proc wuscl::drc_probe_problem {style rules {want {}}} {
+    if {$want eq {}} { set want [dict get [spec verify full_only_probe] errors] }
+    set wrong {}
+    if {[catch {dict size $rules}]} { lappend wrong "no reading of the probe's errors ('$rules')"; set rules {} }
+    if {$style ne [spec verify drc_style]} { lappend wrong "style '$style', not the spec's '[spec verify drc_style]'" }
+    set same [expr {[dict size $rules] == [dict size $want]}]
+    dict for {rule n} $want {
+        if {![dict exists $rules $rule] || [dict get $rules $rule] != $n} { set same 0 }
+    }
+    if {!$same} {
+        lappend wrong "the untapped-well probe gave [drc_rules_text $rules], wanted [drc_rules_text $want]\
+            (only Magic's full style finds these)"
+    }
+    return [join $wrong {; }]
+}
+# {rule n ...} as "rule (n), ..."; "0 errors" when empty.
+proc wuscl::drc_rules_text {rules} {
+    if {[dict size $rules] == 0} { return "0 errors" }
+    return [join [lmap {r n} $rules {string cat "$r ($n)"}] {, }]
+}
+
+# Proof, in this Magic session, that its DRC (m_drc, as the gate runs it) finds
+# what only Magic's full style finds: the layout MAG -- the untapped-well probe
+# (full_only_probe_mag), or any layout with known errors -- must give exactly
+# the errors WANT {rule n ...} (default: the spec's, spec verify full_only_probe).
+# drc(fast) finds none of them: a gate whose style slipped stops here, with an
+# error naming what was found.  Leaves MAG's cell the edit cell.  Returns m_drc's
+# dict.
+proc wuscl::m_drc_full_only_probe {mag {want {}}} {
+    m_load $mag
+    set d [m_drc]
+    set wrong [drc_probe_problem [dict get $d style] [dict get $d rules] $want]
+    if {$wrong ne ""} { error "wuscl: Magic DRC: $wrong" }
+    return $d
 }
 
 # The wrappers a cell is checked in: tap|cell|tap, and the abutment array.
@@ -234,6 +322,36 @@ proc wuscl::m_drc_probes {name mag} {
         }
     }
     return $out
+}
+
+# The cell alone, with no kit tap beside it (Magic only: the kit's KLayout deck has
+# no tap or latch-up rule): it must fail with each of spec verify untapped_rules,
+# so the taps in the wrappers are what makes them pass.  Returns {alone top}.
+proc wuscl::m_drc_alone {name mag} {
+    set cell [m_load $mag]
+    set h [m_height]
+    m_new ${name}__alone
+    m_rows [list [list $cell]] $h
+    magic::save ${name}__alone
+    return [list alone ${name}__alone]
+}
+
+# make drc's Magic session for cell NAME (layout MAG), in the current folder.
+# First the proof of the style (m_drc_full_only_probe on the untapped-well probe
+# PROBE, full_only_probe_mag), then the wrappers and spacing probes (written to
+# GDS for the kit deck too) and the cell alone.  Writes magic.tsv (one row per
+# case, the probe's first: case full_only, layout "style=S"), magic_cases.txt
+# {case top ...} (the cases Magic checked) and cases.txt (those KLayout checks).
+proc wuscl::m_verify_drc {name mag probe} {
+    set p [m_drc_full_only_probe $probe]
+    set rows [list [list full_only magic [dict get $p count] style=[dict get $p style] \
+        [join [lmap {text rects} [dict get $p why] {string cat "$text ([llength $rects])"}] {; }]]]
+    set cases [concat [m_drc_wrappers $name $mag] [m_drc_probes $name $mag]]
+    set alone [m_drc_alone $name $mag]
+    lappend rows {*}[m_drc_cases [concat $cases $alone]]
+    tsv_write magic.tsv {case deck count layout detail} $rows
+    write_atomic magic_cases.txt [concat $cases $alone]
+    write_atomic cases.txt $cases
 }
 
 # Magic's DRC of each wrapper; one row {case magic count {} detail} per case.
@@ -911,17 +1029,17 @@ proc wuscl::verify_drc {name {mag {}} {out {}}} {
     set dir [file join $out drc]
     file mkdir $dir
     foreach f [glob -nocomplain -directory $dir *] { file delete -force $f }
-    magic_script $dir [string map [list @N $name @M $mag] {
-        set cases [concat [wuscl::m_drc_wrappers @N @M] [wuscl::m_drc_probes @N @M]]
-        wuscl::tsv_write magic.tsv {case deck count layout detail} [wuscl::m_drc_cases $cases]
-        wuscl::write_atomic cases.txt $cases
-    }]
+    set probe [full_only_probe_mag [file join $dir wuscl_full_only_probe.mag]]
+    magic_script $dir [list wuscl::m_verify_drc $name $mag $probe]
     set cases [slurp [file join $dir cases.txt]]
+    set mcases [slurp [file join $dir magic_cases.txt]]
     set rows {}
     foreach r [tsv_read [file join $dir magic.tsv]] {
-        set top [dict get $cases [dict get $r case]]
-        lappend rows [list [dict get $r case] magic [dict get $r count] \
-            [wrapper_facts [file join $dir $top.mag] $name] [dict get $r detail]]
+        set layout [dict get $r layout]
+        if {[dict exists $mcases [dict get $r case]]} {
+            set layout [wrapper_facts [file join $dir [dict get $mcases [dict get $r case]].mag] $name]
+        }
+        lappend rows [list [dict get $r case] magic [dict get $r count] $layout [dict get $r detail]]
     }
     set jobs {}
     foreach {case top} $cases {
@@ -1184,15 +1302,41 @@ proc wuscl::verify_xor {names} {
 # by the wrappers, and does not hide the probes): at the rule it adds nothing,
 # one grid step below it adds at least one error, in each deck.
 # Returns a list of problems.
+#
+# Magic's rows count only with the proof of its style: the untapped-well probe
+# (case full_only) gave exactly the spec's errors in the style the spec names, and
+# the cell alone (case alone) gave each of spec verify untapped_rules.
 proc wuscl::drc_problems {rows} {
     set bad {}
     set base {}
+    set seen {}
     foreach r $rows {
         lassign $r case deck count
         if {$case eq "taps"} { dict set base $deck $count }
+        dict set seen $deck $case 1
+    }
+    if {[dict exists $seen magic]} {
+        foreach need {full_only alone} {
+            if {![dict exists $seen magic $need]} { lappend bad "$need: no Magic row (no proof of Magic's DRC style)" }
+        }
     }
     foreach r $rows {
-        lassign $r case deck count
+        lassign $r case deck count layout detail
+        if {$case eq "full_only"} {
+            set style [expr {[regexp {^style=(.*)$} $layout -> s] ? $s : "unknown"}]
+            set wrong [drc_probe_problem $style [drc_detail_rules $detail]]
+            if {$wrong ne ""} { lappend bad "full_only: $deck: $wrong" }
+            continue
+        }
+        if {$case eq "alone"} {
+            set got [drc_detail_rules $detail]
+            foreach rule [spec verify untapped_rules] {
+                if {![dict exists $got $rule]} {
+                    lappend bad "alone: $deck found no $rule on the cell without taps ($count: $detail)"
+                }
+            }
+            continue
+        }
         if {![string match probe_* $case]} {
             if {$count != 0} { lappend bad "$case: $deck found $count ([lindex $r 4])" }
             continue
@@ -1206,6 +1350,14 @@ proc wuscl::drc_problems {rows} {
         }
     }
     return $bad
+}
+# The rules of a Magic row's detail ("TEXT (n); ..."): {rule n ...}.
+proc wuscl::drc_detail_rules {detail} {
+    set rules {}
+    foreach item [split [string map {"; " \x1f} $detail] \x1f] {
+        if {[regexp {^(.*) \((\d+)\)$} [string trim $item] -> text n]} { dict incr rules [drc_rule_name $text] $n }
+    }
+    return $rules
 }
 # LVS: every row gets the verdict it requires: the layout and its undamaged copy
 # match, each damaged copy does not; a schematic copy inside the setup's

@@ -3,7 +3,12 @@
 # rail), in Magic's full DRC and in the kit's KLayout deck (`make drc`,
 # build/verify/NAME/drc.tsv).  Both decks catch two shapes one grid step closer
 # than a spacing rule and pass them at exactly the rule; the kit control cell
-# is clean in the same wrappers, so the wrappers themselves are clean.
+# is clean in the same wrappers, so the wrappers themselves are clean.  Magic's
+# rows count only with the proof of its style from the same session (issue 27,
+# tests/10_drc_style): the untapped-well probe gave exactly the spec's errors in
+# the style the spec names (case full_only), and the cell alone, without the
+# kit's taps, fails with each tap and latch-up rule of spec verify untapped_rules
+# (case alone), which no other check has.
 source [file join [file dirname [info script]] lib.tcl]
 
 set control [wuscl::spec verify kit_control]
@@ -53,6 +58,16 @@ foreach name [concat [wuscl::cellnames] [list $control]] {
                 "[field $r $case $deck count] errors: [field $r $case $deck detail]"
         }
     }
+    # the proof of Magic's style, and the cell without its taps
+    set style [expr {[regexp {^style=(.*)$} [field $r full_only magic layout] -> st] ? $st : "missing"}]
+    set got [wuscl::drc_detail_rules [field $r full_only magic detail]]
+    check ${name}_magic_style_proved {[wuscl::drc_probe_problem $style $got] eq ""} [wuscl::drc_probe_problem $style $got]
+    check ${name}_alone_layout {[field $r alone magic layout] eq "cells=1 taps=0 mirrored=0"} "wrapper holds [field $r alone magic layout]"
+    set got [wuscl::drc_detail_rules [field $r alone magic detail]]
+    foreach rule [wuscl::spec verify untapped_rules] {
+        check ${name}_alone_fails_${rule} {[dict exists $got $rule] && [dict get $got $rule] >= 1} \
+            "alone: [field $r alone magic count] errors: [field $r alone magic detail]"
+    }
     foreach deck {magic klayout} {
         set base [field $r taps $deck count]
         foreach layer [dict keys [wuscl::spec verify probes]] {
@@ -67,8 +82,23 @@ foreach name [concat [wuscl::cellnames] [list $control]] {
 }
 
 # the verdict the make target applies: just past each side of the probe gate
-set rows {{taps magic 0} {probe_x_at magic 0} {probe_x_below magic 1}}
-check verdict_clean_passes {[wuscl::drc_problems $rows] eq {}}
-check verdict_at_with_error_fails {[llength [wuscl::drc_problems {{taps magic 0} {probe_x_at magic 1}}]] == 1}
-check verdict_below_without_error_fails {[llength [wuscl::drc_problems {{taps magic 0} {probe_x_below magic 0}}]] == 1}
+set S [wuscl::spec verify drc_style]
+set W [dict get [wuscl::spec verify full_only_probe] errors]
+proc detail {rules} { join [lmap {r n} $rules {string cat "text ($r) ($n)"}] {; } }
+set proof [list [list full_only magic 2 style=$S [detail $W]] \
+               [list alone magic 3 {} [detail [concat {*}[lmap r [wuscl::spec verify untapped_rules] {list $r 1}]]]]]
+set rows [concat $proof {{taps magic 0} {probe_x_at magic 0} {probe_x_below magic 1}}]
+check verdict_clean_passes {[wuscl::drc_problems $rows] eq {}} [wuscl::drc_problems $rows]
+check verdict_at_with_error_fails {[llength [wuscl::drc_problems [concat $proof {{taps magic 0} {probe_x_at magic 1}}]]] == 1}
+check verdict_below_without_error_fails {[llength [wuscl::drc_problems [concat $proof {{taps magic 0} {probe_x_below magic 0}}]]] == 1}
 check verdict_taps_error_fails {[llength [wuscl::drc_problems {{taps klayout 1}}]] == 1}
+# the proof of Magic's style, just past each side
+check verdict_without_probe_fails {[llength [wuscl::drc_problems [lrange $rows 1 end]]] == 1}
+check verdict_without_alone_fails {[llength [wuscl::drc_problems [lreplace $rows 1 1]]] == 1}
+check verdict_probe_in_fast_fails {[llength [wuscl::drc_problems [lreplace $rows 0 0 {full_only magic 0 style=drc(fast) {}}]]] == 1}
+check verdict_probe_none_fails {[llength [wuscl::drc_problems [lreplace $rows 0 0 [list full_only magic 0 style=$S {}]]]] == 1}
+set one_less $W; dict incr one_less [lindex $W 0] -1
+check verdict_probe_one_less_fails {[llength [wuscl::drc_problems [lreplace $rows 0 0 [list full_only magic 1 style=$S [detail $one_less]]]]] == 1}
+set fewer [lrange [wuscl::spec verify untapped_rules] 1 end]
+check verdict_alone_missing_a_rule_fails {[llength [wuscl::drc_problems [lreplace $rows 1 1 [list alone magic 2 {} [detail [concat {*}[lmap r $fewer {list $r 1}]]]]]]] == 1}
+check verdict_alone_clean_fails {[llength [wuscl::drc_problems [lreplace $rows 1 1 {alone magic 0 {} {}}]]] >= 1}

@@ -5,7 +5,9 @@
 # them on both sides and across both rails, at every kind of corner, upright
 # and mirrored; Magic drc(full) on the GDS Magic writes (a) and the kit's
 # KLayout deck on (a) and on the GDS assembled from each cell's own GDS (b)
-# find nothing beyond what a kit cell shows by itself between two taps.  A
+# find nothing beyond what a kit cell shows by itself between two taps (Magic in
+# the style it read back, proved on the untapped-well probe in each chunk's
+# session).  A
 # copy of each wuscl cell without its edge band fails in KLayout, and the rules
 # that fire are named.  The sweep's size does not grow with the number of
 # wuscl cells, and the step stays within its budget on two cores (by count of instances).
@@ -137,7 +139,8 @@ check judge_other_rule_counts {[dict get $j count] == 1}
 # --- the verdict, just past each side ------------------------------------------------
 set S {FEOL BEOL OFFGRID-ANGLES}
 set ok [list \
-    [dict create sweep full chunk c deck magic assembly a count 0 rules {} nkits 0 sections {}] \
+    [dict create sweep full chunk c deck magic assembly a count 0 rules {} nkits 0 sections {} \
+        magic_style [wuscl::spec verify drc_style] magic_probe [dict get [wuscl::spec verify full_only_probe] errors]] \
     [dict create sweep full chunk c deck klayout assembly a count 0 rules {} nkits 0 sections $S] \
     [dict create sweep full chunk c deck klayout assembly b count 0 rules {} nkits 0 sections $S] \
     [dict create sweep noband chunk n deck klayout assembly a count 2 rules {hvtp.1 (1); hvtp.2 (1)} nkits 1 sections $S] \
@@ -148,6 +151,10 @@ check verdict_noband_clean_fails {[llength [wuscl::abut_problems [lreplace $ok 3
 check verdict_noband_without_hvtp2_fails {[llength [wuscl::abut_problems [lreplace $ok 4 4 [dict replace [lindex $ok 4] rules {hvtp.1 (2)}]]]] == 1}
 check verdict_section_missing_fails {[llength [wuscl::abut_problems [lreplace $ok 2 2 [dict replace [lindex $ok 2] sections {FEOL BEOL}]]]] == 1}
 check verdict_missing_row_fails {[llength [wuscl::abut_problems [lrange $ok 1 end]]] == 1}
+# Magic's proof of its style in the chunk's session (issue 27, tests/10_drc_style)
+check verdict_magic_probe_none_fails {[llength [wuscl::abut_problems [lreplace $ok 0 0 [dict replace [lindex $ok 0] magic_probe {}]]]] == 1}
+check verdict_magic_style_fast_fails {[llength [wuscl::abut_problems [lreplace $ok 0 0 [dict replace [lindex $ok 0] magic_style drc(fast)]]]] == 1}
+check verdict_magic_proof_missing_fails {[llength [wuscl::abut_problems [lreplace $ok 0 0 [dict remove [lindex $ok 0] magic_style magic_probe]]]] == 1}
 
 # --- the run's results ----------------------------------------------------------------
 set res [file join $dir results.tsv]
@@ -189,6 +196,19 @@ foreach r [wuscl::tsv_read [file join $dir coverage.tsv]] {
     if {[dict get $r missing] != 0} { lappend incomplete "[dict get $r cell] ([dict get $r missing_kinds])" }
 }
 check abut_every_kit_cell_meets_every_kind {$incomplete eq {}} "[llength $incomplete] kit cells miss kinds: [lrange $incomplete 0 5]"
+
+# every Magic session proved its style: read back as the spec's, the untapped-well
+# probe's errors exactly the spec's (issue 27)
+set unproved {}; set nmagic 0
+foreach r $rows {
+    if {[dict get $r deck] ne "magic"} continue
+    incr nmagic
+    set ms [expr {[dict exists $r magic_style] ? [dict get $r magic_style] : "missing"}]
+    set mp [expr {[dict exists $r magic_probe] ? [dict get $r magic_probe] : {}}]
+    set wrong [wuscl::drc_probe_problem $ms $mp]
+    if {$wrong ne ""} { lappend unproved "[dict get $r sweep] [dict get $r chunk]: $wrong" }
+}
+check abut_magic_style_proved_in_every_chunk {$nmagic > 0 && $unproved eq {}} "$nmagic Magic rows; [lrange $unproved 0 3]"
 
 # the full sweep: per deck and assembly, nothing beyond the kit's own
 foreach {deck asm} {magic a klayout a klayout b} {

@@ -1,5 +1,6 @@
 # 50_block_drc: the routed block (`make block`, build/block/) is clean in Magic
-# drc(full) (Magic reads the DEF with the cells' .mag) and in the kit's KLayout deck
+# drc(full) (Magic reads the DEF with the cells' .mag; the style read back and
+# proved on the untapped-well probe in the same session) and in the kit's KLayout deck
 # (FEOL, BEOL and off-grid on) on the merged GDS, which is assembled as ORFS
 # assembles it: the DEF filled with the kit's hd GDS and the wuscl GDS view
 # (block/merge.tcl); both decks catch one met1 shape one grid step closer than the
@@ -41,7 +42,12 @@ foreach cell [wuscl::block::cells] {
         "without the view, empty cells: [wuscl::block::get $merge without_view_empty_cells]"
 }
 
-# Magic, drc(full)
+# Magic, in the style it read back, proved in the same session on the untapped-well
+# probe (issue 27; its failing side: tests/10_drc_style)
+check magic_drc_style_is_spec {[wuscl::block::get $magic drc_style] eq [wuscl::spec verify drc_style]} \
+    "Magic's DRC of the block ran in '[wuscl::block::get $magic drc_style]'"
+set wrong [wuscl::drc_probe_problem [wuscl::block::get $magic full_only_probe_style] [wuscl::block::get $magic full_only_probe]]
+check magic_style_proved_on_probe {$wrong eq ""} $wrong
 check magic_drc_zero {[wuscl::block::get $magic magic_drc_errors] == 0} "Magic drc(full): [wuscl::block::get $magic magic_drc_errors] errors"
 set space [dict get [wuscl::spec block drc_probe] space]
 set grid [wuscl::spec template grid]

@@ -55,6 +55,16 @@ parent fix-ups: spec `verify magic_gds`) and on GDS assembled by KLayout from
 each cell's own GDS; a copy without the hvtp band must fail (hvtp.1, hvtp.2)
 (`tests/15_abut.tcl`). The sweep checks 117134 instances (at most 155000, spec `verify abut max_instances`);
 `make abut` prints its own CPU and wall time: on 2 cores of the CI machine on 2026-12-17 it took 885 s.
+Magic drc(full) is the flow's only check that every well is tied to a tap and every
+diffusion lies near one (nwell.4, LU.2, LU.3: the fast style and the kit's KLayout deck
+have none of them). So every Magic DRC of the flow (`make drc`, `make abut`, the block)
+sets the style of spec `verify drc_style` and reads back the style Magic runs (Magic
+starts in the kit's drc(fast), and at a style name it does not know only warns), and
+each of its Magic sessions first checks an nwell holding a p+ diffusion and no tap, which
+must give exactly the errors of spec `verify full_only_probe`; `make drc` also checks each
+cell alone, without taps, which must fail nwell.4, LU.2 and LU.3
+(`tests/10_drc_style.tcl`: the case `c-drc-full-only`, and each gate's session failing
+with the style forced to drc(fast)).
 Other targets: `make allcorners` (Liberty and the bias cell's DC test at every
 spec corner; outside CI),
 `make clean`. With no kit under `PDK_ROOT` every step stops with `nokit`.
