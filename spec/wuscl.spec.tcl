@@ -711,6 +711,13 @@ spec verify lvs_tolerance_margin 0.05
 # with this setting).  The GDS assembled without Magic checks the same cells
 # with another writer.
 spec verify magic_gds {hier disable array disable}
+# A Magic session the tests type (tests/lib.tcl magic_run) ends at this many bytes of
+# any one file it writes (its stdout and stderr among them; setrlimit FSIZE through
+# prlimit): a session whose Magic asks at its console over and over (issue 28: the
+# same question answered by the end of the typed input) filled the disk with 4 GB of
+# its own log instead of failing.  The largest file such a session writes is a
+# corner's Liberty, about 0.2 MB.
+spec verify session_file_max 67108864
 spec verify probe_shape   {w 0.50 h 1.00 above 1.00}  ;# each rectangle; its bottom this far above the row
 # kit XOR: layers by their name in the kit's KLayout layer properties
 spec verify xor_layers    {diff.drawing poly.drawing li1.drawing met1.drawing}

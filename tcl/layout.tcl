@@ -637,7 +637,9 @@ proc wuscl::lay::build {name op outdir} {
         dict set devs $dev [dict create role $role conn $conn \
             model [dict get [wuscl::spec kit devices] $role] size [wuscl::spec size $drive $role]]
     }
-    if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
+    # a cell of this name from an earlier call (built, or loaded by views, char or
+    # extract) would be drawn over: the build starts from an empty cell
+    forget $name
     cellname create $name
     load $name
     snap internal
@@ -814,8 +816,32 @@ proc wuscl::lay::build {name op outdir} {
     mg property wuscl_swing [dict get $op swing]
     file mkdir $outdir
     set path [file join $outdir $name.mag]
-    mg save $path
+    # `save PATH` renames the cell to PATH (Magic 8.3 keeps the folder in the name),
+    # so a second build of NAME in the session, saving to the same PATH, finds that
+    # name taken and Magic asks at the console for another (reading the next typed
+    # line).  The cell keeps its name: its folder is set and it is saved there.
+    mg cellname filepath $name $outdir
+    mg save
+    if {![file exists $path]} { error "wuscl: Magic did not write $path" }
     return $path
+}
+
+# Drop cell NAME from this Magic session, so a build starts from an empty cell and
+# a load reads the file as it is on disk now, not a copy an earlier call left in
+# memory.  -noprompt: a cell changed since it was read (views sets port flags and
+# puts them back) would otherwise make Magic ask at the console, which reads the
+# next line the user typed.  A cell placed in another cell of the session stays
+# and is an error: dropping it would change that cell.
+proc wuscl::lay::forget {name} {
+    if {[cellname list exists $name] eq "0"} return
+    set parents [cellname list parents $name]
+    if {$parents ne {}} {
+        error "wuscl: cell $name is placed in [join $parents {, }] in this Magic session:\
+            it is not redrawn under [expr {[llength $parents] > 1 ? "them" : "it"}] (delete\
+            [join $parents {, }] first, or use another session)"
+    }
+    mg cellname delete $name -noprompt
+    if {[cellname list exists $name] ne "0"} { error "wuscl: Magic kept cell $name in memory" }
 }
 
 # --- extraction --------------------------------------------------------------------
@@ -830,6 +856,7 @@ proc wuscl::extract {name {mag {}}} {
     set here [pwd]
     cd $dir
     try {
+        lay::forget [file rootname [file tail $mag]]
         lay::mg load $mag
         lay::mg select top cell
         lay::mg extract path $dir

@@ -73,6 +73,7 @@ proc wuscl::lef_text {name} {
     set dir [rundir cells $name lef]
     set out [file join $dir $name.lef]
     file delete -force $out
+    lay::forget $name
     lay::mg load $mag
     # `port NAME ...` finds its label only with the cell selected; it fails silently
     # otherwise, so each flag is read back

@@ -51,16 +51,7 @@ foreach line $typed {
 }
 
 # --- helpers -----------------------------------------------------------------------
-# lines of Magic's stderr that are errors: ours (wuscl: ...), Tcl's, or Magic's
-proc session_errors {text} {
-    set bad {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^wuscl: |invalid command name|can't (read|find|open|set|use)|couldn't |wrong # args|no such |\merror\M} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    return $bad
-}
+# (the lines of Magic's stderr that are errors: session_errors, tests/lib.tcl)
 # was PATH written at or after T (seconds)?  (every copied file is dated before T)
 proc written_since {path t} { expr {[file exists $path] && [file mtime $path] >= $t} }
 # every file under DIR: relative path -> {mtime size sha1}, the sha1 of its bytes (a
@@ -89,19 +80,8 @@ proc mag_geometry {text} {
 # --- a copy of the repository ------------------------------------------------------------
 set work [file join $root build tests 13_magic_session]
 set tree [file join $work tree]
-file delete -force $tree
 set old [expr {[clock seconds] - 60}]
-set files [split [string trimright [exec git -C $root ls-files -z] \0] \0]
-set copied 0
-foreach f $files {
-    set src [file join $root $f]
-    if {![file isfile $src]} continue
-    set dst [file join $tree $f]
-    file mkdir [file dirname $dst]
-    file copy $src $dst
-    file mtime $dst $old
-    incr copied
-}
+set copied [tracked_copy $tree]
 check copy_made {$copied > 0 && [file exists [file join $tree tcl pkgIndex.tcl]] && ![file exists [file join $tree build]]} \
     "the copy of the tracked files in $tree is incomplete"
 

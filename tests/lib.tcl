@@ -36,6 +36,8 @@ proc close_to {a b rel abs} {
 #            Magic runs each command, prints an error on stderr and goes on.
 #            Returns {exit-code stdout stderr}; both are also kept in
 #            build/tests/NAME/ (typed.txt, stdout.txt, stderr.txt).
+#            No file the session writes grows past spec verify session_file_max
+#            bytes: Magic is ended there (a nonzero exit code).
 #   dir D    Magic runs in folder D (default: the current folder).
 proc magic_run {name script {env_over {}} {how {}}} {
     set dir [file join $::wuscl_root build tests $name]
@@ -67,7 +69,10 @@ proc magic_run {name script {env_over {}} {how {}}} {
     with_env $env_over {
         if {$typed} {
             set so [file join $dir stdout.txt]; set se [file join $dir stderr.txt]
-            set code [catch {exec magic -dnull -noconsole -rcfile $rc < $input > $so 2> $se} msg]
+            # bounded (spec verify session_file_max): a Magic that loops on a question at its
+            # console ends at that size of its log, and the session fails
+            set code [catch {exec prlimit --fsize=[wuscl::spec verify session_file_max] \
+                magic -dnull -noconsole -rcfile $rc < $input > $so 2> $se} msg]
             set result [list $code [slurp $so] [slurp $se]]
         } else {
             set code [catch {exec magic -dnull -noconsole -rcfile $rc [file join $dir run.tcl] < /dev/null 2>@1} out]
@@ -76,6 +81,36 @@ proc magic_run {name script {env_over {}} {how {}}} {
     }
     cd $here
     return $result
+}
+# Lines of a Magic session's stderr that are errors: ours (wuscl: ...), Tcl's, or
+# Magic's, and Magic's questions at its console (it reads the answer from the next
+# line the user typed: issue 28's `[hit return to abort save]`).
+proc session_errors {text} {
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^wuscl: |invalid command name|can't (read|find|open|set|use|rename)|couldn't |wrong # args|no such |\merror\M|\[hit return} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}
+# A copy of the repository's tracked files as they stand (what a fresh clone holds, no
+# build/) in DIR, emptied first; every file dated a minute back, so what a session
+# writes into the copy is told by its time.  Returns how many files were copied.
+proc tracked_copy {dir} {
+    file delete -force $dir
+    set old [expr {[clock seconds] - 60}]
+    set copied 0
+    foreach f [split [string trimright [exec git -C $::wuscl_root ls-files -z] \0] \0] {
+        set src [file join $::wuscl_root $f]
+        if {![file isfile $src]} continue
+        set dst [file join $dir $f]
+        file mkdir [file dirname $dst]
+        file copy $src $dst
+        file mtime $dst $old
+        incr copied
+    }
+    return $copied
 }
 # Run SCRIPT (in the caller) with the environment variables of the dict OVER
 # set, then put each back as it was.  Element by element: `array unset ::env`

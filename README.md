@@ -114,6 +114,10 @@ Inside Magic, `wuscl::char` first extracts the layout `wuscl::cell` just wrote
 is stored in the `.mag` in one canonical text, so `-swing 0.2` and `-swing 0.20`
 write the same file. `tests/13_magic_session.tcl` types exactly these lines into
 one Magic session and compares its Liberty with the one `make char` writes.
+A cell may be built again in the same session, at another operating point or the
+same, after `wuscl::views` or `wuscl::char` of it or a refused call: each build
+writes the file a fresh session writes (`tests/19_magic_rebuild.tcl`). A cell the
+session has placed in a cell of its own is not rebuilt under it: a clear error.
 
 ## How the code is laid out
 
