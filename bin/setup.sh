@@ -39,8 +39,9 @@ fi
 
 # --- Debian packages the project uses ----------------------------------------------
 # required: tclsh and its library, make, git, python3 (tests/42 runs an issue case's
-# script, ../shared/cases/c-buf-edge-swap); optional: jemalloc (ngspice only loads faster)
-required="tcl tcllib make git python3"
+# script, ../shared/cases/c-buf-edge-swap), util-linux (prlimit: tests bound the files a
+# typed Magic session writes); optional: jemalloc (ngspice only loads faster)
+required="tcl tcllib make git python3 util-linux"
 optional="libjemalloc2"
 missing=0
 missing_pkgs=()

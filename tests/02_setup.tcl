@@ -14,7 +14,7 @@ set root $::wuscl_root
 set dir [file join $root build tests 02_setup]
 file delete -force $dir
 file mkdir [file join $dir bin]
-set required {tcl tcllib make git python3}
+set required {tcl tcllib make git python3 util-linux}
 set optional {libjemalloc2}
 
 # the stand-ins: state in $STUB/installed ("package version" lines), every call in $STUB/calls
@@ -93,7 +93,7 @@ check quiet_present {[only_setup_lines $out] && [llength [split $out \n]] <= [ll
     "[llength [split $out \n]] lines:\n$out"
 
 # --- two missing: installed now, after the update -------------------------------------------
-lassign [setup_run missing {tcl tcllib make python3} {}] code out calls
+lassign [setup_run missing {tcl tcllib make python3 util-linux} {}] code out calls
 check missing_exit_0 {$code == 0} $out
 check missing_installed_after_update {[lindex $calls 0] eq "apt-get update -qq" && [llength $calls] == 2
     && [string match "apt-get install *git libjemalloc2" [lindex $calls 1]]} "calls: $calls"
@@ -104,7 +104,7 @@ check missing_tcl_present {[pkg_line $out tcl] eq {1.0-old present}}
 check quiet_missing {[only_setup_lines $out]} $out
 
 # --- a required package that cannot be installed ------------------------------------------
-lassign [setup_run refused {tcl make git python3 libjemalloc2} {tcllib}] code out calls
+lassign [setup_run refused {tcl make git python3 util-linux libjemalloc2} {tcllib}] code out calls
 check refused_required_exit_1 {$code != 0} "exit 0 with tcllib missing:\n$out"
 check refused_required_named {[lindex [pkg_line $out tcllib] 1] eq "MISSING"} "'[pkg_line $out tcllib]'"
 check refused_required_says_why {[regexp -line {^setup: apt-get install tcllib failed: E: Unable to locate package tcllib } $out]} $out
@@ -116,6 +116,6 @@ check refused_optional_exit_0 {$code == 0} $out
 check refused_optional_named {[string match "missing (optional*" [lindex [pkg_line $out libjemalloc2] 1]]} "'[pkg_line $out libjemalloc2]'"
 
 # --- apt-get update fails: said, and the install still runs --------------------------------
-lassign [setup_run update_fails {tcl tcllib make python3 libjemalloc2} {} 1] code out calls
+lassign [setup_run update_fails {tcl tcllib make python3 util-linux libjemalloc2} {} 1] code out calls
 check update_failure_said {[regexp -line {^setup: apt-get update failed: E: The repository is not signed\.} $out]} $out
 check update_failure_still_installs {[pkg_line $out git] eq {2.0-new {installed now}}} "'[pkg_line $out git]'"
