@@ -1060,6 +1060,193 @@ proc wuscl::block::spice_block {vfile pex caps} {
     set i [string last ".ends" $s]
     return "[string range $s 0 [expr {$i - 1}]]$c[string range $s $i end]"
 }
+
+# --- launches of the routed block in ngspice (block/spice.tcl, tests/53_block_settle) -------
+# A launch starts from a settled block: each copy of the block in a deck is one launch,
+# its launching input held at its pre-launch level from t = 0 (the transient starts at the
+# DC operating point of that state), ramped to the other level after a wait.  A launch
+# that follows another one in the same copy (a chain, EDGES of more than one time) starts
+# from wherever the first left the block: slow nodes (an off branch's MID, ~5 us at tt)
+# may still be moving, so only the settle check's self-test chains launches.
+
+# The timing of CORNER's launches, from the build's STA (the slowest max arrival among
+# the report's rows, as block/spice.tcl simulates them): {observe S wait S step S}.
+# observe: how long the output is watched after a launch (spec block spice observe x
+# that arrival); wait: the pre-launch wait (lead x observe); step: the transient's
+# print and largest time step (observe / points), the same in every deck of the corner.
+proc wuscl::block::launch_times {corner} {
+    set sp [wuscl::spec block spice]
+    set amax 0
+    dict for {key v} [slowest [path_rows [slurp [file join [dir] sta_paths.tsv]]]] {
+        if {[lindex $key 0] eq $corner} { set amax [expr {max($amax, [lindex $v 1])}] }
+    }
+    if {$amax <= 0} { error "wuscl: block: no STA row at corner $corner" }
+    set observe [expr {[dict get $sp observe] * $amax * [wuscl::spec lib time_unit]}]
+    return [list observe $observe wait [expr {[dict get $sp lead] * $observe}] \
+                step [expr {$observe / [dict get $sp points]}]]
+}
+# The launching input's full-swing ramp (s): its 20-80 % is the SDC's input transition.
+proc wuscl::block::launch_ramp {} {
+    set th [wuscl::spec char thresholds]
+    expr {[dict get [wuscl::spec block sdc] input_transition] * [wuscl::spec lib time_unit] / \
+              ([dict get $th slew_upper] - [dict get $th slew_lower])}
+}
+# A deck of launches at CORNER with BIAS {vbn V vbp V}: COPIES {name {signal X vector
+# {S 0|1 ...} start 0|1 edges {T ...} outputs {O ...}} ...}, one copy of the block each
+# (its nets NET_name), X starting at START (1: X_P high) and ramping to the other level
+# at each time of EDGES in turn; the other inputs held at VECTOR.  CONTROL: control lines
+# before the transient (they may use the copies' nets).  Measured for each copy, edge i
+# (from 0) and output O: ti_name_i (X's pair crossing after the edge), to_name_i_O (O's
+# pair's first crossing after the edge), lv_name_i_O (O's pair at the next edge, or
+# a step before the end); every figure echoed as "XR key value".  The transient ends OBSERVE after
+# the last edge of any copy, with STEP as its print and largest step.
+proc wuscl::block::launch_deck {corner bias copies observe step {control {}}} {
+    set top [name]
+    set vfile [file join $wuscl::block::here $top.v]
+    set nl [verilog_netlist [slurp $vfile]]
+    set c [wuscl::spec corner $corner]
+    set vdd [dict get $c vdd]
+    set cells [cells]
+    set op {}
+    foreach m $cells {
+        set o [wuscl::built_op $m]
+        if {$op ne {} && $o ne $op} { error "wuscl: block: cells built at different operating points ($op, $m $o)" }
+        set op $o
+    }
+    set lo [expr {$vdd - [dict get $op swing]}]
+    lassign [dict get [result [file join [dir] route.txt]] spef_$corner] rc spef
+    set caps [spef_caps [slurp $spef] $nl]
+    set pex {}
+    foreach m $cells {
+        set f [file join $wuscl::root build cells $m $m.pex.spice]
+        if {![file exists $f]} { error "wuscl: block: no extracted netlist $f (run make cells)" }
+        dict set pex $m $f
+    }
+    set sp [wuscl::spec block spice]
+    set T "* $top at $corner (rc $rc): launches from block/block.tcl\n"
+    append T ".lib \"[wuscl::kitfile models]\" [dict get $c section]\n.temp [dict get $c temp]\n"
+    append T ".option gmin=[wuscl::spec char gmin] [dict get $sp options]\n"
+    append T [spice_block $vfile $pex $caps]
+    append T "Vvdd VPWR 0 $vdd\nVvgnd VGND 0 0\nVvbn VBN 0 [dict get $bias vbn]\nVvbp VBP 0 [dict get $bias vbp]\n"
+    set ramp [launch_ramp]
+    set load [expr {[dict get [wuscl::spec block sdc] load] * [wuscl::spec lib cap_unit]}]
+    set ports [dict keys [dict get $nl ports]]
+    set outs {}
+    dict for {p d} [dict get $nl ports] { if {$d eq "output"} { lappend outs $p } }
+    set tstop 0
+    dict for {k cp} $copies {
+        set tstop [expr {max($tstop, [lindex [dict get $cp edges] end] + $observe)}]
+    }
+    dict for {k cp} $copies {
+        set conn {}
+        foreach p $ports {
+            if {$p in {VPWR VGND VBN VBP}} { lappend conn $p } else { lappend conn ${p}_$k }
+        }
+        append T "X$k [join $conn] $top\n"
+        dict for {s v} [dict get $cp vector] {
+            append T "V${s}P_$k ${s}_P_$k 0 [expr {$v ? $vdd : $lo}]\nV${s}N_$k ${s}_N_$k 0 [expr {$v ? $lo : $vdd}]\n"
+        }
+        set x [dict get $cp signal]
+        set v [dict get $cp start]
+        set wp [list 0 [expr {$v ? $vdd : $lo}]]
+        foreach t [dict get $cp edges] {
+            lappend wp $t [expr {$v ? $vdd : $lo}]
+            set v [expr {1 - $v}]
+            lappend wp [expr {$t + $ramp}] [expr {$v ? $vdd : $lo}]
+        }
+        set wn [lmap {t y} $wp {list $t [expr {$y == $vdd ? $lo : $vdd}]}]
+        append T "V${x}P_$k ${x}_P_$k 0 PWL([join [lmap y $wp {format %.6g $y}]])\n"
+        append T "V${x}N_$k ${x}_N_$k 0 PWL([join [lmap y [concat {*}$wn] {format %.6g $y}]])\n"
+        foreach o $outs { append T "Cload_${o}_$k ${o}_$k 0 $load\n" }
+    }
+    append T ".control\nset noaskquit\n$control"
+    append T [format "tran %.6g %.6g 0 %.6g\n" $step $tstop $step]
+    dict for {k cp} $copies {
+        set x [dict get $cp signal]
+        append T "let vi_$k = v(${x}_P_$k)-v(${x}_N_$k)\n"
+        foreach o [dict get $cp outputs] { append T "let vo_${o}_$k = v(${o}_P_$k)-v(${o}_N_$k)\n" }
+        set edges [dict get $cp edges]
+        set i 0
+        foreach t $edges {
+            # (one step before the end: ngspice's last point may fall short of tstop)
+            set at [expr {$i + 1 < [llength $edges] ? [lindex $edges $i+1] : $tstop - $step}]
+            append T [format "meas tran ti_%s_%d when vi_%s=0 td=%.6g cross=1\necho XR ti_%s_%d \$&ti_%s_%d\n" $k $i $k $t $k $i $k $i]
+            foreach o [dict get $cp outputs] {
+                set m to_${k}_${i}_$o
+                append T [format "meas tran %s when vo_%s_%s=0 td=%.6g cross=1\necho XR %s \$&%s\n" $m $o $k $t $m $m]
+                set m lv_${k}_${i}_$o
+                append T [format "meas tran %s find vo_%s_%s at=%.6g\necho XR %s \$&%s\n" $m $o $k $at $m $m]
+            }
+            incr i
+        }
+    }
+    append T "quit\n.endc\n.end\n"
+    return $T
+}
+# ngspice on deck TEXT as DIR/NAME.cir (log NAME.log): its "XR key value" lines as a
+# dict; a measurement that failed is an error naming the log.
+proc wuscl::block::ngspice {dir name text} {
+    return [dict get [ngspice_many $dir [dict create $name $text] 1] $name]
+}
+# ngspice on each deck of DECKS {name text ...} in DIR, at most PROCS at a time (one
+# ngspice process each, one thread: spec char ngspice_threads): {name results ...},
+# each as ngspice gives it.
+proc wuscl::block::ngspice_many {dir decks procs} {
+    variable ng_open 0
+    wuscl::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=[wuscl::spec char ngspice_threads]\n"
+    dict for {name text} $decks { wuscl::write_atomic [file join $dir $name.cir] $text }
+    set queue [dict keys $decks]
+    while {[llength $queue] || $ng_open} {
+        while {$ng_open < $procs && [llength $queue]} {
+            set queue [lassign $queue name]
+            set ch [open |[list sh -c {cd "$0" && exec ngspice -b "$1" > "$2" 2>&1} $dir $name.cir $name.log] r]
+            fconfigure $ch -blocking 0
+            fileevent $ch readable [list wuscl::block::ngspice_done $ch]
+            incr ng_open
+        }
+        vwait wuscl::block::ng_open
+    }
+    set out {}
+    foreach name [dict keys $decks] {
+        set log [file join $dir $name.log]
+        set res {}
+        foreach line [split [slurp $log] \n] {
+            if {[regexp {^XR (\S+)\s*(.*?)\s*$} $line -> k v]} {
+                if {![string is double -strict $v]} { error "wuscl: block: ngspice measurement $k failed (see $log)" }
+                dict set res $k $v
+            }
+        }
+        if {$res eq {}} { error "wuscl: block: ngspice gave no results (see $log)" }
+        dict set out $name $res
+    }
+    return $out
+}
+proc wuscl::block::ngspice_done {ch} {
+    variable ng_open
+    read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    catch {close $ch}
+    incr ng_open -1
+}
+# The launches of copy K, edge I, output O in a launch_deck's results RES:
+# {delay NS dir up|down} (the output pair's crossing from the input pair's, in the
+# Liberty's time unit; dir: the output pair's level at the next edge or the end).
+proc wuscl::block::launch_delay {res k i o} {
+    set ti [dict get $res ti_${k}_$i]
+    return [list delay [format %.4f [expr {([dict get $res to_${k}_${i}_$o] - $ti) / [wuscl::spec lib time_unit]}]] \
+                dir [expr {[dict get $res lv_${k}_${i}_$o] > 0 ? "up" : "down"}]]
+}
+# How much a delay moved when its launch's wait (or spacing) was doubled: |TWICE / ONCE - 1|.
+proc wuscl::block::settle_change {once twice} {
+    if {![finite $once] || ![finite $twice] || $once <= 0} { error "wuscl: block: delay $once or $twice is not a positive number" }
+    expr {abs(double($twice) / $once - 1.0)}
+}
+# Whether a delay counts as settled: it moves by less than spec block spice settle_rel
+# when its launch's wait (or spacing) is doubled.
+proc wuscl::block::settled {once twice} {
+    expr {[settle_change $once $twice] < [dict get [wuscl::spec block spice] settle_rel]}
+}
 # The output pins of instance INST in the netlist NL (its master's outputs, both wires).
 proc wuscl::block::pin_outputs {nl inst} {
     foreach {i master conn} [dict get $nl instances] {
@@ -1089,12 +1276,22 @@ proc wuscl::block::spice_ratio {sim sta} {
     if {![finite $sim] || ![finite $sta] || $sta <= 0} { error "wuscl: block: SPICE $sim or STA $sta is not a positive number" }
     return [expr {double($sim) / ($sta / $late)}]
 }
-# One SPICE row's failures (empty when it holds): the output pair went the way the
+# One SPICE row's failures (empty when it holds): each of its delays settled (the same
+# launch after twice the wait within settle_rel), the output pair went the way the
 # logic says on both launches, and SPICE against STA on the same path and edges lies in
 # 1/(1+tol) .. 1+tol (spec block spice tol).
 proc wuscl::block::spice_failures {r} {
     set tol [dict get [wuscl::spec block spice] tol]
     set bad {}
+    foreach {once twice what} {sim_ns sim_wait2_ns launch other_sim_ns other_sim_wait2_ns "other launch"} {
+        if {[catch {settled [dict get $r $once] [dict get $r $twice]} ok]} {
+            lappend bad $ok
+        } elseif {!$ok} {
+            lappend bad [format "not settled: the %s's delay %s ns moves to %s ns with the wait doubled (%.2f %%, limit %.2f %%)" \
+                             $what [dict get $r $once] [dict get $r $twice] [expr {100 * [settle_change [dict get $r $once] [dict get $r $twice]]}] \
+                             [expr {100 * [dict get [wuscl::spec block spice] settle_rel]}]]
+        }
+    }
     set oend [expr {[dict get $r end] eq "up" ? "down" : "up"}]
     if {[dict get $r sim_end] ne [dict get $r end]} {
         lappend bad "sense: launched [dict get $r launch], the output went [dict get $r sim_end], the logic says [dict get $r end]"
@@ -1131,22 +1328,28 @@ proc wuscl::block::spice_section {file} {
         extracted netlists (make cells) wired as block/[name].v wires them, each net with the ground and\
         coupling capacitance of the SPEF that STA reads for the corner (wire resistance left out);\
         the row's path (STA's instances) sensitized on its own by the input vector shown, the launching\
-        input ramped at the SDC's input transition, up and then down; time from the input pair's\
-        crossing to the output pair's.  VBN and VBP solved on a replica cell (DC sweeps).  STA is\
+        input ramped at the SDC's input transition, up in one copy of the block and down in\
+        another, each from the DC operating point with the input at its pre-launch level, after a\
+        wait of [format %.1f [lindex [span [lmap r $rows {dict get $r wait_ns}]] 1]] ns at most; time from the input pair's\
+        crossing to the output pair's.  Each launch is simulated again after twice its wait: a\
+        delay that moves by [format %.1f [expr {100 * [dict get [wuscl::spec block spice] settle_rel]}]] % or more has not settled and fails its row.  VBN and VBP solved on a replica cell (DC sweeps).  STA is\
         timed on the same instances at the edges the block produces (an STA path whose xor2 edges\
         no input vector produces is timed at the ones it does).\n\n"
-    append s "| corner | output | from | path | input vector | input -> output | SPICE (ns) | STA same path and edges (ns) | SPICE / (STA / $late) | SPICE other launch (ns) | STA other launch (ns) | verdict |\n"
-    append s "|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-    set qs {}; set qrep {}; set asym_sta {}; set asym_sim {}; set edge_caught 0
+    append s "| corner | output | from | path | input vector | input -> output | SPICE (ns) | STA same path and edges (ns) | SPICE / (STA / $late) | SPICE other launch (ns) | STA other launch (ns) | wait doubled: largest change (%) | verdict |\n"
+    append s "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set qs {}; set qrep {}; set asym_sta {}; set asym_sim {}; set edge_caught 0; set settle {}
     set slowest {}
     foreach r $rows {
         set q [spice_ratio [dict get $r sim_ns] [dict get $r sta_ns]]
         lappend qs $q
         set bad [spice_failures $r]
-        append s [format "| %s | %s | %s | %s | %s | %s -> %s | %s | %s | %.4f | %s | %s | %s |\n" \
+        set moved [lindex [span [list [settle_change [dict get $r sim_ns] [dict get $r sim_wait2_ns]] \
+                                       [settle_change [dict get $r other_sim_ns] [dict get $r other_sim_wait2_ns]]]] 1]
+        lappend settle $moved
+        append s [format "| %s | %s | %s | %s | %s | %s -> %s | %s | %s | %.4f | %s | %s | %.4f | %s |\n" \
                       [dict get $r corner] [dict get $r output] [dict get $r from] [string map {, " "} [dict get $r instances]] \
                       [dict get $r vector] [dict get $r launch] [dict get $r sim_end] [dict get $r sim_ns] \
-                      [dict get $r sta_ns] $q [dict get $r other_sim_ns] [dict get $r other_sta_ns] \
+                      [dict get $r sta_ns] $q [dict get $r other_sim_ns] [dict get $r other_sta_ns] [expr {100 * $moved}] \
                       [expr {$bad eq {} ? "holds" : [join $bad {; }]}]]
         if {[llength [spice_failures [dict replace $r sta_ns [dict get $r other_sta_ns]]]]} { incr edge_caught }
         lappend asym_sta [expr {abs([dict get $r sta_ns] / [dict get $r other_sta_ns] - 1.0)}]
@@ -1154,7 +1357,8 @@ proc wuscl::block::spice_section {file} {
         lappend qrep [expr {[dict get $r sim_ns] / [dict get $r sta_ns] - 1.0}]
     }
     set pc {apply {{l} {format "%.1f-%.1f %%" {*}[lmap v [::wuscl::block::span $l] {expr {100 * $v}}]}}}
-    append s [format "\nWindow (spec block spice tol): %.4f .. %.4f.  " [expr {1.0 / (1.0 + $tol)}] [expr {1.0 + $tol}]]
+    append s [format "\nWith its wait doubled a delay moves by at most %.4f %%.  " [expr {100 * [lindex [span $settle] 1]}]]
+    append s [format "Window (spec block spice tol): %.4f .. %.4f.  " [expr {1.0 / (1.0 + $tol)}] [expr {1.0 + $tol}]]
     append s "SPICE is [{*}$pc [lmap q $qs {expr {$q - 1.0}}]] slower than STA without its derate, and\
         [{*}$pc $qrep] slower than STA with it (as the arrivals above are timed): the reported max arrivals are\
         not upper bounds of the routed block's delay.  The window catches a factor of 2 and min for max\

@@ -12,8 +12,13 @@
 # sensitized on its own (wuscl::block::sensitize, from the Verilog and each cell's
 # logic): every cell on the path passes the edge on and no other input of it moves
 # where the cell's logic would see it; the launching input ramps as the SDC says
-# (input transition, 20-80 % of the swing) up and, a half later, down, and the output
-# pair's crossing is timed from the input pair's.  VBN and VBP: solved on a replica of
+# (input transition, 20-80 % of the swing), up in one copy of the block and down in
+# another, each from the DC operating point with the input at its pre-launch level and
+# after a wait (wuscl::block::launch_deck, launch_times), and the output pair's crossing
+# is timed from the input pair's.  Settled starts: the same launches after twice the
+# wait must give each delay within spec block spice settle_rel (tests/52; a launch that
+# followed the other one by the old spacing of 2x the STA arrival came out 4-9 % short,
+# issue 24, tests/53_block_settle).  VBN and VBP: solved on a replica of
 # the block's first cell by DC sweeps (its tail at the cells' op itail, its low output
 # at VDD - swing); the block's own tails and low output at that bias are recorded.
 # STA on the same path and the same edges (find_timing_paths -through every instance
@@ -22,9 +27,11 @@
 # would have to move with the path) is timed at the edges the block can produce.
 # Writes build/block/spice/ (decks, logs, sta script) and build/block/spice_paths.tsv:
 #   corner output from instances vector launch end sim_end sim_ns sta_ns
-#   other_sim_end other_sim_ns other_sta_ns vbn vbp itail vlow
+#   other_sim_end other_sim_ns other_sta_ns wait_ns sim_wait2_ns other_sim_wait2_ns
+#   vbn vbp itail vlow
 # (launch, end: up or down, the pairs' differential direction, end by the logic,
-# sim_end as SPICE went; other_*: the opposite launch; itail, vlow: the block's).
+# sim_end as SPICE went; other_*: the opposite launch; wait_ns: the pre-launch wait,
+# *_wait2_ns: the same launch after twice it; itail, vlow: the block's).
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require wuscl
 source [file join [file dirname [info script]] block.tcl]
@@ -33,14 +40,11 @@ set top [wuscl::block::name]
 set out [wuscl::block::dir]
 set dir [wuscl::rundir block spice]
 file delete [file join $out spice_paths.tsv]
-set route [wuscl::block::result [file join $out route.txt]]
 set vfile [file join $wuscl::block::here $top.v]
 set nl [wuscl::block::verilog_netlist [wuscl::block::slurp $vfile]]
 set rows [wuscl::block::path_rows [wuscl::block::slurp [file join $out sta_paths.tsv]]]
 set slowest [wuscl::block::slowest $rows]
 set sp [wuscl::spec block spice]
-set th [wuscl::spec char thresholds]
-set sdc [wuscl::spec block sdc]
 
 # the cells' operating point (all built at one)
 set op {}
@@ -63,98 +67,54 @@ dict for {key v} $slowest {
     dict set todo $corner $to [dict merge $s [dict create from $from arr $arr path $path]]
 }
 
-# --- one ngspice session per corner --------------------------------------------------------
-# Each distinct (launching input, vector) is one copy of the block in the deck.
-proc deck {corner rows bias} {
-    global nl sp th sdc itail swing route top vfile
-    set c [wuscl::spec corner $corner]
-    set vdd [dict get $c vdd]
-    set lo [expr {$vdd - $swing}]
-    lassign [dict get $route spef_$corner] rc spef
-    set caps [wuscl::block::spef_caps [wuscl::block::slurp $spef] $nl]
-    set pex {}
-    foreach m [wuscl::block::cells] {
-        set f [file join $wuscl::root build cells $m $m.pex.spice]
-        if {![file exists $f]} { error "wuscl: block: no extracted netlist $f (run make cells)" }
-        dict set pex $m $f
-    }
-    set T "* $top at $corner (rc $rc): block/spice.tcl\n"
-    append T ".lib \"[wuscl::kitfile models]\" [dict get $c section]\n.temp [dict get $c temp]\n"
-    append T ".option gmin=[wuscl::spec char gmin] [dict get $sp options]\n"
-    append T [wuscl::block::spice_block $vfile $pex $caps]
-    append T "Vvdd VPWR 0 $vdd\nVvgnd VGND 0 0\nVvbn VBN 0 [dict get $bias vbn]\nVvbp VBP 0 [dict get $bias vbp]\n"
-    # the launch: up at t1, down at t2 (a full-swing ramp whose 20-80 % is the SDC's
-    # input transition); each half lasts `settle` x the slowest STA arrival of the corner
-    set ramp [expr {[dict get $sdc input_transition] * [wuscl::spec lib time_unit] / \
-                        ([dict get $th slew_upper] - [dict get $th slew_lower])}]
-    set amax 0
-    dict for {to r} $rows { set amax [expr {max($amax, [dict get $r arr])}] }
-    set half [expr {[dict get $sp settle] * $amax * [wuscl::spec lib time_unit]}]
-    set t1 [expr {[dict get $sp lead] * $half}]
-    set t2 [expr {$t1 + $half}]
-    set tstop [expr {$t2 + $half}]
-    set copies {}
+# --- the decks: two copies of the block each ------------------------------------------------
+# Each distinct (launching input, vector) is two decks: the launch up and the launch down,
+# each from the DC operating point with the input at its pre-launch level (a settled
+# block: no launch starts from what another one left moving), in one copy of the block
+# after the wait and in another after twice the wait (the settle check: every delay
+# reported or judged must move by less than spec block spice settle_rel when its wait is
+# doubled).  Two copies a deck: ngspice's time grows faster than its copies (1, 2, 4, 8
+# copies of this block at tt: 6.8, 11.0, 25.5, 72.9 s), and the decks run side by side.
+proc decks {corner rows bias} {
+    global nl
+    set times [wuscl::block::launch_times $corner]
+    set wait [dict get $times wait]
+    set keys {}
     dict for {to r} $rows {
         set key [list [dict get $r launch_signal] [dict get $r vector]]
-        if {[dict exists $copies $key]} continue
-        dict set copies $key k[dict size $copies]
-    }
-    set load [expr {[dict get $sdc load] * [wuscl::spec lib cap_unit]}]
-    set ports [dict keys [dict get $nl ports]]
-    set outs {}
-    dict for {p d} [dict get $nl ports] { if {$d eq "output"} { lappend outs $p } }
-    dict for {key k} $copies {
-        lassign $key x vec
-        set conn {}
-        foreach p $ports {
-            if {$p in {VPWR VGND VBN VBP}} { lappend conn $p } else { lappend conn ${p}_$k }
-        }
-        append T "X$k [join $conn] $top\n"
-        dict for {s v} $vec {
-            append T "V${s}P_$k ${s}_P_$k 0 [expr {$v ? $vdd : $lo}]\nV${s}N_$k ${s}_N_$k 0 [expr {$v ? $lo : $vdd}]\n"
-        }
-        set up [format "PWL(0 %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g)" $lo $t1 $lo [expr {$t1 + $ramp}] $vdd \
-                    $t2 $vdd [expr {$t2 + $ramp}] $lo]
-        set dn [format "PWL(0 %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g)" $vdd $t1 $vdd [expr {$t1 + $ramp}] $lo \
-                    $t2 $lo [expr {$t2 + $ramp}] $vdd]
-        append T "V${x}P_$k ${x}_P_$k 0 $up\nV${x}N_$k ${x}_N_$k 0 $dn\n"
-        foreach o $outs {
-            append T "Cload_${o}_$k ${o}_$k 0 $load\n"
-        }
-    }
-    # --- control: the bias as solved on the replica, the block's own tails, transient ---
-    set ncells [expr {[llength [dict get $nl instances]] / 3 * [dict size $copies]}]
-    set k0 [lindex [dict values $copies] 0]
-    set o0 [lindex $outs 0]
-    regsub {_[PN]$} $o0 {} o0
-    set ylow "((v(${o0}_P_$k0)+v(${o0}_N_$k0)-abs(v(${o0}_P_$k0)-v(${o0}_N_$k0)))/2)"
-    append T ".control\nset noaskquit\n"
-    append T "alter Vvbn dc = [dict get $bias vbn]\nalter Vvbp dc = [dict get $bias vbp]\n"
-    append T "op\nlet xit = i(Vvgnd)/$ncells\nlet xlow = $ylow\n"
-    append T "echo XR itail \$&xit\necho XR vlow \$&xlow\n"
-    set tstep [expr {$tstop / [dict get $sp points]}]
-    append T "tran $tstep $tstop\n"
-    dict for {key k} $copies {
-        set x [lindex $key 0]
-        append T "let vi_$k = v(${x}_P_$k)-v(${x}_N_$k)\n"
-        foreach {ev td} [list up 0 down $t2] {
-            append T "meas tran ti_${ev}_$k when vi_$k=0 td=$td cross=1\necho XR ti_${ev}_$k \$&ti_${ev}_$k\n"
-        }
-    }
-    dict for {to r} $rows {
-        set k [dict get $copies [list [dict get $r launch_signal] [dict get $r vector]]]
         regsub {_[PN]$} $to {} o
-        append T "let vo_${o}_$k = v(${o}_P_$k)-v(${o}_N_$k)\n"
-        foreach {ev td} [list up 0 down $t2] {
-            # the crossing after the launch, and which way it went (the level a half later)
-            append T "meas tran to_${ev}_${o}_$k when vo_${o}_$k=0 td=$td cross=1\n"
-            append T "echo XR to_${ev}_${o}_$k \$&to_${ev}_${o}_$k\n"
-            set at [expr {$ev eq "up" ? $t2 : $tstop}]
-            append T "meas tran lv_${ev}_${o}_$k find vo_${o}_$k at=$at\necho XR lv_${ev}_${o}_$k \$&lv_${ev}_${o}_$k\n"
+        if {![dict exists $keys $key]} { dict set keys $key {} }
+        if {$o ni [dict get $keys $key]} { dict lappend keys $key $o }
+    }
+    set decks {}
+    set names {}
+    set n 0
+    dict for {key outs} $keys {
+        lassign $key x vec
+        set k k$n
+        incr n
+        dict set names $key $k
+        foreach dir {up down} {
+            set copies {}
+            foreach {tag w} [list w1 $wait w2 [expr {2.0 * $wait}]] {
+                dict set copies ${k}${dir}$tag [list signal $x vector $vec start [expr {$dir eq "up" ? 0 : 1}] \
+                                                 edges [list $w] outputs $outs]
+            }
+            # in the first deck, the block's own tails and low output at the replica's bias
+            set control ""
+            if {[dict size $decks] == 0} {
+                set ncells [expr {[llength [dict get $nl instances]] / 3 * [dict size $copies]}]
+                set k0 [lindex [dict keys $copies] 0]
+                set o0 [lindex $outs 0]
+                set ylow "((v(${o0}_P_$k0)+v(${o0}_N_$k0)-abs(v(${o0}_P_$k0)-v(${o0}_N_$k0)))/2)"
+                set control "op\nlet xit = i(Vvgnd)/$ncells\nlet xlow = $ylow\n"
+                append control "echo XR itail \$&xit\necho XR vlow \$&xlow\n"
+            }
+            dict set decks ${corner}_${k}_$dir [wuscl::block::launch_deck $corner $bias $copies \
+                                                    [dict get $times observe] [dict get $times step] $control]
         }
     }
-    append T "quit\n.endc\n.end\n"
-    return [list $T $copies $t1 $t2]
+    return [list $decks $names $wait]
 }
 
 # The bias, solved on a replica (one copy of the block's first cell, its inputs at 1, as
@@ -199,23 +159,6 @@ proc bias_deck {corner} {
     }
     append T "echo XR vbn \$xvbn\necho XR vbp \$xvbp\nquit\n.endc\n.end\n"
     return $T
-}
-
-proc ngspice {name text} {
-    global dir
-    wuscl::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=[wuscl::spec char ngspice_threads]\n"
-    wuscl::write_atomic [file join $dir $name.cir] $text
-    set log [file join $dir $name.log]
-    set rc [catch {exec sh -c {cd "$0" && exec ngspice -b "$1"} $dir $name.cir > $log 2>@1} msg]
-    set res {}
-    foreach line [split [wuscl::block::slurp $log] \n] {
-        if {[regexp {^XR (\S+)\s*(.*?)\s*$} $line -> k v]} {
-            if {![string is double -strict $v]} { error "wuscl: block: ngspice measurement $k failed (see $log)" }
-            dict set res $k $v
-        }
-    }
-    if {$res eq {}} { error "wuscl: block: ngspice gave no results (see $log): $msg" }
-    return $res
 }
 
 # STA on each row's path at the edges the block produces, for both launches: every
@@ -265,32 +208,40 @@ dict for {corner rows} $todo {
 }
 set sta [sta_same_path $queries]
 
-set tsv "corner\toutput\tfrom\tinstances\tvector\tlaunch\tend\tsim_end\tsim_ns\tsta_ns\tother_sim_end\tother_sim_ns\tother_sta_ns\tvbn\tvbp\titail\tvlow\n"
+set tsv "corner\toutput\tfrom\tinstances\tvector\tlaunch\tend\tsim_end\tsim_ns\tsta_ns\tother_sim_end\tother_sim_ns\tother_sta_ns\twait_ns\tsim_wait2_ns\tother_sim_wait2_ns\tvbn\tvbp\titail\tvlow\n"
 set tu [wuscl::spec lib time_unit]
+set procs [dict get $sp processes]
+set t0 [clock milliseconds]
+set bias [wuscl::block::ngspice_many $dir [concat {*}[lmap corner [dict keys $todo] {list ${corner}_bias [bias_deck $corner]}]] $procs]
+set all {}
+set plan {}
 dict for {corner rows} $todo {
-    set t0 [clock milliseconds]
-    set bias [ngspice ${corner}_bias [bias_deck $corner]]
-    lassign [deck $corner $rows $bias] text copies t1 t2
-    set res [dict merge $bias [ngspice $corner $text]]
-    puts [format "spice: %s %d copies of the block, %.1f s" $corner [dict size $copies] \
-              [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    lassign [decks $corner $rows [dict get $bias ${corner}_bias]] d names wait
+    set all [dict merge $all $d]
+    dict set plan $corner [list [dict keys $d] $names $wait]
+}
+set results [wuscl::block::ngspice_many $dir $all $procs]
+puts [format "spice: %d decks of 2 copies of the block, %d at a time, %.1f s" [dict size $all] $procs \
+          [expr {([clock milliseconds] - $t0) / 1000.0}]]
+dict for {corner rows} $todo {
+    lassign [dict get $plan $corner] decknames names wait
+    set res [dict get $bias ${corner}_bias]
+    foreach dn $decknames { set res [dict merge $res [dict get $results $dn]] }
     dict for {to r} $rows {
-        set k [dict get $copies [list [dict get $r launch_signal] [dict get $r vector]]]
+        set k [dict get $names [list [dict get $r launch_signal] [dict get $r vector]]]
         regsub {_[PN]$} $to {} o
         set d {}
         foreach ev {up down} {
-            set ti [dict get $res ti_${ev}_$k]
-            dict set d $ev delay [format %.4f [expr {([dict get $res to_${ev}_${o}_$k] - $ti) / $tu}]]
-            # which way the output pair went: its level a half after the launch
-            dict set d $ev dir [expr {[dict get $res lv_${ev}_${o}_$k] > 0 ? "up" : "down"}]
+            foreach w {w1 w2} { dict set d $ev $w [wuscl::block::launch_delay $res ${k}${ev}$w 0 $o] }
         }
         # the launch STA's row starts with, and the other one
         set launch [dict get $r launch]
         set other [expr {$launch eq "up" ? "down" : "up"}]
         set vec [join [lmap {s v} [dict get $r vector] {string cat $s=$v}] ,]
         append tsv [join [list $corner $to [dict get $r from] [join [dict get $r instances] ,] $vec $launch [dict get $r end] \
-                              [dict get $d $launch dir] [dict get $d $launch delay] [format %.4f [dict get $sta $corner/$to/this]] \
-                              [dict get $d $other dir] [dict get $d $other delay] [format %.4f [dict get $sta $corner/$to/other]] \
+                              [dict get $d $launch w1 dir] [dict get $d $launch w1 delay] [format %.4f [dict get $sta $corner/$to/this]] \
+                              [dict get $d $other w1 dir] [dict get $d $other w1 delay] [format %.4f [dict get $sta $corner/$to/other]] \
+                              [format %.4f [expr {$wait / $tu}]] [dict get $d $launch w2 delay] [dict get $d $other w2 delay] \
                               [dict get $res vbn] [dict get $res vbp] [format %.6g [dict get $res itail]] \
                               [format %.6g [dict get $res vlow]]] \t]\n
     }

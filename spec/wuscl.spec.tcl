@@ -351,9 +351,25 @@ spec block rc {tt nom ss max}
 # the xcheck bench solves it: DC sweeps, VBN until the tail carries op itail, then VBP
 # until the low output sits at VDD - swing (VBP from vbp_start at first), rail to rail
 # first, then `iterations` - 1 more +-window around the last solution, dc_step apart.
-# Transient: the launching input up at lead x half, down at half after it, each half
-# `settle` x the slowest STA arrival of the corner (the output's falling side ends
-# slowly); `points` print steps (the largest time step).
+# Transient (wuscl::block::launch_deck, launch_times): each launch (up, down) in its own
+# copy of the block, starting from the DC operating point with the input at its
+# pre-launch level and ramping after a wait of `lead` x the observed time; the output is
+# watched `observe` x the slowest STA arrival of the corner after the launch (the
+# output's falling side ends slowly); print and largest time step observe / `points`.
+# processes: the decks (two copies of the block each) run this many at a time, one
+# ngspice each (the two-core budget, as spec sim processes).
+# settle_rel: a delay counts as settled when the same launch after twice the wait moves
+# it by less than this (issue 24, case c-block-settle: its settled values agree to
+# 0.05 % between 15 and 30 us of spacing; the old launch down 2x the STA arrival after
+# the launch up, the block's off MIDs still moving (~5 us, spec char settle), was 4.2 %
+# short).  xcheck_rel, xcheck_spread: the case's row (tt, PAR) against the case's
+# independent settled delays, each launch within xcheck_rel and the two launches'
+# spread (down / up - 1) within xcheck_spread of the case's.  The benches differ in
+# the bias (solved here on the replica, there on an and2 replica) and the output's
+# parasitic capacitance: the launch up, from the DC operating point in both, agrees to
+# 1.3 %; a bias offset scales both launches alike, so the spread is held closer.  The
+# unsettled launch (4.2 % short of settled in the case's own bench, 5.3 % in this one)
+# lies past both.
 # tol: SPICE / (STA on the same path and edges, its late derate divided out) must lie in
 # 1/(1 + tol) .. 1 + tol.  STA's tables time each stage from two input wires ramping at
 # one slew; in the block one wire of each pair ends slowly (the load pfet), and SPICE of
@@ -361,10 +377,10 @@ spec block rc {tt nom ss max}
 # the EN buffer's real output pair is 14 % slower than driven by an ideal pair ramp of the
 # same 20-80 % time).  The window holds that and catches a factor of 2 either way and min
 # for max (the reported rows' min-delay arrivals lie 32-51 % below their max).  It cannot catch a swapped rise/fall edge:
-# STA's two launches on these paths differ by < 1 %, SPICE's by 3-8 % (the report says so).
+# STA's two launches on these paths differ by < 1 %, SPICE's (settled) by 0.9-1.6 % (the report says so).
 spec block spice {vbp_start 0.0 window 0.01 dc_step 1e-3 iterations 3
-                  settle 2.0 lead 0.05 points 2000 options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}
-                  tol 0.25}
+                  observe 2.0 lead 0.05 points 1000 options {reltol=1e-4 abstol=1e-15 chgtol=1e-18}
+                  processes 2 settle_rel 0.005 xcheck_rel 0.025 xcheck_spread 0.01 tol 0.25}
 
 # --- block: structure, floorplan, power grid, checks (block/*, tests/50_block_*) ----
 # The datapath (block/block.tcl, wuscl::block::netlist): `width` data inputs D0.., each

@@ -14,7 +14,8 @@
 #     the way the logic says on both launches, its bias is the operating point, and STA
 #     on the same path and edges lies in the window of spec block spice tol; a factor of
 #     2 either way, min for max and a swapped sense each fail, and the window's edges
-#     just past / just inside on both sides.
+#     just past / just inside on both sides; each delay settled (the same launch after
+#     twice its wait within spec block spice settle_rel), just past / inside on both sides.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set top [wuscl::block::name]
@@ -354,7 +355,21 @@ foreach r $spice {
                                        inside [expr {$side eq "high" ? 1.0 - $m : 1.0 + $m}] 1] {
             set sim [expr {$q * $f * $at_sta}]
             check ${name}_window_${side}_${where}_[expr {$expect ? {passes} : {fails}}] \
-                {[holds [dict replace $r sim_ns $sim]] == $expect} "SPICE $sim ns against STA $sta ns"
+                {[holds [dict replace $r sim_ns $sim sim_wait2_ns $sim]] == $expect} "SPICE $sim ns against STA $sta ns"
+        }
+    }
+    # each delay from a settled launch: the same launch after twice the wait moves it by
+    # less than settle_rel (issue 24); just past / just inside that on each side, each launch
+    foreach {ev once twice} {this sim_ns sim_wait2_ns other other_sim_ns other_sim_wait2_ns} {
+        set a [dict get $r $once]
+        check ${name}_${ev}_settled {[wuscl::block::settled $a [dict get $r $twice]]} \
+            "$once $a ns, $twice [dict get $r $twice] ns"
+        foreach {side sgn} {longer 1 shorter -1} {
+            foreach {where f expect} [list past [expr {1.0 + $m}] 0 inside [expr {1.0 - $m}] 1] {
+                set b [expr {$a * (1.0 + $sgn * $f * [dict get [wuscl::spec block spice] settle_rel])}]
+                check ${name}_${ev}_settle_${side}_${where}_[expr {$expect ? {passes} : {fails}}] \
+                    {[holds [dict replace $r $twice $b]] == $expect} "$once $a ns, $twice $b ns"
+            }
         }
     }
     # sign-off: the reported (derated) max arrival bounds SPICE of the routed path from above.

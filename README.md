@@ -140,12 +140,13 @@ one Magic session and compares its Liberty with the one `make char` writes.
   block` writes, but for its run-time row (`tests/52_block_report.tcl`). Each of
   those paths is also simulated in ngspice, not through the Liberty
   (`block/spice.tcl`: the cells' extracted netlists wired as the Verilog, each net
-  with the SPEF's capacitance, the path sensitized on its own): SPICE is 11-20 %
+  with the SPEF's capacitance, the path sensitized on its own, each launch from a
+  settled block: `tests/53_block_settle.tcl`): SPICE is 11-20 %
   slower than STA without its derate and 6-15 % slower with it, so the reported
   arrivals are not upper bounds (a row `block sta bound` of `tests/unmet.tsv`). That
   comparison (window spec `block spice tol`) catches a factor of two, a swapped sense
   and min for max; it does not catch a swapped rise/fall edge (STA's two edges
-  differ by at most 0.5 % on these paths, SPICE's by up to 8.4 %), and its wires
+  differ by at most 0.5 % on these paths, SPICE's by up to 1.6 %), and its wires
   are OpenRCX's SPEF, not Magic's extraction of the routed block.
 - `tests/NN_*.tcl`, run in order: spec and bad input, the cell (DRC, LVS,
   regeneration; LVS is netgen's exact "Circuits match uniquely." with the kit's
