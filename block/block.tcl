@@ -1277,12 +1277,17 @@ proc wuscl::block::spice_ratio {sim sta} {
     return [expr {double($sim) / ($sta / $late)}]
 }
 # One SPICE row's failures (empty when it holds): each of its delays settled (the same
-# launch after twice the wait within settle_rel), the output pair went the way the
+# launch after twice the wait, at least, within settle_rel), the output pair went the way the
 # logic says on both launches, and SPICE against STA on the same path and edges lies in
 # 1/(1+tol) .. 1+tol (spec block spice tol).
 proc wuscl::block::spice_failures {r} {
     set tol [dict get [wuscl::spec block spice] tol]
     set bad {}
+    # (twice the wait as printed: to 1e-4 ns each)
+    if {![finite [dict get $r wait_ns]] || ![finite [dict get $r wait2_ns]] || [dict get $r wait_ns] <= 0 ||
+        [dict get $r wait2_ns] < 2.0 * [dict get $r wait_ns] - 3e-4} {
+        lappend bad "settle check: its second wait [dict get $r wait2_ns] ns is not twice the wait [dict get $r wait_ns] ns"
+    }
     foreach {once twice what} {sim_ns sim_wait2_ns launch other_sim_ns other_sim_wait2_ns "other launch"} {
         if {[catch {settled [dict get $r $once] [dict get $r $twice]} ok]} {
             lappend bad $ok

@@ -16,9 +16,9 @@
 # another, each from the DC operating point with the input at its pre-launch level and
 # after a wait (wuscl::block::launch_deck, launch_times), and the output pair's crossing
 # is timed from the input pair's.  Settled starts: the same launches after twice the
-# wait must give each delay within spec block spice settle_rel (tests/52; a launch that
-# followed the other one by the old spacing of 2x the STA arrival came out 4-9 % short,
-# issue 24, tests/53_block_settle).  VBN and VBP: solved on a replica of
+# wait must give each delay within spec block spice settle_rel (tests/52; a launch down
+# that followed the launch up by the old spacing of 2x the STA arrival came out 3.6-7.8 %
+# short of the settled one, issue 24, tests/53_block_settle).  VBN and VBP: solved on a replica of
 # the block's first cell by DC sweeps (its tail at the cells' op itail, its low output
 # at VDD - swing); the block's own tails and low output at that bias are recorded.
 # STA on the same path and the same edges (find_timing_paths -through every instance
@@ -27,11 +27,12 @@
 # would have to move with the path) is timed at the edges the block can produce.
 # Writes build/block/spice/ (decks, logs, sta script) and build/block/spice_paths.tsv:
 #   corner output from instances vector launch end sim_end sim_ns sta_ns
-#   other_sim_end other_sim_ns other_sta_ns wait_ns sim_wait2_ns other_sim_wait2_ns
-#   vbn vbp itail vlow
+#   other_sim_end other_sim_ns other_sta_ns wait_ns wait2_ns sim_wait2_ns
+#   other_sim_wait2_ns vbn vbp itail vlow
 # (launch, end: up or down, the pairs' differential direction, end by the logic,
 # sim_end as SPICE went; other_*: the opposite launch; wait_ns: the pre-launch wait,
-# *_wait2_ns: the same launch after twice it; itail, vlow: the block's).
+# wait2_ns the settle check's, twice it; *_wait2_ns: the launch after wait2_ns; itail,
+# vlow: the block's).
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require wuscl
 source [file join [file dirname [info script]] block.tcl]
@@ -79,6 +80,7 @@ proc decks {corner rows bias} {
     global nl
     set times [wuscl::block::launch_times $corner]
     set wait [dict get $times wait]
+    set wait2 [expr {2.0 * $wait}]
     set keys {}
     dict for {to r} $rows {
         set key [list [dict get $r launch_signal] [dict get $r vector]]
@@ -96,7 +98,7 @@ proc decks {corner rows bias} {
         dict set names $key $k
         foreach dir {up down} {
             set copies {}
-            foreach {tag w} [list w1 $wait w2 [expr {2.0 * $wait}]] {
+            foreach {tag w} [list w1 $wait w2 $wait2] {
                 dict set copies ${k}${dir}$tag [list signal $x vector $vec start [expr {$dir eq "up" ? 0 : 1}] \
                                                  edges [list $w] outputs $outs]
             }
@@ -114,7 +116,7 @@ proc decks {corner rows bias} {
                                                     [dict get $times observe] [dict get $times step] $control]
         }
     }
-    return [list $decks $names $wait]
+    return [list $decks $names $wait $wait2]
 }
 
 # The bias, solved on a replica (one copy of the block's first cell, its inputs at 1, as
@@ -208,7 +210,7 @@ dict for {corner rows} $todo {
 }
 set sta [sta_same_path $queries]
 
-set tsv "corner\toutput\tfrom\tinstances\tvector\tlaunch\tend\tsim_end\tsim_ns\tsta_ns\tother_sim_end\tother_sim_ns\tother_sta_ns\twait_ns\tsim_wait2_ns\tother_sim_wait2_ns\tvbn\tvbp\titail\tvlow\n"
+set tsv "corner\toutput\tfrom\tinstances\tvector\tlaunch\tend\tsim_end\tsim_ns\tsta_ns\tother_sim_end\tother_sim_ns\tother_sta_ns\twait_ns\twait2_ns\tsim_wait2_ns\tother_sim_wait2_ns\tvbn\tvbp\titail\tvlow\n"
 set tu [wuscl::spec lib time_unit]
 set procs [dict get $sp processes]
 set t0 [clock milliseconds]
@@ -216,15 +218,15 @@ set bias [wuscl::block::ngspice_many $dir [concat {*}[lmap corner [dict keys $to
 set all {}
 set plan {}
 dict for {corner rows} $todo {
-    lassign [decks $corner $rows [dict get $bias ${corner}_bias]] d names wait
+    lassign [decks $corner $rows [dict get $bias ${corner}_bias]] d names wait wait2
     set all [dict merge $all $d]
-    dict set plan $corner [list [dict keys $d] $names $wait]
+    dict set plan $corner [list [dict keys $d] $names $wait $wait2]
 }
 set results [wuscl::block::ngspice_many $dir $all $procs]
 puts [format "spice: %d decks of 2 copies of the block, %d at a time, %.1f s" [dict size $all] $procs \
           [expr {([clock milliseconds] - $t0) / 1000.0}]]
 dict for {corner rows} $todo {
-    lassign [dict get $plan $corner] decknames names wait
+    lassign [dict get $plan $corner] decknames names wait wait2
     set res [dict get $bias ${corner}_bias]
     foreach dn $decknames { set res [dict merge $res [dict get $results $dn]] }
     dict for {to r} $rows {
@@ -241,7 +243,7 @@ dict for {corner rows} $todo {
         append tsv [join [list $corner $to [dict get $r from] [join [dict get $r instances] ,] $vec $launch [dict get $r end] \
                               [dict get $d $launch w1 dir] [dict get $d $launch w1 delay] [format %.4f [dict get $sta $corner/$to/this]] \
                               [dict get $d $other w1 dir] [dict get $d $other w1 delay] [format %.4f [dict get $sta $corner/$to/other]] \
-                              [format %.4f [expr {$wait / $tu}]] [dict get $d $launch w2 delay] [dict get $d $other w2 delay] \
+                              [format %.4f [expr {$wait / $tu}]] [format %.4f [expr {$wait2 / $tu}]] [dict get $d $launch w2 delay] [dict get $d $other w2 delay] \
                               [dict get $res vbn] [dict get $res vbp] [format %.6g [dict get $res itail]] \
                               [format %.6g [dict get $res vlow]]] \t]\n
     }

@@ -367,8 +367,9 @@ spec block rc {tt nom ss max}
 # spread (down / up - 1) within xcheck_spread of the case's.  The benches differ in
 # the bias (solved here on the replica, there on an and2 replica) and the output's
 # parasitic capacitance: the launch up, from the DC operating point in both, agrees to
-# 1.3 %; a bias offset scales both launches alike, so the spread is held closer.  The
-# unsettled launch (4.2 % short of settled in the case's own bench, 5.3 % in this one)
+# 1.3 % (the launch down, settled, 1.2 %); a bias offset scales both launches alike, so
+# the spread is held closer.  The unsettled launch down (4.2 % short of settled in either
+# bench, 5.3 % below the case's settled value in this one; spread -3.0 % against +1.2 %)
 # lies past both.
 # tol: SPICE / (STA on the same path and edges, its late derate divided out) must lie in
 # 1/(1 + tol) .. 1 + tol.  STA's tables time each stage from two input wires ramping at

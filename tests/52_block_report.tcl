@@ -372,6 +372,10 @@ foreach r $spice {
             }
         }
     }
+    # ... and the settle check's second wait is twice the first: a shorter one fails
+    set w [dict get $r wait_ns]
+    check ${name}_settle_wait_short_fails {![holds [dict replace $r wait2_ns [format %.4f [expr {(2.0 - $m) * $w}]]]]}
+    check ${name}_settle_wait_twice_passes {[holds [dict replace $r wait2_ns [format %.4f [expr {2.0 * $w}]]]]}
     # sign-off: the reported (derated) max arrival bounds SPICE of the routed path from above.
     # Not yet: SPICE is 6-15 % slower (tests/unmet.tsv, row `block sta bound`); just past and
     # just inside the bound on this row's own figures
