@@ -14,7 +14,8 @@
 #     the way the logic says on both launches, its bias is the operating point, and STA
 #     on the same path and edges lies in the window of spec block spice tol; a factor of
 #     2 either way, min for max and a swapped sense each fail, and the window's edges
-#     just past / just inside on both sides.
+#     just past / just inside on both sides; each delay settled (the same launch after
+#     twice its wait within spec block spice settle_rel), just past / inside on both sides.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set top [wuscl::block::name]
@@ -354,9 +355,27 @@ foreach r $spice {
                                        inside [expr {$side eq "high" ? 1.0 - $m : 1.0 + $m}] 1] {
             set sim [expr {$q * $f * $at_sta}]
             check ${name}_window_${side}_${where}_[expr {$expect ? {passes} : {fails}}] \
-                {[holds [dict replace $r sim_ns $sim]] == $expect} "SPICE $sim ns against STA $sta ns"
+                {[holds [dict replace $r sim_ns $sim sim_wait2_ns $sim]] == $expect} "SPICE $sim ns against STA $sta ns"
         }
     }
+    # each delay from a settled launch: the same launch after twice the wait moves it by
+    # less than settle_rel (issue 24); just past / just inside that on each side, each launch
+    foreach {ev once twice} {this sim_ns sim_wait2_ns other other_sim_ns other_sim_wait2_ns} {
+        set a [dict get $r $once]
+        check ${name}_${ev}_settled {[wuscl::block::settled $a [dict get $r $twice]]} \
+            "$once $a ns, $twice [dict get $r $twice] ns"
+        foreach {side sgn} {longer 1 shorter -1} {
+            foreach {where f expect} [list past [expr {1.0 + $m}] 0 inside [expr {1.0 - $m}] 1] {
+                set b [expr {$a * (1.0 + $sgn * $f * [dict get [wuscl::spec block spice] settle_rel])}]
+                check ${name}_${ev}_settle_${side}_${where}_[expr {$expect ? {passes} : {fails}}] \
+                    {[holds [dict replace $r $twice $b]] == $expect} "$once $a ns, $twice $b ns"
+            }
+        }
+    }
+    # ... and the settle check's second wait is twice the first: a shorter one fails
+    set w [dict get $r wait_ns]
+    check ${name}_settle_wait_short_fails {![holds [dict replace $r wait2_ns [format %.4f [expr {(2.0 - $m) * $w}]]]]}
+    check ${name}_settle_wait_twice_passes {[holds [dict replace $r wait2_ns [format %.4f [expr {2.0 * $w}]]]]}
     # sign-off: the reported (derated) max arrival bounds SPICE of the routed path from above.
     # Not yet: SPICE is 6-15 % slower (tests/unmet.tsv, row `block sta bound`); just past and
     # just inside the bound on this row's own figures
