@@ -14,7 +14,8 @@
 #   7 lvs       tclsh block/lvs.tcl         netgen against the Verilog + CDL, block and cut case
 #   8 spice     tclsh block/spice.tcl       each reported slowest path in ngspice on the cells'
 #                                           extracted netlists and the SPEF, against STA on it
-#   9 summary   reports/<name>.md
+#   9 summary   reports/<name>.md (wuscl::block::summary_text) and reports/bias_distribution.md
+#               (wuscl::block::bias_report_text: the bias grid as built and its coupling)
 # Usage: tclsh bin/block.tcl ?first-step? ?last-step?
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -54,6 +55,7 @@ foreach n [list $first $last] {
 proc summary {} {
     global out root
     wuscl::write_atomic [file join $root reports [wuscl::block::name].md] [wuscl::block::summary_text $out]
+    wuscl::write_atomic [wuscl::block::bias_report_file] [wuscl::block::bias_report_text $out]
 }
 
 set on 0

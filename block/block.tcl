@@ -536,6 +536,100 @@ proc wuscl::block::bias_dt {fig add} {
     return [bias_delay_change [dict get $b VBN] [dict get $b VBP]]
 }
 
+# The coupling figures of a routed block from its route results R (route.txt as a dict)
+# and Magic's flat extraction RCTEXT: {NET {c_fF q_fC pairs nodes top bump_mV wire_um} ...}
+# per bias net, the bump (mV) = charge / C.  tests/51 judges them, the bias report states
+# them: one computation for both.
+proc wuscl::block::bias_figures {r rctext} {
+    set caps [bias_caps $rctext]
+    set swing [dict get [wuscl::spec op swing] default]
+    set fig {}
+    foreach n [bias] {
+        set f [bias_charge $n [dict get $caps $n] $swing]
+        dict set f bump_mV [expr {[dict get $f c_fF] > 0 ? 1000.0 * [dict get $f q_fC] / [dict get $f c_fF] : 0}]
+        dict set f wire_um [get $r bias_${n}_wire_um]
+        dict set fig $n $f
+    }
+    return $fig
+}
+
+# --- the bias report (reports/bias_distribution.md; bin/block.tcl writes it, tests/51) -------
+
+proc wuscl::block::bias_report_file {} { return [file join $::wuscl::root reports bias_distribution.md] }
+# The report from what `make block` left in OUT (route.txt, magic_rc/): the scheme with
+# the spec's numbers, the grid as built, the coupling figures and their verdict.  Every
+# figure in it is remade by `make block`; it holds no run time.
+proc wuscl::block::bias_report_text {out} {
+    set top [name]
+    set r [result [file join $out route.txt]]
+    set fig [bias_figures $r [slurp [file join $out magic_rc $top.rc.spice]]]
+    set g [wuscl::spec bias grid]
+    set k [wuscl::spec bias coupling]
+    set limit [dict get $k limit]
+    set swing [dict get [wuscl::spec op swing] default]
+    lassign [dict get $g patch] player pw ph
+    set s "# Bias distribution of the block $top\n\n"
+    append s "Written by bin/block.tcl (make block) from build/block/ (route.txt and Magic's flat\n"
+    append s "extraction magic_rc/$top.rc.spice); tests/51_block_bias_coupling.tcl checks that the\n"
+    append s "committed text is what it writes.  The scheme is block/bias.tcl, its numbers spec bias\n"
+    append s "grid, spec block pdn and spec bias coupling.\n\n"
+    append s "## The scheme: four combs\n\n"
+    append s "Each of VPWR, VGND, VBN and VBP is one comb of special nets, built like a power grid\n"
+    append s "and never routed: a [dict get [wuscl::spec block pdn] bar_layer] bar beside the core and one finger per row.\n"
+    append s "VPWR and VBN stand left of the core, VGND and VBP right of it, the bias bar nearer\n"
+    append s "the core, so no finger crosses another net's bar.\n\n"
+    append s "- Supply fingers are the rows' met1 rails, drawn out to their bar with a\n"
+    append s "  [join [dict get [wuscl::spec block pdn] via_stack] { + }] stack; the bar carries the block pin.\n"
+    append s "  No strap crosses the core.\n"
+    append s "- Bias fingers are [dict get $g layer] stripes ([dict get $g width] wide) at the cells' bias pin heights\n"
+    append s "  (cell-local [join [lmap {n y} [dict get $g via_y] {format "%s %s" $n $y}] {, }]; the two trade places in FS rows), from the\n"
+    append s "  bar to the far core edge.  Each cell pin gets one [join [dict get $g via_stack] { + }] stack; its $player\n"
+    append s "  pad (grown to $pw x $ph um for the minimum area) is all the grid puts on a signal layer.\n"
+    append s "- Signals route on [dict get [wuscl::spec block layers] signal_min]..[dict get [wuscl::spec block layers] signal_max] only (spec block layers), so the stripes and\n"
+    append s "  bars take no routing track.  The grid is built after detailed placement (block/pnr.tcl).\n\n"
+    append s "The grid as built:\n\n"
+    append s "| net | [dict get $g layer] stripes | stripes on its bar | cell pins with a via stack | wire, stripes and bar (um) |\n|---|---|---|---|---|\n"
+    foreach n [bias] {
+        append s "| $n | [get $r bias_${n}_stripes] | [get $r bias_${n}_stripes_on_bar] | [get $r bias_${n}_tapped] of [get $r bias_${n}_iterms] | [get $r bias_${n}_wire_um] |\n"
+    }
+    append s "\nThe grid was chosen over VBN and VBP routed as ordinary nets (block/pnr.tcl\n"
+    append s "WUSCL_BIAS=tree) by comparing detailed-route time and signal wire with them and with the\n"
+    append s "bias pins left unconnected (WUSCL_BIAS=open, bare).  No command of the project remakes that\n"
+    append s "comparison, so none of its figures is stated here.\n\n"
+    append s "## Coupling (tests/51_block_bias_coupling.tcl)\n\n"
+    append s "Magic's flat extraction of the routed block (every capacitance) gives each bias net's\n"
+    append s "capacitance to each neighbour.  Charge of the neighbours switching by the [format %.1f $swing] V swing,\n"
+    append s "each the way that harms (a differential pair puts |Cc_P - Cc_N| x swing on the net),\n"
+    append s "over the net's own capacitance (without the other bias net's and without the cells' gate\n"
+    append s "capacitance: both left out make the bump larger); delay change exp(bN/nUt + sP bP) - 1\n"
+    append s "with nUt [format %.1f [dict get $k nut_mv]] mV and sP [dict get $k sp_per_mv] /mV (spec bias coupling; tests/51 checks them\n"
+    append s "against ngspice's operating-range tables after extraction).\n\n"
+    append s "| net | wire (um) | C (fF) | signal pairs beside it | other nodes beside it | charge (fC) | bump (mV) |\n|---|---|---|---|---|---|---|\n"
+    foreach n [bias] {
+        set f [dict get $fig $n]
+        append s [format "| %s | %s | %.1f | %d | %d | %.3f | %.1f |\n" $n [dict get $f wire_um] [dict get $f c_fF] \
+            [dict get $f pairs] [dict get $f nodes] [dict get $f q_fC] [dict get $f bump_mV]]
+    }
+    set dt [bias_dt $fig 0.0]
+    set need [bias_decap_needed $fig]
+    set dt_vbn [bias_delay_change [dict get $fig VBN bump_mV] 0.0]
+    append s [format "\nWorst delay change %.0f %% against the limit of %.0f %% (the late derate):\n" [expr {100 * $dt}] [expr {100 * $limit}]]
+    if {[bias_coupling_ok $dt]} {
+        append s "met.\n"
+    } else {
+        append s "not met, a row of tests/unmet.tsv (bias coupling).  Wire alone cannot hold a bias net\n"
+        append s [format "against its neighbours: %.0f fF more on each bias net meets the limit (tests/51: it\n" $need]
+        append s "does, and 1 % less does not), or a bias source that holds VBN/VBP over a cell's delay.\n"
+        append s "That belongs to scl_bias (tests/unmet.tsv, block bias).\n"
+    }
+    append s [format "\nThe VBP term uses the settled swing's sensitivity (1 mV of VBP moves the swing by\nexp(sP) - 1 = %.1f %%), an upper bound for a bump that decays; the VBN bump alone gives\n%.0f %%" \
+        [expr {100 * (exp([dict get $k sp_per_mv]) - 1)}] [expr {100 * $dt_vbn}]]
+    append s [expr {[bias_coupling_ok $dt_vbn] ? ".\n" : ", past the limit by itself, so the verdict does not hang on the VBP term.\n"}]
+    append s "Not yet measured: a transient in ngspice of a cell with a bumped VBP, and the gate\n"
+    append s "capacitance of the tails (both would lower the figure).\n"
+    return $s
+}
+
 proc wuscl::block::get {d args} {
     if {[dict exists $d {*}$args]} { return [dict get $d {*}$args] }
     return missing

@@ -132,8 +132,8 @@ switch $bias_mode {
 # --- routing -------------------------------------------------------------------------------
 set_routing_layers -signal [dict get $layers signal_min]-[dict get $layers signal_max]
 # -allow_congestion: a congested global route goes on to the detailed router, whose
-# violations (route_drc.rpt) are the gate; the experiment's control and grid runs
-# (reports/bias_distribution.md) both finish that way
+# violations (route_drc.rpt) are the gate; the bias experiment's control and grid runs
+# (WUSCL_BIAS, spec block variant) both finish that way
 global_route -verbose -allow_congestion
 # the process's CPU seconds (user + system, /proc/self/stat): CPU over wall time
 # of the detailed router shows how many of its threads it kept busy

@@ -122,14 +122,13 @@ spec bias lef_use  analog
 # area 0.24), the supplies' via stacks alike: all the grid puts on a signal layer.  Stripe
 # and bar width 0.33 = the via3's met4 pad (>= met4.1 0.30): the bias nets carry gate
 # leakage only, so no wider metal is needed.  pnr.tcl builds the grid after detailed
-# placement, so every mode (grid, tree, open, bare) places alike.
-# Measured (reports/bias_distribution.md: 60 %, seed 42, 3 threads, against the same
-# netlist with nothing reaching the bias pins, WUSCL_BIAS=bare): width 64 (152 cells)
-# detailed route 28 s against 42 s, signal wire 6485 against 6425 um (1.009x, met2 +1.0 %);
-# 502 cells (variant bias_500) 282 s against 268 s (1.05x), wire 28358 against 28141 um
-# (1.008x); against the pins disconnected (open) 0.19x / 0.14x the time, 1.013x / 1.019x
-# the wire.  The first grid, met3 stripes per row tied by met4 spines between met4 supply
-# straps, took 2 of each row's 4 met3 tracks: 750 s against 292 s, wire 1.16x.
+# placement, so every mode (grid, tree, open, bare) places alike.  The grid was chosen over
+# routed trees (tree) by detailed-route time and signal wire against the controls (open,
+# bare) on larger variants of the block (spec block variant); no command of the project
+# remakes that comparison, so no figure of it is claimed (reports/bias_distribution.md,
+# written by make block, states the grid as built and its coupling).  What holds by
+# construction: met4 carries no signal route (spec block layers), so the stripes take no
+# routing track.
 spec bias grid {layer met4 width 0.33 via_y {VBN 1.70 VBP 1.02} via_stack {M2M3_PR M3M4_PR}
     via2_pad_h 0.37 bar_space 0.30 patch {met3 0.76 0.33}}
 
@@ -376,12 +375,13 @@ spec block spice {vbp_start 0.0 window 0.01 dc_step 1e-3 iterations 3
 # = 16 cells, seven stages on the longest path.
 spec block width         6
 spec block enable_fanout 3
-# The bias-distribution experiment (issue 7 item 4, outside CI; reports/bias_distribution.md):
-# WUSCL_BLOCK_VARIANT=bias_size routes the block at the density the issue measured the
-# routed bias trees at (60 %), with the datapath 64 wide (22 + 64 + 63 + 1 + 2 = 152
-# cells, 24 rows; the issue's 500 were scl_spine's buf_1 cells), on the 3 threads a
-# helper owns on the shared machine.  pnr.tcl writes the variant's netlist into its run
-# folder (WUSCL_BLOCK_PNR_DIR); block/netlist.tcl refuses a variant.
+# The bias-distribution experiment (issue 7 item 4, outside CI; no make target runs it and
+# no committed report states its figures): WUSCL_BLOCK_VARIANT=bias_size routes the block
+# at the density the issue measured the routed bias trees at (60 %), with the datapath 64
+# wide (22 + 64 + 63 + 1 + 2 = 152 cells, 24 rows; the issue's 500 were scl_spine's buf_1
+# cells), on the 3 threads a helper owns on the shared machine.  pnr.tcl writes the
+# variant's netlist into its run folder (WUSCL_BLOCK_PNR_DIR); block/netlist.tcl refuses
+# a variant.
 spec block variant bias_size {width 64 utilization 0.60 threads 3}
 # ... and at the issue's size: 72 + 214 + 213 + 1 + 2 = 502 cells.
 spec block variant bias_500 {width 214 utilization 0.60 threads 3}

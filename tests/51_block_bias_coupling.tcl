@@ -5,7 +5,9 @@
 # neighbours put on it when they switch, and the worst delay change of a cell from the
 # bumps on VBN and VBP (the model and the limit: spec bias coupling).  The sensitivities
 # in the spec are checked against the operating-range tables ngspice wrote after
-# extraction (reports/<cell>_operating_point.md).
+# extraction (reports/<cell>_operating_point.md).  reports/bias_distribution.md states these
+# figures: it must be what make block writes from this build (bin/block.tcl ->
+# wuscl::block::bias_report_text), in the working copy and in git HEAD.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $::wuscl_root block block.tcl]
 set out [file join $::wuscl_root build block]
@@ -27,19 +29,43 @@ foreach n [wuscl::block::bias] {
 # --- capacitance to each neighbour, the charge, the bump -----------------------------------------
 set rc [file join $out magic_rc $top.rc.spice]
 check coupling_extraction_exists {[file exists $rc]} "missing $rc (run make block)"
-set caps [wuscl::block::bias_caps [wuscl::block::text $rc]]
-set fig {}
+# the figures the bias report states (wuscl::block::bias_figures: one computation for both)
+set fig [wuscl::block::bias_figures $r [wuscl::block::text $rc]]
 foreach n [wuscl::block::bias] {
-    set f [wuscl::block::bias_charge $n [dict get $caps $n] $swing]
-    dict set fig $n $f
+    set f [dict get $fig $n]
     set nb [expr {[dict get $f pairs] + [dict get $f nodes]}]
     check coupling_${n}_extracted {[dict get $f c_fF] > 0 && $nb > 0} "$n: no capacitance or no neighbour in $rc"
-    set bump [expr {[dict get $f c_fF] > 0 ? 1000.0 * [dict get $f q_fC] / [dict get $f c_fF] : 0}]
-    dict set fig $n bump_mV $bump
     puts [format "INFO: %s wire %s um, C %.2f fF (without the other bias net), %d signal pairs and %d nodes beside it, charge %.3f fC at swing %.2f V: bump %.2f mV" \
-        $n [wuscl::block::get $r bias_${n}_wire_um] [dict get $f c_fF] [dict get $f pairs] [dict get $f nodes] \
-        [dict get $f q_fC] $swing $bump]
+        $n [dict get $f wire_um] [dict get $f c_fF] [dict get $f pairs] [dict get $f nodes] \
+        [dict get $f q_fC] $swing [dict get $f bump_mV]]
     puts "INFO: $n largest neighbours (fF): [dict get $f top]"
+}
+
+# --- the report: reports/bias_distribution.md is what make block writes from this build -----------
+# (bin/block.tcl -> wuscl::block::bias_report_text), in the working copy and in git HEAD;
+# it holds no run time, so the whole text must match
+set rpt [wuscl::block::bias_report_file]
+set regen ""
+if {[file exists $rc] && [file exists [file join $out route.txt]]} {
+    if {[catch {wuscl::block::bias_report_text $out} regen]} {
+        check bias_report_generates 0 $regen
+        set regen ""
+    }
+}
+set head [committed $rpt]
+check bias_report_committed {$head ne ""} "$rpt is not committed"
+if {$regen ne ""} {
+    check bias_report_written_is_regenerated {[wuscl::block::text $rpt] eq $regen} "$rpt is not what make block writes from build/block"
+    check bias_report_committed_is_regenerated {$head eq $regen} "$rpt in git HEAD is not what make block writes from build/block"
+    # every figure of the coupling table is the build's (self-test: one digit moved fails)
+    set moved [regsub {(\| VBN \| [^|]+\| )(\d)} $regen {\1X}]
+    check bias_report_selftest_digit_moved {$moved ne $regen && $moved ne [wuscl::block::bias_report_text $out]}
+    foreach n [wuscl::block::bias] {
+        set f [dict get $fig $n]
+        set row [format "| %s | %s | %.1f | %d | %d | %.3f | %.1f |" $n [dict get $f wire_um] [dict get $f c_fF] \
+            [dict get $f pairs] [dict get $f nodes] [dict get $f q_fC] [dict get $f bump_mV]]
+        check bias_report_row_$n {[string first $row $regen] >= 0} "no row '$row' in the report"
+    }
 }
 
 # --- the gate: worst delay change of a cell ----------------------------------------------------

@@ -17,7 +17,8 @@ test after extraction, with N = 1 and 64 extracted cells at the CI corners and
 datasheet (`libs.ref/wuscl/doc/`) says which kit functions come free by swapping
 rails (nand2, or2, nor2 from and2; xnor2 from xor2). `reports/` holds the sizing
 study, each cell against its sky130_fd_sc_hd counterpart at 0.5 V, and the routed
-block `scl_datapath`.
+block `scl_datapath` and its bias grid; every file there and every datasheet is what a
+make target writes (`tests/61_report_writers.tcl` names the target for each).
 
 Not yet in the library: the mission's first release also names `scl2cmos_1` and `cmos2scl_1`: neither exists yet (the
 converters between SCL and CMOS levels), so neither does the check of the fault it names,
@@ -222,9 +223,12 @@ xcheck-loop` its independent bench, `tests/24_bias_loop.tcl` judges both.
   beside the core and one met4 stripe per row, a via2 + via3 stack onto each
   cell's pin; the supplies' rails are tied the same way, by one met4 bar each,
   so no strap crosses the core (`block/bias.tcl`, spec `bias grid` and `block
-  pdn`; routing time and wire against
-  routed trees and open pins in `reports/bias_distribution.md`; the coupling of
-  the stripes to their neighbours in `tests/51_block_bias_coupling.tcl`).
+  pdn`). met4 carries no signal route, so the stripes take no routing track. The
+  grid was chosen over routed trees by comparing routing time and wire with them
+  and with the bias pins left open; no command remakes that comparison, so it is
+  not claimed. `make block` writes the grid as built and the coupling of the
+  stripes to their neighbours in `reports/bias_distribution.md`
+  (`tests/51_block_bias_coupling.tcl` checks it).
   Horizontal met2 stripes along the row would cut every vertical met2 track (an
   earlier prototype block failed global routing that way); the reason is in the
   spec's bias section.
