@@ -8,8 +8,8 @@
 #     run the entry's script; a writer the script does not load,
 #   * a writer that no longer has the text that makes the path, or whose text, read as
 #     a glob, does not match the entry's files,
-#   * a report, datasheet or the README saying a person made it ("by hand", "manually",
-#     "hand-written").
+#   * a report, datasheet, the README or tests/unmet.tsv saying a person made it ("by
+#     hand", "manually", "hand-written").
 # Self-tests: a fake extra report with no writer, a report saying "by hand" or
 # "manually", a writer without its path, a missing target, a recipe without the script,
 # a stale entry, a file two entries cover, a fragment that does not match its files; and
@@ -118,7 +118,7 @@ proc report_writer_problems {registry files read person_words} {
             lappend problems "$f: [llength [dict get $covered $f]] entries cover it"
         }
     }
-    foreach f [concat [lsearch -all -inline -not -glob $files *.png] README.md] {
+    foreach f [concat [lsearch -all -inline -not -glob $files *.png] $::report_claim_files] {
         set t [{*}$read $f]
         foreach w $person_words {
             foreach line [regexp -all -inline -nocase -line -- "^.*$w.*\$" $t] {
@@ -171,6 +171,8 @@ foreach {tag text} {by_hand "Written by hand from runs outside CI.\n"
 }
 set bad [problems_with [list README.md "[repo_text README.md]\nThe table was written by hand.\n"]]
 check selftest_readme_says_by_hand_fails {[one_problem $bad "README.md says a person made it*"]} $bad
+set bad [problems_with [list tests/unmet.tsv "[repo_text tests/unmet.tsv]x\ty\t\tmeasured manually\tz\tw\n"]]
+check selftest_unmet_says_manually_fails {[one_problem $bad "tests/unmet.tsv says a person made it*"]} $bad
 # just inside: words near the forbidden ones
 set bad [problems_with [list $rep "[repo_text $rep]The router handled it; bin/block.tcl writes this; hands-on, beforehand, handwriting is no claim.\n"]]
 check selftest_report_near_words_pass {![llength $bad]} $bad

@@ -36,6 +36,8 @@ set report_writers {
 }
 # the folders whose every file must have an entry
 set report_dirs {reports libs.ref/wuscl/doc}
-# words that say a person made a file's content (checked in every text file of
-# report_dirs and in the README)
+# the other files that state figures (checked for report_person_words too)
+set report_claim_files {README.md tests/unmet.tsv}
+# words that say a person made a file's content, checked in every text file of
+# report_dirs and in report_claim_files (no capturing group: each match is one problem)
 set report_person_words {{\mby\s+hand\M} {\mmanually\M} {\mhand-?(?:written|edited|made|typed|copied)\M}}
