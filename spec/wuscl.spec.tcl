@@ -76,12 +76,12 @@ spec template kit_hvtp_y  1.25        ;# bottom of the hd cells' hvtp (lvtn.9 ke
 # VBN and VBP enter every SCL cell on their own met2 pins: a short vertical met2
 # segment on a met2 routing track (x = 0.23 + k*0.46, the kit's met2 grid), never
 # on the shared met1 rails.  The block routes them as nets.
-# Why not horizontal met2 stripes abutting along the row: they cut every vertical
-# met2 track of every row, so all north-south routing must climb to met4; a
-# 540-cell prototype block failed global routing at 50-60 % utilisation that way,
-# and kit taps and fills break abutted stripes anyway.  A vertical pin takes one
-# met2 track for a fraction of one row and leaves the rest of the grid open, so a
-# 500-cell block at 60 % routes like any block of signal pins.
+# Why not horizontal met2 stripes abutting along the row: they would cut every
+# vertical met2 track of every row, so all north-south routing would have to climb
+# to met4, and kit taps and fills break abutted stripes anyway.  A vertical pin
+# takes one met2 track for a fraction of one row and leaves the rest of the grid
+# open (the routed block of make block routes its signals past them).  No command
+# builds a block with stripes, so no routing figure of one is stated.
 spec bias layer    met2
 spec bias width    0.14      ;# met2.1 minimum width
 spec bias y        {0.60 2.12}  ;# pin segment bottom/top: clear of both rails (met2 has no rail)

@@ -253,9 +253,9 @@ xcheck-loop` its independent bench, `tests/24_bias_loop.tcl` judges both.
   not claimed. `make block` writes the grid as built and the coupling of the
   stripes to their neighbours in `reports/bias_distribution.md`
   (`tests/51_block_bias_coupling.tcl` checks it).
-  Horizontal met2 stripes along the row would cut every vertical met2 track (an
-  earlier prototype block failed global routing that way); the reason is in the
-  spec's bias section.
+  Horizontal met2 stripes along the row would cut every vertical met2 track, so
+  every north-south route would have to climb to met4 (the spec's bias section;
+  no command builds such a block, so no routing result of one is claimed).
 - VBN/VBP carry a DC bias, no logic value. LEF: `USE ANALOG`; Liberty: bias
   rails, `pg_pin` with a deep-well `pg_type` and `physical_connection :
   routing_pin` (the spec's bias section says why). So OpenSTA keeps them out of
