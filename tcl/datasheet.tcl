@@ -587,14 +587,8 @@ proc wuscl::ds_vbp_pin_caps {} {
 # the spec meant to run: a corner the report does not hold is said to fail.
 # Returns dict corner -> N -> {ok 0|1 rows R tail {lo hi} swing {lo hi} vbn {lo hi} vbp {lo hi}}
 # (percent and mV as printed, over every point of every run with N loads); a corner or run
-# the report says was not simulated gets N "-" with ok 0.  The gates are the DC test's
-# (tests/sim/bias.tcl bias_dc_errors): VBN and VBP strictly inside the rails, every tail
-# within bias_dc itail_tol of itail, every swing within sim swing_tol.  The report prints
-# two decimals (tail, swing) and one (mV), so a printed figure holds only when every value
-# that prints as it does holds: -5.00 % may be -5.004 %, and is not counted as inside 5 %.
+# the report says was not simulated gets N "-" with ok 0.
 proc wuscl::ds_bias_dc_verdict {text} {
-    set tol_tail [expr {100.0 * [dict get [spec bias_dc] itail_tol]}]
-    set tol_swing [expr {100.0 * [spec sim swing_tol rel]}]
     set r {}; set corner {}
     foreach line [split $text \n] {
         if {[regexp {^## (\S+)$} $line -> corner]} {
@@ -610,21 +604,14 @@ proc wuscl::ds_bias_dc_verdict {text} {
         set f [lmap x [split [string trim $line |] |] {string trim $x}]
         if {[llength $f] != 11 || ![string is integer -strict [lindex $f 1]]} continue
         lassign $f tag n sw iref vbn vbp tmin tmax smin smax ib
-        set vdd [expr {1000.0 * [dict get [spec corner $corner] vdd]}]
-        # inside only when the whole interval the printed figure stands for is inside
-        set ok [expr {$vbn - 0.05 > 0 && $vbn + 0.05 < $vdd && $vbp - 0.05 > 0 && $vbp + 0.05 < $vdd
-                      && abs($tmin) + 0.005 <= $tol_tail && abs($tmax) + 0.005 <= $tol_tail
-                      && abs($smin) + 0.005 <= $tol_swing && abs($smax) + 0.005 <= $tol_swing}]
-        if {![dict exists $r $corner $n]} {
-            dict set r $corner $n [dict create ok 1 rows 0 tail [list $tmin $tmax] swing [list $smin $smax] \
-                vbn [list $vbn $vbn] vbp [list $vbp $vbp]]
-        }
-        set e [dict get $r $corner $n]
-        dict set e ok [expr {[dict get $e ok] && $ok}]
+        set row [dict create tail [list $tmin $tmax] swing [list $smin $smax] vbn [list $vbn $vbn] vbp [list $vbp $vbp]]
+        set vdd [dict get [spec corner $corner] vdd]
+        set e [expr {[dict exists $r $corner $n] ? [dict get $r $corner $n] : [dict merge $row {ok 1 rows 0}]}]
         dict incr e rows
-        foreach {k lo hi} [list tail $tmin $tmax swing $smin $smax vbn $vbn $vbn vbp $vbp $vbp] {
-            lassign [dict get $e $k] a b
-            dict set e $k [list [expr {min($a, $lo)}] [expr {max($b, $hi)}]]
+        dict for {q range} $row {
+            if {[ds_bias_dc_outside $q {*}$range $vdd]} { dict set e ok 0 }
+            lassign [dict get $e $q] a b
+            dict set e $q [list [expr {min($a, [lindex $range 0])}] [expr {max($b, [lindex $range 1])}]]
         }
         dict set r $corner $n $e
     }
@@ -634,40 +621,40 @@ proc wuscl::ds_bias_dc_verdict {text} {
     }
     return $r
 }
-# The verdict of one corner of ds_bias_dc_verdict (VDD: the corner's, V): {held fails} with held the largest N
-# whose runs all hold (with every smaller N holding too), 0 if none; and what fails,
-# "quantity lo..hi unit" over the corner's rows, for each quantity outside its gate.
+# Whether a printed range LO..HI of one of the report's figures Q may lie outside the DC
+# test's gate (tests/sim/bias.tcl bias_dc_errors) at a corner of VDD volts: tail and swing
+# (percent, two decimals) within bias_dc itail_tol and sim swing_tol, VBN and VBP (mV, one
+# decimal) strictly inside the rails.  A printed figure holds only when every value that
+# prints as it does holds: -5.00 % may be -5.004 %, and is not counted as inside 5 %.
+proc wuscl::ds_bias_dc_outside {q lo hi vdd} {
+    switch $q {
+        tail    { set lim [expr {100.0 * [dict get [spec bias_dc] itail_tol]}] }
+        swing   { set lim [expr {100.0 * [spec sim swing_tol rel]}] }
+        vbn - vbp { return [expr {$lo - 0.05 <= 0 || $hi + 0.05 >= 1000.0 * $vdd}] }
+        default { error "wuscl: bias DC report: no figure $q" }
+    }
+    return [expr {max(abs($lo), abs($hi)) + 0.005 > $lim}]
+}
+# The verdict of one corner of ds_bias_dc_verdict (VDD: the corner's, V): {held fails} with
+# held the largest N whose runs all hold (with every smaller N holding too), 0 if none; and
+# what fails, each figure outside its gate over the corner's rows with its range.
 proc wuscl::ds_bias_dc_corner {runs vdd} {
     set held 0
     foreach n [lsort -integer [lmap k [dict keys $runs] { if {$k eq "-"} continue; set k }]] {
         if {![dict get $runs $n ok]} break
         set held $n
     }
-    if {[dict exists $runs -]} { set held 0 }
-    set tol(tail) [expr {100.0 * [dict get [spec bias_dc] itail_tol]}]
-    set tol(swing) [expr {100.0 * [spec sim swing_tol rel]}]
     set fails {}
-    if {[dict exists $runs -]} { lappend fails "a run not simulated" }
-    foreach q {tail swing} {
-        set lo {}; set hi {}
-        dict for {n e} $runs {
-            if {$n eq "-"} continue
-            lassign [dict get $e $q] a b
-            set lo [expr {$lo eq "" ? $a : min($lo, $a)}]; set hi [expr {$hi eq "" ? $b : max($hi, $b)}]
-        }
-        if {$lo ne "" && (abs($lo) + 0.005 > $tol($q) || abs($hi) + 0.005 > $tol($q))} {
+    if {[dict exists $runs -]} { set held 0; lappend fails "a run not simulated" }
+    foreach q {tail swing vbn vbp} {
+        set xs {}
+        dict for {n e} $runs { if {$n ne "-"} { lappend xs {*}[dict get $e $q] } }
+        if {![llength $xs]} continue
+        set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+        if {![ds_bias_dc_outside $q $lo $hi $vdd]} continue
+        if {$q in {tail swing}} {
             lappend fails "$q [format %+.2f $lo]..[format %+.2f $hi] %"
-        }
-    }
-    # the biases' rails: the corner's VDD (the report's mV, one decimal)
-    foreach q {vbn vbp} {
-        set lo {}; set hi {}
-        dict for {n e} $runs {
-            if {$n eq "-"} continue
-            lassign [dict get $e $q] a b
-            set lo [expr {$lo eq "" ? $a : min($lo, $a)}]; set hi [expr {$hi eq "" ? $b : max($hi, $b)}]
-        }
-        if {$lo ne "" && ($lo - 0.05 <= 0 || $hi + 0.05 >= 1000.0 * $vdd)} {
+        } else {
             lappend fails "[string toupper $q] [format %.1f $lo]..[format %.1f $hi] mV against rails of 0..[format %.0f [expr {1000.0 * $vdd}]] mV"
         }
     }
@@ -731,7 +718,6 @@ proc wuscl::bias_datasheet_text {name lef} {
     set vdd [spec template vdd]
     set lib [spec lib name]
     set load [dict get [spec char bias_cell] load]
-    set dc [spec bias_dc]
     set shipped [ds_corners]
     set corners [lmap c $shipped {lindex $c 0}]
     set figs {}; set labels {}
