@@ -1283,26 +1283,18 @@ proc wuscl::block::launch_deck {corner bias copies observe step {control {}}} {
 proc wuscl::block::ngspice {dir name text} {
     return [dict get [ngspice_many $dir [dict create $name $text] 1] $name]
 }
-# ngspice on each deck of DECKS {name text ...} in DIR, at most PROCS at a time (one
-# ngspice process each, one thread: spec char ngspice_threads): {name results ...},
-# each as ngspice gives it.
+# ngspice on each deck of DECKS {name text ...} in DIR, at most PROCS at a time through the
+# project's one job runner (wuscl::run_jobs; one ngspice thread each: spec char
+# ngspice_threads): {name results ...}, each as ngspice gives it.
 proc wuscl::block::ngspice_many {dir decks procs} {
-    variable ng_open 0
     wuscl::write_atomic [file join $dir .spiceinit] "set ngbehavior=hsa\nset num_threads=[wuscl::spec char ngspice_threads]\n"
-    dict for {name text} $decks { wuscl::write_atomic [file join $dir $name.cir] $text }
-    set queue [dict keys $decks]
-    while {[llength $queue] || $ng_open} {
-        while {$ng_open < $procs && [llength $queue]} {
-            set queue [lassign $queue name]
-            set ch [open |[list sh -c {cd "$0" && exec ngspice -b "$1" > "$2" 2>&1} $dir $name.cir $name.log] r]
-            fconfigure $ch -blocking 0
-            fileevent $ch readable [list wuscl::block::ngspice_done $ch]
-            incr ng_open
-        }
-        vwait wuscl::block::ng_open
+    set jobs {}
+    dict for {name text} $decks {
+        wuscl::write_atomic [file join $dir $name.cir] $text
+        lappend jobs [list sh -c {cd "$0" && exec ngspice -b "$1"} $dir $name.cir] [file join $dir $name.log]
     }
     set out {}
-    foreach name [dict keys $decks] {
+    foreach name [dict keys $decks] rc [wuscl::run_jobs $jobs $procs] {
         set log [file join $dir $name.log]
         set res {}
         foreach line [split [slurp $log] \n] {
@@ -1311,18 +1303,10 @@ proc wuscl::block::ngspice_many {dir decks procs} {
                 dict set res $k $v
             }
         }
-        if {$res eq {}} { error "wuscl: block: ngspice gave no results (see $log)" }
+        if {$res eq {}} { error "wuscl: block: ngspice gave no results (exit status $rc, see $log)" }
         dict set out $name $res
     }
     return $out
-}
-proc wuscl::block::ngspice_done {ch} {
-    variable ng_open
-    read $ch
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    catch {close $ch}
-    incr ng_open -1
 }
 # The launches of copy K, edge I, output O in a launch_deck's results RES:
 # {delay NS dir up|down} (the output pair's crossing from the input pair's, in the
